@@ -1,0 +1,30 @@
+BLOCKS := startup core erramp buffer ptrt
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlist test signoff vref-temp clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+	$(PYTHON) scripts/check_netlist.py $(NETLISTS)
+
+# xschem needs ~/.xschem, and parallel runs need the undo buffer in memory
+build/xschem/%.spice: sch/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd sch && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch >/dev/null
+	@test -s $@
+
+clean:
+	rm -rf build
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+vref-temp: netlist
+	$(PYTHON) scripts/vref_temp.py
+
+signoff: netlist
+	signoff run signoff/sumtra.toml

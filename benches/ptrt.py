@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+import sys
+
+from sumtra import decks, measure, ngspice
+
+TEMPS = list(range(-40, 126, 5))
+MID_PIN = 1.0
+
+
+def sweep_lines(label, probe):
+    return [
+        "dc temp -40 125 5",
+        f"let curve = {probe}",
+        "let index = 0",
+        "while index < length(curve)",
+        "  let value = curve[index]",
+        f'  echo "{label} = $&value"',
+        "  let index = index + 1",
+        "end",
+    ]
+
+
+def main():
+    folder = decks.run_folder()
+    vdd = decks.corner_vdd()
+    pins = f"vdd VDD 0 {{vdd}}\nvshdn SHDN 0 0\ncvref VREF 0 5p\nviptat IPTAT 0 {MID_PIN}\nviptrt IPTRT 0 {MID_PIN}"
+
+    # VREF TRIM FIRST
+    control = decks.code_sweep("code", "v(vref)", "vref_code")
+    deck = decks.reference_deck("SUMTRA VREF against trim code", pins, control)
+    values = ngspice.run(deck, folder, "codes", ["vref_code"])["vref_code"]
+    if len(values) != 32:
+        raise ngspice.SimulationError(f"expected 32 trim codes, read {len(values)}")
+    vref = dict(enumerate(values))
+    if not decks.in_window(vref[16]):
+        print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+        return 1
+    code = measure.best_code(vref, measure.TARGET_VREF)
+
+    # ITRIM CODES AT 27 C
+    control = decks.code_sweep("icode", "i(viptrt)", "iptrt_code")
+    deck = decks.reference_deck("SUMTRA IPTRT against ITRIM code", pins + f"\n.param code={code}", control)
+    currents = ngspice.run(deck, folder, "icodes", ["iptrt_code"])["iptrt_code"]
+    if len(currents) != 32:
+        raise ngspice.SimulationError(f"expected 32 ITRIM codes, read {len(currents)}")
+    readings = {index: measure.ptrt_reading_c(current) for index, current in enumerate(currents)}
+    icode = measure.best_code(readings, 27.0)
+
+    # PIN AT 0.3 V, MID AND VDD - 1.0 V
+    control = []
+    for name, level in (("low", 0.3), ("mid", MID_PIN), ("high", vdd - 1.0)):
+        control += [f"alter viptat dc={level}", f"alter viptrt dc={level}"]
+        control += sweep_lines(f"iptrt_{name}", "i(viptrt)") + sweep_lines(f"iptat_{name}", "i(viptat)")
+    deck = decks.reference_deck("SUMTRA PTRT and PTAT currents against temperature",
+                                pins + f"\n.param code={code} icode={icode}", "\n".join(control))
+    names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
+    curves = ngspice.run(deck, folder, "temps", names)
+    for name in names:
+        if len(curves[name]) != len(TEMPS):
+            raise ngspice.SimulationError(f"{name}: expected {len(TEMPS)} temperatures, read {len(curves[name])}")
+
+    errors = [measure.ptrt_error_c(TEMPS, curves[f"iptrt_{name}"]) for name in ("low", "high")]
+    deviation = max(abs(pin / mid - 1.0) for name in ("low", "high")
+                    for pin, mid in zip(curves[f"iptat_{name}"], curves["iptat_mid"]))
+    iptat_27 = measure.interpolate(TEMPS, curves["iptat_mid"], 27.0)
+
+    print(f"code = {code}")
+    print(f"icode = {icode}")
+    print(f"temp_error_c = {abs(max(errors, key=abs)):.3f}")
+    print(f"iptrt_27_ua = {1e6 * measure.interpolate(TEMPS, curves['iptrt_mid'], 27.0):.4f}")
+    print(f"iptat_27_ua = {1e6 * iptat_27:.4f}")
+    print(f"iptat_dev_pct = {100 * deviation:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+import sys
+
+from sumtra import decks, measure, ngspice
+
+TEMPS = list(range(-40, 126, 5))
+
+
+def main():
+    folder = decks.run_folder()
+    supply = "vdd VDD 0 {vdd}\nvshdn SHDN 0 0\n.include benches/loads.spice"
+
+    # TRIM CODES AT 27 C
+    control = decks.code_sweep("code", "v(vref)", "vref_code")
+    deck = decks.reference_deck("SUMTRA VREF against trim code", supply, control)
+    values = ngspice.run(deck, folder, "codes", ["vref_code"])["vref_code"]
+    if len(values) != 32:
+        raise ngspice.SimulationError(f"expected 32 trim codes, read {len(values)}")
+    vref = dict(enumerate(values))
+    if not decks.in_window(vref[16]):
+        print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+        return 1
+    code = measure.best_code(vref, measure.TARGET_VREF)
+
+    # DRIFT AFTER TRIM
+    control = "\n".join([
+        "option temp=27",
+        "op",
+        "let value = v(vref)",
+        'echo "vref_27 = $&value"',
+        "dc temp -40 125 5",
+        "let temps = v(vref)",
+        "let index = 0",
+        "while index < length(temps)",
+        "  let value = temps[index]",
+        '  echo "vref_temp = $&value"',
+        "  let index = index + 1",
+        "end",
+    ])
+    deck = decks.reference_deck("SUMTRA VREF against temperature after trim",
+                                supply + f"\n.param code={code}", control)
+    figures = ngspice.run(deck, folder, "drift", ["vref_27", "vref_temp"])
+    again, curve = figures["vref_27"][0], figures["vref_temp"]
+    if len(curve) != len(TEMPS):
+        raise ngspice.SimulationError(f"expected {len(TEMPS)} temperatures, read {len(curve)}")
+
+    # The second run must repeat the search's value at 27 C, or the two runs drew different mismatch.
+    if abs(again - vref[code]) > 2e-6:
+        raise ngspice.SimulationError(f"VREF at 27 C moved from {vref[code]:.6f} to {again:.6f} V between runs")
+
+    print(f"code = {code}")
+    print(f"vref_trimmed_v = {vref[code]:.6f}")
+    print(f"error_pct = {measure.error_pct(vref[code], measure.TARGET_VREF):.4f}")
+    print(f"drift_ppm = {measure.box_drift_ppm(TEMPS + [27.0], curve + [again]):.3f}")
+    print(f"code0_pct = {measure.error_pct(vref[0], vref[16]):.4f}")
+    print(f"code31_pct = {measure.error_pct(vref[31], vref[16]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

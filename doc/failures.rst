@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. The
+block benches named here were scratch runs at the corner given, not rows of
+the configuration.
+
+Error amplifier
+---------------
+
+- **Fold sinks in triode.** With 4u/20u sinks the NMOS cascodes and the PMOS
+  mirror gave 1.6 uV each of input-referred 0.1 to 10 Hz noise at tt. The
+  sinks were moved to 16u/16u, the cascodes to 8u/8u and the mirror to
+  8u/16u, which brought the total to 3.2 uV.
+- **Fold nodes too high when hot.** With 240 kOhm under the cascode-bias
+  diode the fold nodes sat 0.9 V above VSS at ff_hot, past the triode limit
+  of the input pair at 0.42 V inputs. The diode now has 120 kOhm below it and
+  the sinks 80 kOhm, which gives 0.37 V at tt.
+- **Loop does not balance with PC close to VDD when hot.** With PC 1.3 V
+  below the PG-unit sources at ff_hot the cascoded units top out near 14 uA a
+  branch, so B stays below A for any PG. The cascode bias must sit about
+  1.7 V below the unit sources when hot.
+
+Buffer
+------
+
+- **Second stage set the offset.** A 2 x 8u/2u common source held STAGE1 at
+  0.68 V against 1.17 V on the mirror, which gave -1.7 mV at VREF at ff_hot.
+  Two 4u/4u devices give -0.4 mV.
+- **Phase margin at 10 pF.** With 26 kOhm in series with the Miller
+  capacitor the margin was 48 degrees at tt. 60 kOhm puts the zero near the
+  unity-gain frequency and gives 64 degrees.
+- **Loop break on an internal node.** A testbench break written on the top
+  level FB reached nothing, because FB was internal to the buffer, and the
+  operating point fell to VREF = 0 V. The divider tap (FB) and the OTA input
+  (FBIN) are now separate ports that the top level joins.
+
+PTRT cell
+---------
+
+- **No room for an IPTAT cascode.** At 3.0 V, 125 C and the pin at 2.0 V an
+  8u/1u cascode lost 0.81% even with PC at 0 V, because the 8u/2u unit at
+  13.3 uA needs about 0.47 V by itself. The cascode was dropped, and the
+  degeneration alone holds IPTAT within 0.56%.
+- **Zero at -59.7 C.** The rsil share of R3 was added on top of five
+  full-length rppd units (102.3 kOhm), which read -7.5 C at 125 C. The rppd
+  units were shortened to 75.05 um, so R3 is 100 kOhm.
+- **Output gain sigma of 2.4%.** 1u/2u NMOS units and a 16u/2u PMOS mirror
+  spread the gain by more than the trim range has spare. L = 8 um throughout
+  gives 0.73 to 0.82%. The LSB leg is a series pair, because 16 um lies
+  beyond the model's 10 um range.
+- **OTA offset of 1.29 mV.** A larger input pair and longer loads bring it to
+  0.55 mV. The phase margin then fell to 63 degrees, so the compensation
+  capacitor went from 1.3 to 2.4 pF.

@@ -1,0 +1,56 @@
+from sheet import Sheet
+
+
+SENSE_W, SENSE_L = "1u", "4u"
+LOAD_W, LOAD_L = "0.5u", "100u"
+N_LIMIT = 20
+
+
+def startup():
+    sh = Sheet("startup")
+    sh.ports(["VDD", "VSS", "PG", "SHDN"])
+
+    # SHUTDOWN
+    sh.mos("pmos", "MPI0", 0, -700, "2u", "0.45u", "SHDN_N", "SHDN", "VDD", "VDD")
+    sh.mos("nmos", "MNI0", 0, -580, "1u", "0.45u", "SHDN_N", "SHDN", "VSS", "VSS")
+    sh.mos("pmos", "MPOFF", 300, -700, "2u", "0.45u", "PG", "SHDN_N", "VDD", "VDD")
+    sh.text(360, -720, "holds PG at VDD in shutdown")
+
+    # CORE CURRENT SENSE
+    sh.mos("pmos", "MPS", 600, -700, SENSE_W, SENSE_L, "SENSE", "PG", "VDD", "VDD")
+    sh.text(660, -720, f"{SENSE_W}/{SENSE_L}, PG copy well below one unit")
+    sh.mos("nmos", "MNS1", 600, -500, LOAD_W, LOAD_L, "SENSE", "SHDN_N", "LOAD", "VSS")
+    sh.mos("nmos", "MNS0", 600, -380, LOAD_W, LOAD_L, "LOAD", "VDD", "VSS", "VSS")
+    sh.text(660, -480, f"two {LOAD_W}/{LOAD_L} in series, weak load sets the release threshold")
+    sh.text(660, -360, "MNS0 stays on so LOAD never floats in shutdown, which stalls the cold transient")
+    sh.mos("nmos", "MNSR", 900, -500, "1u", "0.45u", "SENSE", "SHDN", "VSS", "VSS")
+    sh.text(960, -480, "clears SENSE in shutdown")
+    sh.mos("pmos", "MPH0", 300, -500, "4u", "4u", "HYST", "PG", "VDD", "VDD")
+    sh.mos("pmos", "MPH1", 300, -380, "1u", "0.45u", "SENSE", "FIRE", "HYST", "VDD")
+    sh.text(360, -520, "adds four sense copies once released, so SENSE snaps instead of resting at the inverter threshold at low supply")
+    sh.cap("CS", 900, -300, "25u", "25u", "SENSE", "VSS")
+    sh.text(940, -280, "about 1 pF on SENSE")
+    sh.mos("pmos", "MPI1", 1200, -700, "1u", "0.45u", "FIRE", "SENSE", "VDD", "VDD")
+    sh.mos("nmos", "MNI1", 1200, -580, "1u", "0.45u", "FIRE", "SENSE", "VSS", "VSS")
+    sh.mos("pmos", "MPI2", 1500, -700, "2u", "0.45u", "FIRE_N", "FIRE", "VDD", "VDD")
+    sh.mos("nmos", "MNI2", 1500, -580, "1u", "0.45u", "FIRE_N", "FIRE", "VSS", "VSS")
+
+    # SWITCHED PG REPLICA
+    sh.mos("pmos", "MPE0", 0, -200, "4u", "0.45u", "RTOP0", "SHDN", "VDD", "VDD")
+    sh.mos("pmos", "MPE1", 0, -80, "4u", "0.45u", "RTOP", "FIRE_N", "RTOP0", "VDD")
+    sh.text(60, -100, "two series switches, either one opens the replica")
+    sh.res("RRA", 300, -200, "1u", "77u", "RTOP", "RMID")
+    sh.res("RRB", 300, -80, "1u", "77u", "RMID", "RSRC")
+    sh.mos("pmos", "MPR", 300, 100, "8u", "2u", "PG", "PG", "RSRC", "VDD", ng=2)
+    sh.text(360, 80, "PG unit replica, diode connected")
+
+    # CURRENT LIMITED SINK
+    sh.res(f"RLIM[{N_LIMIT - 1}:0]", 700, -100, "1u", "77u", f"PG,LIM[{N_LIMIT - 1}:1]", f"LIM[{N_LIMIT - 1}:1],KNEE")
+    sh.text(740, -140, f"{N_LIMIT} x 20 kOhm, about half a unit into the replica")
+    sh.mos("nmos", "MNE0", 700, 100, "1u", "0.45u", "KNEE", "FIRE", "SINK", "VSS")
+    sh.mos("nmos", "MNE1", 700, 220, "1u", "0.45u", "SINK", "SHDN_N", "VSS", "VSS")
+    sh.write()
+
+
+if __name__ == "__main__":
+    startup()

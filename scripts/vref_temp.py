@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from sumtra import measure, ngspice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+BLOCKS = ["startup", "core", "erramp", "buffer", "ptrt"]
+TEMPS = list(range(-40, 126, 15))
+
+TYPICAL = [
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+]
+
+
+def main():
+    folder = ROOT / "build" / "vref_temp"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("".join(
+        f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+
+    lines = ["SUMTRA VREF against temperature, typical corner"]
+    lines += [f".lib {KIT / 'models' / name} {section}" for name, section in TYPICAL]
+    lines += [f".include {ROOT / 'build' / 'xschem' / block}.spice" for block in BLOCKS]
+    lines += [f".include {ROOT / 'spice' / 'sumtra.spice'}",
+              f".include {ROOT / 'benches' / 'pins.spice'}",
+              "xdut VDD 0 VREF IPTAT IPTRT SHDN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+              "+ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 sumtra",
+              f".include {ROOT / 'benches' / 'loads.spice'}",
+              "vdd VDD 0 3.3", "vshdn SHDN 0 0", ".control", "set num_threads=1"]
+    for temp in TEMPS:
+        lines += [f"option temp={temp}", "op", "let value = v(vref)", 'echo "vref_temp = $&value"']
+    lines += [".endc", ".end", ""]
+
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    values = ngspice.run("\n".join(lines), folder, "vref_temp", ["vref_temp"])["vref_temp"]
+    if len(values) != len(TEMPS):
+        raise ngspice.SimulationError(f"expected {len(TEMPS)} temperatures, read {len(values)}")
+
+    print("| Temperature (C) | VREF (V) |")
+    print("|---|---|")
+    for temp, value in zip(TEMPS, values):
+        print(f"| {temp} | {value:.5f} |")
+    print(f"\nBox drift at code 16, schematic with wire loads: {measure.box_drift_ppm(TEMPS, values):.1f} ppm/C")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+* TOP LEVEL
+* The core, buffer and V-to-I loops close here, so a testbench can open any
+* one of them on sumtra_open.
+.subckt sumtra VDD VSS VREF IPTAT IPTRT SHDN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4
+xopen VDD VSS VREF IPTAT IPTRT SHDN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 B B A A FB FB SENSE SENSE sumtra_open
+.ends sumtra
+
+.subckt sumtra_open VDD VSS VREF IPTAT IPTRT SHDN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4
++ B INP A INM FB FBIN SENSE SENSEIN
+
+* BLOCKS
+xstartup VDD VSS PG SHDN startup
+xcore VDD VSS PG PC T A B VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 core
+xerramp VDD VSS INP INM PG PC erramp
+xbuffer VDD VSS VTAP VREF FB FBIN PG PC SHDN buffer
+xptrt VDD VSS PG VTAP IPTAT IPTRT SENSE SENSEIN ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 SHDN ptrt
+
+* WIRE LOADS
+* PG runs to all five blocks and VTAP to three, so they get the longest routes.
+xwire_pg PG VSS cparasitic c=60f
+xwire_pc PC VSS cparasitic c=40f
+xwire_vtap VTAP VSS cparasitic c=40f
+xwire_a A VSS cparasitic c=15f
+xwire_b B VSS cparasitic c=15f
+xwire_t T VSS cparasitic c=10f
+xwire_fb FB VSS cparasitic c=10f
+xwire_sense SENSE VSS cparasitic c=10f
+
+.ends sumtra_open

@@ -1,0 +1,67 @@
+import math
+
+TARGET_VREF = 1.200
+PTRT_SLOPE = 50e-9     # A/C
+PTRT_ZERO_C = -55.0    # temperature at which IPTRT is zero
+
+
+def _check_curve(xs, ys, what):
+    if len(xs) != len(ys):
+        raise ValueError(f"{what}: {len(xs)} abscissae against {len(ys)} values")
+    if len(xs) < 2:
+        raise ValueError(f"{what}: at least two points are needed")
+    for value in list(xs) + list(ys):
+        if not math.isfinite(value):
+            raise ValueError(f"{what}: non-finite value {value}")
+
+
+def best_code(values, target):
+    """Code whose value lies closest to target; values maps code to value.
+
+    A tie goes to the lower code, so the choice never depends on dict order.
+    """
+    if not values:
+        raise ValueError("no trim code was simulated")
+    for code, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"code {code} gave {value}")
+    return min(sorted(values), key=lambda code: abs(values[code] - target))
+
+
+def error_pct(value, target):
+    return 100.0 * (value - target) / target
+
+
+def box_drift_ppm(temps, values, nominal_temp=27.0):
+    """Box-method drift: (max - min) / (V(nominal) * (Tmax - Tmin)), in ppm/C."""
+    _check_curve(temps, values, "drift")
+    span = max(temps) - min(temps)
+    if span <= 0:
+        raise ValueError("drift: the temperatures span no range")
+    nominal = interpolate(temps, values, nominal_temp)
+    return 1e6 * (max(values) - min(values)) / (nominal * span)
+
+
+def interpolate(xs, ys, x):
+    _check_curve(xs, ys, "interpolate")
+    pairs = sorted(zip(xs, ys))
+    if not pairs[0][0] <= x <= pairs[-1][0]:
+        raise ValueError(f"interpolate: {x} lies outside {pairs[0][0]} to {pairs[-1][0]}")
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x <= x1:
+            if x1 == x0:
+                return y0
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return pairs[-1][1]
+
+
+def ptrt_reading_c(current):
+    """Temperature that an IPTRT current reads through its nominal slope."""
+    return current / PTRT_SLOPE + PTRT_ZERO_C
+
+
+def ptrt_error_c(temps, currents):
+    """Largest reading error over a temperature sweep, signed as the worst point."""
+    _check_curve(temps, currents, "ptrt")
+    errors = [ptrt_reading_c(current) - temp for temp, current in zip(temps, currents)]
+    return max(errors, key=abs)
