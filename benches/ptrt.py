@@ -26,25 +26,19 @@ def main():
     pins = f"vdd VDD 0 {{vdd}}\nvshdn SHDN 0 0\ncvref VREF 0 5p\nviptat IPTAT 0 {MID_PIN}\nviptrt IPTRT 0 {MID_PIN}"
 
     # VREF TRIM FIRST
-    control = decks.code_sweep("code", "v(vref)", "vref_code")
-    deck = decks.reference_deck("SUMTRA VREF against trim code", pins, control)
-    values = ngspice.run(deck, folder, "codes", ["vref_code"])["vref_code"]
-    if len(values) != 32:
-        raise ngspice.SimulationError(f"expected 32 trim codes, read {len(values)}")
-    vref = dict(enumerate(values))
+    evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", pins)
+    code, vref = measure.search_code(evaluate, measure.TARGET_VREF)
     if not decks.in_window(vref[16]):
         print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
         return 1
-    code = measure.best_code(vref, measure.TARGET_VREF)
 
-    # ITRIM CODES AT 27 C
-    control = decks.code_sweep("icode", "i(viptrt)", "iptrt_code")
-    deck = decks.reference_deck("SUMTRA IPTRT against ITRIM code", pins + f"\n.param code={code}", control)
-    currents = ngspice.run(deck, folder, "icodes", ["iptrt_code"])["iptrt_code"]
-    if len(currents) != 32:
-        raise ngspice.SimulationError(f"expected 32 ITRIM codes, read {len(currents)}")
-    readings = {index: measure.ptrt_reading_c(current) for index, current in enumerate(currents)}
-    icode = measure.best_code(readings, 27.0)
+    # ITRIM SEARCH AT 27 C
+    # The reading rises with the ITRIM code, so the search runs on the reading in degrees.
+    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + f"\n.param code={code}")
+    def reading(codes):
+        return {key: measure.ptrt_reading_c(value) for key, value in evaluate(codes).items()}
+
+    icode, _ = measure.search_code(reading, 27.0)
 
     # PIN AT 0.3 V, MID AND VDD - 1.0 V
     control = []

@@ -10,17 +10,12 @@ def main():
     folder = decks.run_folder()
     supply = "vdd VDD 0 {vdd}\nvshdn SHDN 0 0\n.include benches/loads.spice"
 
-    # TRIM CODES AT 27 C
-    control = decks.code_sweep("code", "v(vref)", "vref_code")
-    deck = decks.reference_deck("SUMTRA VREF against trim code", supply, control)
-    values = ngspice.run(deck, folder, "codes", ["vref_code"])["vref_code"]
-    if len(values) != 32:
-        raise ngspice.SimulationError(f"expected 32 trim codes, read {len(values)}")
-    vref = dict(enumerate(values))
+    # TRIM SEARCH AT 27 C
+    evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", supply)
+    code, vref = measure.search_code(evaluate, measure.TARGET_VREF)
     if not decks.in_window(vref[16]):
         print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
         return 1
-    code = measure.best_code(vref, measure.TARGET_VREF)
 
     # DRIFT AFTER TRIM
     control = "\n".join([

@@ -1,6 +1,8 @@
 import os
 import pathlib
 
+from sumtra import ngspice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 WINDOW = (1.1808, 1.2192)    # VREF before trim, inside the trim range
@@ -44,20 +46,28 @@ def reference_deck(title, body, control):
     return "\n".join(lines)
 
 
-def code_sweep(parameter, probe, label):
-    """Control lines that step a 5-bit trim code over 0 to 31 at 27 C and echo one probe each."""
-    return "\n".join([
-        "let code = 0",
-        "while code < 32",
-        f"  alterparam {parameter} = $&code",
-        "  reset",
-        "  option temp=27",
-        "  op",
-        f"  let value = {probe}",
-        f'  echo "{label} = $&value"',
-        "  let code = code + 1",
-        "end",
-    ])
+def code_sweep(parameter, codes, probe, label):
+    """Control lines that set each trim code in turn at 27 C and echo one probe each."""
+    lines = []
+    for code in codes:
+        lines += [f"alterparam {parameter} = {code}", "reset", "option temp=27", "op",
+                  f"let value = {probe}", f'echo "{label} = $&value"']
+    return "\n".join(lines)
+
+
+def evaluator(folder, name, parameter, probe, body):
+    """A function that simulates a list of codes in one run and returns {code: value}."""
+    calls = []
+
+    def evaluate(codes):
+        calls.append(codes)
+        deck = reference_deck(f"SUMTRA {probe} against {parameter}", body, code_sweep(parameter, codes, probe, "value_code"))
+        values = ngspice.run(deck, folder, f"{name}{len(calls)}", ["value_code"])["value_code"]
+        if len(values) != len(codes):
+            raise ngspice.SimulationError(f"{name}: expected {len(codes)} codes, read {len(values)}")
+        return dict(zip(codes, values))
+
+    return evaluate
 
 
 def in_window(vref):

@@ -28,6 +28,41 @@ def best_code(values, target):
     return min(sorted(values), key=lambda code: abs(values[code] - target))
 
 
+def search_code(evaluate, target, low=0, high=31, start=(0, 16, 31)):
+    """Closest code to target of a monotonic trim, with few evaluations.
+
+    evaluate takes a list of codes and returns {code: value}. The first call
+    brackets the target, the next ones walk from a straight-line guess until
+    both neighbours of the best code are known.
+    """
+    values = {}
+
+    def ask(codes):
+        codes = sorted({code for code in codes if low <= code <= high} - set(values))
+        if codes:
+            answer = evaluate(codes)
+            missing = [code for code in codes if code not in answer]
+            if missing:
+                raise ValueError(f"codes {missing} were not evaluated")
+            values.update({code: answer[code] for code in codes})
+
+    ask(start)
+    known = sorted(values)
+    for below, above in zip(known, known[1:]):
+        span = values[above] - values[below]
+        if span != 0 and 0 <= (target - values[below]) / span <= 1:
+            guess = round(below + (target - values[below]) * (above - below) / span)
+            ask([guess - 1, guess, guess + 1])
+            break
+
+    while True:
+        best = best_code(values, target)
+        wanted = [code for code in (best - 1, best + 1) if low <= code <= high and code not in values]
+        if not wanted:
+            return best, values
+        ask(wanted)
+
+
 def error_pct(value, target):
     return 100.0 * (value - target) / target
 

@@ -95,3 +95,48 @@ def test_ptrt_error_picks_the_worst_in_either_order():
 def test_ptrt_error_refuses_a_missing_point():
     with pytest.raises(ValueError):
         measure.ptrt_error_c([-40, 27, 125], [0.75e-6, 4.1e-6])
+
+
+# TRIM SEARCH
+class Trim:
+    """A 5-bit trim with a known curve, counting the codes it is asked for."""
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.asked = []
+
+    def __call__(self, codes):
+        self.asked += codes
+        return {code: self.curve(code) for code in codes}
+
+
+def test_search_finds_the_closest_code_of_a_linear_trim():
+    trim = Trim(lambda code: 1.1808 + 0.0012 * code)
+    code, values = measure.search_code(trim, 1.2005)
+    assert code == 16
+    assert len(trim.asked) <= 7
+    assert values[16] == pytest.approx(1.2000)
+
+
+def test_search_on_a_falling_trim():
+    trim = Trim(lambda code: 1.22 - 0.0013 * code)
+    code, _ = measure.search_code(trim, 1.2)
+    assert code == 15
+    assert code == min(range(32), key=lambda c: abs(trim.curve(c) - 1.2))
+
+
+def test_search_on_a_bent_trim_matches_a_full_sweep():
+    trim = Trim(lambda code: 1.18 + 0.0004 * code + 0.00004 * code ** 2)
+    code, _ = measure.search_code(trim, 1.2)
+    assert code == min(range(32), key=lambda c: abs(trim.curve(c) - 1.2))
+
+
+def test_search_stops_at_the_range_end():
+    trim = Trim(lambda code: 1.17 + 0.0005 * code)
+    code, _ = measure.search_code(trim, 1.2)
+    assert code == 31
+
+
+def test_search_refuses_a_lost_code():
+    with pytest.raises(ValueError):
+        measure.search_code(lambda codes: {code: 1.2 for code in codes[1:]}, 1.2)

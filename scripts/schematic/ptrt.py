@@ -35,12 +35,12 @@ mos("pmos", 600, -150, "MPP[2:0]", "4u", "2u", 1, "F", "PG", "SP", "VDD", "1.5 P
 # V-TO-I
 text(1200, -500, "V-TO-I CONVERTER", 0.4)
 mos("nmos", 1200, -400, "MNF", "20u", "1u", 2, "F", "FG", "SENSE", "VSS", "wide follower, low Vdsat above VTAP")
-res("rppd", 1200, -250, "R3A[1:0]", "1u", "71.7u", "SENSE", "R3_1",
+res("rppd", 1200, -250, "R3A[1:0]", "1u", "73.2u", "SENSE", "R3_1",
     "R3 places the zero at -55 C for VTAP = 1.0435 V, the tap after VREF trim. 1 mV on VTAP moves the zero by 0.2 C.")
 for index in range(1, 10):
     letter = "ABCDEFGHIJ"[index]
-    res("rppd", 1200, -250 + 80 * index, f"R3{letter}[1:0]", "1u", "71.7u", f"R3_{index}", f"R3_{index + 1}")
-text(1230, -190, "ten pairs of rppd units, 96 kOhm with RS3")
+    res("rppd", 1200, -250 + 80 * index, f"R3{letter}[1:0]", "1u", "73.2u", f"R3_{index}", f"R3_{index + 1}")
+text(1230, -190, "ten pairs of rppd units, 97.9 kOhm with RS3")
 res("rsil", 1200, 580, "RS3", "1u", "430u", "R3_10", "VSS", "3 kOhm rsil share, balances the rppd TC")
 
 # OTA
