@@ -3,9 +3,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff vref-temp clean
+.PHONY: all schematics netlist test signoff vref-temp clean
 
 all: netlist
+
+# The schematics are typed out by these scripts, and committed beside them.
+schematics:
+	cd scripts/schematic && for block in $(BLOCKS); do $(PYTHON) $$block.py || exit 1; done
 
 netlist: $(NETLISTS)
 	$(PYTHON) scripts/check_netlist.py $(NETLISTS)

@@ -7,19 +7,6 @@ TEMPS = list(range(-40, 126, 5))
 MID_PIN = 1.0
 
 
-def sweep_lines(label, probe):
-    return [
-        "dc temp -40 125 5",
-        f"let curve = {probe}",
-        "let index = 0",
-        "while index < length(curve)",
-        "  let value = curve[index]",
-        f'  echo "{label} = $&value"',
-        "  let index = index + 1",
-        "end",
-    ]
-
-
 def main():
     folder = decks.run_folder()
     vdd = decks.corner_vdd()
@@ -44,11 +31,14 @@ def main():
     control = []
     for name, level in (("low", 0.3), ("mid", MID_PIN), ("high", vdd - 1.0)):
         control += [f"alter viptat dc={level}", f"alter viptrt dc={level}"]
-        control += sweep_lines(f"iptrt_{name}", "i(viptrt)") + sweep_lines(f"iptat_{name}", "i(viptat)")
+        for kind, source in (("iptrt", "viptrt"), ("iptat", "viptat")):
+            control += decks.temperature_sweep("25 -40 -5", f"i({source})", f"{kind}_{name}_cold")
+            control += decks.temperature_sweep("30 125 5", f"i({source})", f"{kind}_{name}_hot")
     deck = decks.reference_deck("SUMTRA PTRT and PTAT currents against temperature",
                                 pins + f"\n.param code={code} icode={icode}", "\n".join(control))
     names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
-    curves = ngspice.run(deck, folder, "temps", names)
+    halves = ngspice.run(deck, folder, "temps", [f"{name}_{end}" for name in names for end in ("cold", "hot")])
+    curves = {name: halves[f"{name}_cold"][::-1] + halves[f"{name}_hot"] for name in names}
     for name in names:
         if len(curves[name]) != len(TEMPS):
             raise ngspice.SimulationError(f"{name}: expected {len(TEMPS)} temperatures, read {len(curves[name])}")

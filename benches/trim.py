@@ -18,24 +18,18 @@ def main():
         return 1
 
     # DRIFT AFTER TRIM
+    # The sweeps start next to 27 C and walk out to either end, because a cold
+    # or hot operating point found from scratch can fail to converge.
     control = "\n".join([
         "option temp=27",
         "op",
         "let value = v(vref)",
         'echo "vref_27 = $&value"',
-        "dc temp -40 125 5",
-        "let temps = v(vref)",
-        "let index = 0",
-        "while index < length(temps)",
-        "  let value = temps[index]",
-        '  echo "vref_temp = $&value"',
-        "  let index = index + 1",
-        "end",
-    ])
+    ] + decks.temperature_sweep("25 -40 -5", "v(vref)", "vref_cold") + decks.temperature_sweep("30 125 5", "v(vref)", "vref_hot"))
     deck = decks.reference_deck("SUMTRA VREF against temperature after trim",
                                 supply + f"\n.param code={code}", control)
-    figures = ngspice.run(deck, folder, "drift", ["vref_27", "vref_temp"])
-    again, curve = figures["vref_27"][0], figures["vref_temp"]
+    figures = ngspice.run(deck, folder, "drift", ["vref_27", "vref_cold", "vref_hot"])
+    again, curve = figures["vref_27"][0], figures["vref_cold"][::-1] + figures["vref_hot"]
     if len(curve) != len(TEMPS):
         raise ngspice.SimulationError(f"expected {len(TEMPS)} temperatures, read {len(curve)}")
 

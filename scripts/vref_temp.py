@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from sumtra import measure, ngspice  # noqa: E402
+from sumtra import decks, measure, ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -35,15 +35,22 @@ def main():
               "xdut VDD 0 VREF IPTAT IPTRT SHDN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
               "+ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 sumtra",
               f".include {ROOT / 'benches' / 'loads.spice'}",
-              "vdd VDD 0 3.3", "vshdn SHDN 0 0", ".control", "set num_threads=1"]
-    for temp in TEMPS:
-        lines += [f"option temp={temp}", "op", "let value = v(vref)", 'echo "vref_temp = $&value"']
-    lines += [".endc", ".end", ""]
+              "vdd VDD 0 3.3", "vshdn SHDN 0 0",
+              # rshunt gives the many high-impedance nodes of the trim tree a path to ground,
+              # without which the operating point falls back to a transient that does not settle.
+              ".option reltol=1e-4 rshunt=1e12",
+              ".control", "set num_threads=1", "dc temp -40 125 15",
+              "let curve = v(vref)", "let index = 0",
+              "while index < length(curve)", "  let value = curve[index]", '  echo "vref_temp = $&value"',
+              "  let index = index + 1", "end", ".endc", ".end", ""]
 
     os.environ.setdefault("PDK", "ihp-sg13g2")
     values = ngspice.run("\n".join(lines), folder, "vref_temp", ["vref_temp"])["vref_temp"]
     if len(values) != len(TEMPS):
         raise ngspice.SimulationError(f"expected {len(TEMPS)} temperatures, read {len(values)}")
+
+    if not all(decks.WINDOW[0] < value < decks.WINDOW[1] for value in values):
+        raise ngspice.SimulationError("VREF left 1.1808 to 1.2192 V in the sweep, so the reference did not run")
 
     print("| Temperature (C) | VREF (V) |")
     print("|---|---|")

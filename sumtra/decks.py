@@ -72,3 +72,17 @@ def evaluator(folder, name, parameter, probe, body):
 
 def in_window(vref):
     return WINDOW[0] < vref < WINDOW[1]
+
+
+def temperature_sweep(steps, probe, label):
+    """Control lines for a .dc temperature sweep that echo one probe a point, in sweep order."""
+    return [
+        f"dc temp {steps}",
+        f"let curve = {probe}",
+        "let index = 0",
+        "while index < length(curve)",
+        "  let value = curve[index]",
+        f'  echo "{label} = $&value"',
+        "  let index = index + 1",
+        "end",
+    ]
