@@ -5,6 +5,51 @@ Each entry is a failure met while designing, with its cause and the fix. The
 block benches named here were scratch runs at the corner given, not rows of
 the configuration.
 
+Core and start-up
+-----------------
+
+- **Zero-TC tap lower than planned.** The code 16 tap first sat three trim
+  steps below the point of least drift (20.2 ppm/C instead of 13.1) after a
+  coarse sweep was misread. Three segments moved from the string to below
+  tap 0, and the sweep was repeated over exactly -40 to 125 C.
+- **Start-up never released.** A 1u/30u NMOS load on SENSE carried 10 uA and
+  outran the sense copy. Two 0.5u/100u devices in series replace it.
+- **Start-up chattered at low supply.** Between 0.7 and 1.2 V on the ramp
+  SENSE rested at the inverter threshold and the npn transient stalled. A
+  hysteresis gated by FIRE latched released with a dead core at ff_hot. The
+  hysteresis is now gated by PG (MPH0 in series with MPH1), which is off
+  while the core is dead, with about 1 pF on SENSE.
+- **Cold SHDN release stalled.** The node between the two series load
+  devices floated in shutdown. MNS0 now has its gate on VDD.
+- **npn self-heating.** With selft on, the npn13G2 card stalled transients
+  near zero current. Every npn carries selft=0, since a unit dissipates well
+  under 1 uW.
+
+Top level and benches
+---------------------
+
+- **Trim pins at 37 V.** A B-source written as v(VDD)*{floor(code/1)-...}
+  gave 36.8 V on TRIM0, because ngspice did not evaluate the braces inside
+  the B-source expression. Each bit is now a .param that the B-source
+  multiplies.
+- **False operating point.** The whole-circuit .op failed gmin and source
+  stepping and fell back to a transient that stopped in no DC solution
+  (VREF 1.04 V, B 90 mV below A). A 1 ms transient from there settled at
+  the right point. ``rshunt=1e12`` makes the .op converge directly.
+- **Core loop read 22 dB.** The first loop_core bench opened only the +
+  input. The - input, on A, closed a positive path around the amplifier.
+  Both inputs are now opened.
+- **Cold drift sweep failed.** The trim bench swept temperature from -40 C,
+  whose operating point did not converge at ss_cold. The sweeps now start
+  at 25 and 30 C and walk out to either end.
+- **Wake stalled at ss_cold, 3.6 V.** The npn card stopped with "timestep
+  too small" 6 us after SHDN release. A maximum step of 0.2 us clears it
+  (a 100 ns edge or trapezoidal integration also did).
+- **Temperature table from separate ops.** The first VREF table ran one .op
+  a temperature and read 1.07 V and 1.00 V at some points. It now runs one
+  .dc sweep, which starts from the neighbouring solution, and refuses any
+  point outside the VREF window.
+
 Error amplifier
 ---------------
 
@@ -45,6 +90,9 @@ PTRT cell
 - **Zero at -59.7 C.** The rsil share of R3 was added on top of five
   full-length rppd units (102.3 kOhm), which read -7.5 C at 125 C. The rppd
   units were shortened to 75.05 um, so R3 is 100 kOhm.
+- **Zero moved with the tap.** R3 was first scaled by estimate to the
+  1.044 V tap (96 kOhm), which put the zero near -50.7 C and read 7.2 C off
+  at tt. 97.9 kOhm brings the tt reading to 1.7 C.
 - **Output gain sigma of 2.4%.** 1u/2u NMOS units and a 16u/2u PMOS mirror
   spread the gain by more than the trim range has spare. L = 8 um throughout
   gives 0.73 to 0.82%. The LSB leg is a series pair, because 16 um lies

@@ -11,7 +11,7 @@ from sumtra import decks, measure, ngspice  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 BLOCKS = ["startup", "core", "erramp", "buffer", "ptrt"]
-TEMPS = list(range(-40, 126, 15))
+TEMPS = list(range(-40, 126, 5))
 
 TYPICAL = [
     ("cornerMOShv.lib", "mos_tt"),
@@ -39,7 +39,7 @@ def main():
               # rshunt gives the many high-impedance nodes of the trim tree a path to ground,
               # without which the operating point falls back to a transient that does not settle.
               ".option reltol=1e-4 rshunt=1e12",
-              ".control", "set num_threads=1", "dc temp -40 125 15",
+              ".control", "set num_threads=1", "dc temp -40 125 5",
               "let curve = v(vref)", "let index = 0",
               "while index < length(curve)", "  let value = curve[index]", '  echo "vref_temp = $&value"',
               "  let index = index + 1", "end", ".endc", ".end", ""]
@@ -57,7 +57,24 @@ def main():
     for temp, value in zip(TEMPS, values):
         print(f"| {temp} | {value:.5f} |")
     print(f"\nBox drift at code 16, schematic with wire loads: {measure.box_drift_ppm(TEMPS, values):.1f} ppm/C")
+    if len(sys.argv) > 1:
+        plot(TEMPS, values, sys.argv[1])
     return 0
+
+
+def plot(temps, values, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(temps, [1e3 * value for value in values], marker="o")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF, code 16, tt, 3.3 V (schematic, make vref-temp)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,89 @@
+# SUMTRA
+
+SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT, about 19) before it reaches the error amplifier, so the amplifier's offset and flicker noise reach VREF divided by that gain. A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
+
+```
+                 VDD
+   +--------------+--------------------------------------------------+
+   | startup --(pulls PG)--+                                          |
+   |                       v                                          |
+   | erramp ---PG---> core: MP0 -> T -> R4a/R4b -> Q1 (1x) | Q2 (8x) |
+   |   ^  ^             |  |                          |               |
+   |   |  +--- A <------+  +--- VTAP (tap of R4a) ---> buffer --> VREF
+   |   +------ B <------+                                              |
+   |                    +--- PG, PC, VTAP -> ptrt -> IPTAT, IPTRT      |
+   | SHDN -> every block    TRIM[4:0] -> core    ITRIM[4:0] -> ptrt    |
+   +-------------------------------------------------------------------+
+```
+
+Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. The zero-TC tap sits at 1.044 V, and the buffer gain of 1 + 3/20 brings it to 1.200 V.
+
+## Results
+
+All figures are from the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each was made by `signoff sim signoff/sumtra.toml BENCH --corner CORNER` on the bench named, or by `make vref-temp` for the temperature table. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1981 V | vref |
+| Largest npn Vce | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | vref |
+| Drift after the 27 C trim, box method | at most 40 ppm/C | 13.3 | 16.5 | 11.0 | trim |
+| Trim range, code 0 / code 31 | at most -1.5% / at least +1.4% | -1.67 / +1.56% | -1.64 / +1.53% | -1.70 / +1.59% | trim |
+| VREF sigma before trim, 30 samples | at most 0.4% | 0.354% | | | vref |
+| Error after one trim, 30 samples | within 0.15% | -0.048 to +0.050% | | | trim |
+| Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 95.9 dB | 99.1 dB | 88.4 dB | psrr |
+| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.51 us | 0.51 us | 0.52 us | settle |
+| Supply current | at most 200 uA | 147 uA | | | idd |
+| Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
+| Start-up time to 0.5% | at most 1.5 ms | 0.71 ms | 0.74 ms | 0.81 ms | startup |
+| Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
+| Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.73 V | 0.43 V | wake |
+| Core loop phase margin (crossover) | at least 45 deg | 75 deg (78 kHz) | 76 deg | 74 deg | loop_core |
+| Buffer loop phase margin, 0 and 10 pF | at least 45 deg | 56 deg | 60 deg | 49 deg | loop_buffer |
+| PTRT V-to-I loop phase margin | at least 45 deg | 64 deg | 67 deg | 62 deg | loop_ptrt |
+| PTRT reading error after one trim (stretch) | within 4 C | 1.7 C | 1.2 C | 6.7 C, not met | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.65 to 7.1 C, 9 of 30 not met | | | ptrt |
+| IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
+| Shutdown current (stretch) | at most 100 nA | 1.5 nA | | 11.8 nA | shdn |
+
+VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
+
+![VREF against temperature](doc/vref_temp.png)
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 9 of 30 samples past 4 C. The core and error amplifier layouts, the Python model and the faults that go with them are not built.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | |
+| VREF | output | 1.200 V | buffered reference, 0 to 10 pF plus switched sampling loads |
+| IPTAT | output, sourcing | 10.0 uA at 27 C | PTAT current, 0.3 V to VDD - 1.0 V |
+| IPTRT | output, sourcing | 50 nA/C, zero at -55 C | PTRT current, 0.3 V to VDD - 1.0 V |
+| SHDN | input | CMOS | high is shutdown |
+| TRIM[4:0] | input, static | CMOS | VREF tap, 0.1% a step, code 16 nominal |
+| ITRIM[4:0] | input, static | CMOS | PTRT gain trim, 0.75% a step, code 16 nominal |
+
+## Sources
+
+- `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
+- `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open so a testbench can break one of them.
+- `benches/` holds the ngspice decks and the two Python command benches (trim, ptrt). `sumtra/` holds the measurement code that they use.
+- `signoff/sumtra.toml` is the sign-off configuration. `signoff/sumtra.limits.toml` is a copy of the locked limits and is never edited.
+- `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
+
+## Tools
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/sumtra.toml` runs every bench at every corner and mismatch sample and holds each figure to its limit. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+On a fresh machine, VREF against temperature at the typical corner is printed as a table by
+
+    make vref-temp
+
+and the tests run with
+
+    make test
+
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
