@@ -7,12 +7,12 @@ vdd VDD 0 {vdd}
 vshdn SHUTDOWN 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 rshdn SHUTDOWN SHDN 1k
 
-* The step is held under 0.2 us, because the npn card stalls on the release
-* edge at ss_cold and 3.6 V when the solver takes long steps into it.
+* The step is held at 0.1 us, because the npn card stalls with "timestep too
+* small" a few microseconds after release when the solver steps longer.
 .option method=gear reltol=1e-4
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
-tran 1u 1.6m 0 0.2u
+tran 0.1u 1.6m 0 0.1u
 let final = v(vref)[length(v(vref)) - 1]
 let outside = abs(v(vref) - final) gt (5e-3 * final)
 let settle_ms = (vecmax(time * outside) - 100u) * 1e3

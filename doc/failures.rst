@@ -42,9 +42,13 @@ Top level and benches
 - **Cold drift sweep failed.** The trim bench swept temperature from -40 C,
   whose operating point did not converge at ss_cold. The sweeps now start
   at 25 and 30 C and walk out to either end.
-- **Wake stalled at ss_cold, 3.6 V.** The npn card stopped with "timestep
-  too small" 6 us after SHDN release. A maximum step of 0.2 us clears it
-  (a 100 ns edge or trapezoidal integration also did).
+- **Wake stalled a few microseconds after SHDN release.** The npn card
+  stopped with "timestep too small" at ss_cold and 3.6 V, and after a first
+  fix (a 0.2 us maximum step) at tt and 3.0 V in the CI run. Which case
+  stalls changes with the step control: a 100 ns edge, trapezoidal
+  integration, trtol=1 and itl4=100 each cleared some cases and broke
+  others. A 0.1 us maximum step ran all six wake cases to 1.198 to
+  1.204 V.
 - **Temperature table from separate ops.** The first VREF table ran one .op
   a temperature and read 1.07 V and 1.00 V at some points. It now runs one
   .dc sweep, which starts from the neighbouring solution, and refuses any

@@ -86,4 +86,4 @@ and the tests run with
 
     make test
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took about 15 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches.
