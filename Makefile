@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics netlist test signoff vref-temp clean
+.PHONY: all schematics netlist test signoff vref-temp vbe clean
 
 all: netlist
 
@@ -29,6 +29,10 @@ test: netlist
 
 vref-temp: netlist
 	$(PYTHON) scripts/vref_temp.py
+
+# No row reads the npn figures, so signoff run leaves this bench out.
+vbe:
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/sumtra.toml vbe --corner $$corner --samples 0 || exit 1; done
 
 signoff: netlist
 	signoff run signoff/sumtra.toml

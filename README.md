@@ -46,6 +46,8 @@ All figures are from the schematic with estimated wire loads, at trim code 16 un
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
 | Shutdown current (stretch) | at most 100 nA | 1.5 nA | | 11.8 nA | shdn |
 
+The npn figures behind the drift budget come from `make vbe` (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
+
 VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 ![VREF against temperature](doc/vref_temp.png)
@@ -86,4 +88,4 @@ and the tests run with
 
     make test
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took about 15 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches.
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 16 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches, and its `signoff run` ended with SIGNOFF OPEN: every failed item stands in `signoff/pending`.
