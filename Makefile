@@ -31,7 +31,7 @@ vref-temp: netlist
 	$(PYTHON) scripts/vref_temp.py
 
 # No row reads the npn figures, so signoff run leaves this bench out.
-vbe:
+vbe: netlist
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/sumtra.toml vbe --corner $$corner --samples 0 || exit 1; done
 
 signoff: netlist

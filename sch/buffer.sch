@@ -21,6 +21,7 @@ C {lab_pin.sym} -120 -170 0 1 {name=l2 lab=RPTAIL_1}
 C {sg13g2_pr/rppd.sym} -40 -200 0 0 {name=RPTAIL1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -40 -230 0 1 {name=l3 lab=RPTAIL_1}
 C {lab_pin.sym} -40 -170 0 1 {name=l4 lab=SPTAIL}
+T {2 x 1u/154u, half-unit degeneration} -120 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPTAIL l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -35,6 +36,7 @@ C {lab_pin.sym} 480 -170 0 1 {name=l10 lab=RPLOAD_1}
 C {sg13g2_pr/rppd.sym} 560 -200 0 0 {name=RPLOAD1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -230 0 1 {name=l11 lab=RPLOAD_1}
 C {lab_pin.sym} 560 -170 0 1 {name=l12 lab=SPLOAD}
+T {as RPTAIL} 480 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPLOAD l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -49,6 +51,7 @@ C {lab_pin.sym} 1080 -170 0 1 {name=l18 lab=RPSINK_1}
 C {sg13g2_pr/rppd.sym} 1160 -200 0 0 {name=RPSINK1 w=1u l=308u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -230 0 1 {name=l19 lab=RPSINK_1}
 C {lab_pin.sym} 1160 -170 0 1 {name=l20 lab=SPSINK}
+T {2 x 1u/308u, quarter-unit degeneration} 1080 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPSINK l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -97,6 +100,7 @@ C {lab_pin.sym} -100 1580 0 1 {name=l42 lab=RLOADO_1}
 C {sg13g2_pr/rppd.sym} -20 1550 0 0 {name=RLOADO1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 1520 0 1 {name=l43 lab=RLOADO_1}
 C {lab_pin.sym} -20 1580 0 1 {name=l44 lab=VSS}
+T {2 x 1u/154u, 80 kOhm} -100 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MLOADD l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -104,12 +108,14 @@ C {lab_pin.sym} 620 1370 0 1 {name=l45 lab=MIRROR}
 C {lab_pin.sym} 580 1400 0 0 {name=l46 lab=MIRROR}
 C {lab_pin.sym} 620 1430 0 1 {name=l47 lab=SLOADD}
 C {lab_pin.sym} 620 1400 0 1 {name=l48 lab=VSS}
+T {matches MLOADO} 650 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1550 0 0 {name=RLOADD0 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1520 0 1 {name=l49 lab=SLOADD}
 C {lab_pin.sym} 500 1580 0 1 {name=l50 lab=RLOADD_1}
 C {sg13g2_pr/rppd.sym} 580 1550 0 0 {name=RLOADD1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 1520 0 1 {name=l51 lab=RLOADD_1}
 C {lab_pin.sym} 580 1580 0 1 {name=l52 lab=VSS}
+T {as RLOADO} 500 1600 0 0 0.2 0.2 {}
 T {SECOND STAGE} -400 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MCS[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -215,6 +221,7 @@ C {lab_pin.sym} 1440 3230 0 1 {name=l112 lab=RG_19}
 C {sg13g2_pr/rppd.sym} 1520 3200 0 0 {name=RG19 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 3170 0 1 {name=l113 lab=RG_19}
 C {lab_pin.sym} 1520 3230 0 1 {name=l114 lab=VSS}
+T {20 of the same 5.5 kOhm units} 0 3250 0 0 0.2 0.2 {}
 T {SHUTDOWN} -400 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MSDREF l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

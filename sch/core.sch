@@ -81,6 +81,7 @@ C {lab_pin.sym} 1300 -870 0 1 {name=l32 lab=SB_MID}
 C {sg13g2_pr/rppd.sym} 1300 -780 0 0 {name=RSBB w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -810 0 1 {name=l33 lab=SB_MID}
 C {lab_pin.sym} 1300 -750 0 1 {name=l34 lab=SB}
+T {2 x 1u/154u, 80 kOhm, half-unit degeneration} 1340 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -103,6 +104,7 @@ C {lab_pin.sym} 1620 -430 0 1 {name=l43 lab=PC}
 C {lab_pin.sym} 1580 -400 0 0 {name=l44 lab=NB}
 C {lab_pin.sym} 1620 -370 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1620 -400 0 1 {name=l46 lab=VSS}
+T {copy of MNB, sinks the PC stack} 1640 -440 0 0 0.2 0.2 {}
 T {8u/4u NMOS mirror, 1:1, low Vdsat keeps PC sink saturated hot} 1360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 -900 0 0 {name=RSCA w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -930 0 1 {name=l47 lab=VDD}
@@ -110,6 +112,7 @@ C {lab_pin.sym} 1600 -870 0 1 {name=l48 lab=SC_MID}
 C {sg13g2_pr/rppd.sym} 1600 -780 0 0 {name=RSCB w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -810 0 1 {name=l49 lab=SC_MID}
 C {lab_pin.sym} 1600 -750 0 1 {name=l50 lab=SC}
+T {2 x 1u/154u, same as SB} 1640 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -700 0 0 {name=MPC l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

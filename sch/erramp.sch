@@ -26,6 +26,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=PG}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=SPTAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VDD}
 T {quarter PG unit, 2.5 uA tail} 50 -50 0 0 0.2 0.2 {}
+T {2 x 1u/308u, 160 kOhm, quarter-unit degeneration} -80 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 480 -200 0 0 {name=RPNB0 w=1u l=308u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -230 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 -170 0 1 {name=l10 lab=RPNB_1}
@@ -40,6 +41,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=SPNB}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
 T {quarter PG unit, sink bias} 650 -50 0 0 0.2 0.2 {}
+T {2 x 1u/308u, 160 kOhm, quarter-unit degeneration} 520 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 -200 0 0 {name=RPNC0 w=1u l=308u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -230 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1080 -170 0 1 {name=l18 lab=RPNC_1}
@@ -54,6 +56,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=SPNC}
 C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VDD}
 T {quarter PG unit, cascode bias} 1250 -50 0 0 0.2 0.2 {}
+T {2 x 1u/308u, 160 kOhm, quarter-unit degeneration} 1120 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNB l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
@@ -68,6 +71,7 @@ C {lab_pin.sym} 500 580 0 1 {name=l30 lab=RNB_1}
 C {sg13g2_pr/rppd.sym} 580 550 0 0 {name=RNB1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 520 0 1 {name=l31 lab=RNB_1}
 C {lab_pin.sym} 580 580 0 1 {name=l32 lab=VSS}
+T {80 kOhm, as under the fold sinks} 500 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MNC l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -102,6 +106,7 @@ C {lab_pin.sym} 620 1030 0 1 {name=l47 lab=FOLDM}
 C {lab_pin.sym} 580 1000 0 0 {name=l48 lab=INM}
 C {lab_pin.sym} 620 970 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 620 1000 0 1 {name=l50 lab=TAIL}
+T {matches MINP} 650 950 0 0 0.2 0.2 {}
 T {FOLD SINKS} -400 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MSINKP l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -117,6 +122,7 @@ C {lab_pin.sym} -100 1580 0 1 {name=l56 lab=RSINKP_1}
 C {sg13g2_pr/rppd.sym} -20 1550 0 0 {name=RSINKP1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 1520 0 1 {name=l57 lab=RSINKP_1}
 C {lab_pin.sym} -20 1580 0 1 {name=l58 lab=VSS}
+T {2 x 1u/154u, 80 kOhm} -100 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MSINKM l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
@@ -124,12 +130,14 @@ C {lab_pin.sym} 620 1370 0 1 {name=l59 lab=FOLDM}
 C {lab_pin.sym} 580 1400 0 0 {name=l60 lab=NBIAS}
 C {lab_pin.sym} 620 1430 0 1 {name=l61 lab=SSINKM}
 C {lab_pin.sym} 620 1400 0 1 {name=l62 lab=VSS}
+T {matches MSINKP} 650 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1550 0 0 {name=RSINKM0 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1520 0 1 {name=l63 lab=SSINKM}
 C {lab_pin.sym} 500 1580 0 1 {name=l64 lab=RSINKM_1}
 C {sg13g2_pr/rppd.sym} 580 1550 0 0 {name=RSINKM1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 1520 0 1 {name=l65 lab=RSINKM_1}
 C {lab_pin.sym} 580 1580 0 1 {name=l66 lab=VSS}
+T {as RSINKP} 500 1600 0 0 0.2 0.2 {}
 T {NMOS CASCODES} -400 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MCASP l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -146,6 +154,7 @@ C {lab_pin.sym} 620 1970 0 1 {name=l71 lab=PG}
 C {lab_pin.sym} 580 2000 0 0 {name=l72 lab=NCASC}
 C {lab_pin.sym} 620 2030 0 1 {name=l73 lab=FOLDM}
 C {lab_pin.sym} 620 2000 0 1 {name=l74 lab=VSS}
+T {matches MCASP} 650 1950 0 0 0.2 0.2 {}
 T {PMOS MIRROR} -400 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 2400 0 0 {name=RMIRP0 w=1u l=462u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 2370 0 1 {name=l75 lab=VDD}
@@ -176,6 +185,7 @@ C {lab_pin.sym} 500 2430 0 1 {name=l88 lab=RMIRM_1}
 C {sg13g2_pr/rppd.sym} 580 2400 0 0 {name=RMIRM1 w=1u l=462u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 2370 0 1 {name=l89 lab=RMIRM_1}
 C {lab_pin.sym} 580 2430 0 1 {name=l90 lab=SMIRM}
+T {as RMIRP} 500 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2600 0 0 {name=MMIRM l=16u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -183,6 +193,7 @@ C {lab_pin.sym} 620 2630 0 1 {name=l91 lab=CMIRM}
 C {lab_pin.sym} 580 2600 0 0 {name=l92 lab=MIRROR}
 C {lab_pin.sym} 620 2570 0 1 {name=l93 lab=SMIRM}
 C {lab_pin.sym} 620 2600 0 1 {name=l94 lab=VDD}
+T {matches MMIRP} 650 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=MPCM l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -190,6 +201,7 @@ C {lab_pin.sym} 620 2830 0 1 {name=l95 lab=PG}
 C {lab_pin.sym} 580 2800 0 0 {name=l96 lab=PC}
 C {lab_pin.sym} 620 2770 0 1 {name=l97 lab=CMIRM}
 C {lab_pin.sym} 620 2800 0 1 {name=l98 lab=VDD}
+T {matches MPCP} 650 2750 0 0 0.2 0.2 {}
 T {COMPENSATION} -400 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3300 0 0 {name=CPG[3:0] model=cap_cmim w=57.5u l=57.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3270 0 1 {name=l99 lab=VDD}

@@ -222,6 +222,7 @@ C {lab_pin.sym} 1220 1120 0 1 {name=l101 lab=ND3}
 C {lab_pin.sym} 1180 1150 0 0 {name=l102 lab=DG}
 C {lab_pin.sym} 1220 1180 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 1150 0 1 {name=l104 lab=VSS}
+T {bit 3, 1.5u wide for its binary weight} 1250 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MNS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -236,6 +237,7 @@ C {lab_pin.sym} 1520 1120 0 1 {name=l109 lab=ND2}
 C {lab_pin.sym} 1480 1150 0 0 {name=l110 lab=DG}
 C {lab_pin.sym} 1520 1180 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1520 1150 0 1 {name=l112 lab=VSS}
+T {bit 2, 0.75u wide for its binary weight} 1550 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1300 0 0 {name=MNS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -250,6 +252,7 @@ C {lab_pin.sym} 1820 1120 0 1 {name=l117 lab=ND1}
 C {lab_pin.sym} 1780 1150 0 0 {name=l118 lab=DG}
 C {lab_pin.sym} 1820 1180 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1820 1150 0 1 {name=l120 lab=VSS}
+T {bit 1, 0.375u wide for its binary weight} 1850 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1300 0 0 {name=MNS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -264,6 +267,7 @@ C {lab_pin.sym} 2120 1120 0 1 {name=l125 lab=NQ0}
 C {lab_pin.sym} 2080 1150 0 0 {name=l126 lab=DG}
 C {lab_pin.sym} 2120 1180 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 1150 0 1 {name=l128 lab=VSS}
+T {bit 0, 0.375u wide for its binary weight} 2150 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1300 0 0 {name=MNS0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -311,6 +315,7 @@ C {lab_pin.sym} 620 880 0 1 {name=l149 lab=IPTRT}
 C {lab_pin.sym} 580 850 0 0 {name=l150 lab=PG}
 C {lab_pin.sym} 620 820 0 1 {name=l151 lab=XO}
 C {lab_pin.sym} 620 850 0 1 {name=l152 lab=VDD}
+T {as MPDC} 650 800 0 0 0.2 0.2 {}
 T {SHUTDOWN} 1500 650 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 750 0 0 {name=MPIV l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -327,6 +332,7 @@ C {lab_pin.sym} 1520 870 0 1 {name=l157 lab=SHDNB}
 C {lab_pin.sym} 1480 900 0 0 {name=l158 lab=SHDN}
 C {lab_pin.sym} 1520 930 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1520 900 0 1 {name=l160 lab=VSS}
+T {SHDN inverter} 1550 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MNSF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -342,6 +348,7 @@ C {lab_pin.sym} 2120 870 0 1 {name=l165 lab=DG}
 C {lab_pin.sym} 2080 900 0 0 {name=l166 lab=SHDN}
 C {lab_pin.sym} 2120 930 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 2120 900 0 1 {name=l168 lab=VSS}
+T {1u/0.5u pull-down, off in operation} 2150 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MNSB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -349,6 +356,7 @@ C {lab_pin.sym} 2420 870 0 1 {name=l169 lab=NB}
 C {lab_pin.sym} 2380 900 0 0 {name=l170 lab=SHDN}
 C {lab_pin.sym} 2420 930 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l172 lab=VSS}
+T {same as MNSG} 2450 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 750 0 0 {name=MPSX l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

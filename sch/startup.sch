@@ -23,6 +23,7 @@ C {lab_pin.sym} 20 -610 0 1 {name=l5 lab=SHDN_N}
 C {lab_pin.sym} -20 -580 0 0 {name=l6 lab=SHDN}
 C {lab_pin.sym} 20 -550 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -580 0 1 {name=l8 lab=VSS}
+T {SHDN inverter, 2u and 1u at 0.45u, static so no bias current} 60 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -700 0 0 {name=MPOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -77,6 +78,7 @@ C {lab_pin.sym} 320 -350 0 1 {name=l33 lab=SENSE}
 C {lab_pin.sym} 280 -380 0 0 {name=l34 lab=FIRE}
 C {lab_pin.sym} 320 -410 0 1 {name=l35 lab=HYST}
 C {lab_pin.sym} 320 -380 0 1 {name=l36 lab=VDD}
+T {1u/0.45u switch, carries only the hysteresis copy} 360 -400 0 0 0.2 0.2 {}
 T {adds four sense copies once released, so SENSE snaps instead of resting at the inverter threshold at low supply} 360 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=l37 lab=SENSE}
@@ -96,6 +98,7 @@ C {lab_pin.sym} 1220 -610 0 1 {name=l43 lab=FIRE}
 C {lab_pin.sym} 1180 -580 0 0 {name=l44 lab=SENSE}
 C {lab_pin.sym} 1220 -550 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1220 -580 0 1 {name=l46 lab=VSS}
+T {1u/0.45u, light load on SENSE} 1260 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -700 0 0 {name=MPI2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -110,6 +113,7 @@ C {lab_pin.sym} 1520 -610 0 1 {name=l51 lab=FIRE_N}
 C {lab_pin.sym} 1480 -580 0 0 {name=l52 lab=FIRE}
 C {lab_pin.sym} 1520 -550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1520 -580 0 1 {name=l54 lab=VSS}
+T {2u and 1u, drives the replica switch MPE1} 1560 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPE0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -131,6 +135,7 @@ C {lab_pin.sym} 300 -170 0 1 {name=l64 lab=RMID}
 C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=RRB w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -110 0 1 {name=l65 lab=RMID}
 C {lab_pin.sym} 300 -50 0 1 {name=l66 lab=RSRC}
+T {2 x 1u/77u, the PG unit degeneration, so the replica copies MP0} 340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MPR l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
@@ -157,3 +162,4 @@ C {lab_pin.sym} 720 190 0 1 {name=l77 lab=SINK}
 C {lab_pin.sym} 680 220 0 0 {name=l78 lab=SHDN_N}
 C {lab_pin.sym} 720 250 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 720 220 0 1 {name=l80 lab=VSS}
+T {1u/0.45u switches, RLIM sets the current} 760 160 0 0 0.2 0.2 {}

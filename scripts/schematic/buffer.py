@@ -14,13 +14,13 @@ s = Sheet("buffer")
 s.ports(["VDD", "VSS", "VTAP", "VREF", "FB", "FBIN", "PG", "PC", "SHDN"])
 
 s.text(-400, -600, "BIAS")
-s.string("RPTAIL", -120, -200, "1u", "154u", "VDD", "SPTAIL", 2)
+s.string("RPTAIL", -120, -200, "1u", "154u", "VDD", "SPTAIL", 2, note="2 x 1u/154u, half-unit degeneration")
 s.mos("pmos", "MPTAIL", 0, 0, "4u", "2u", "TAIL", "PG", "SPTAIL", "VDD",
       note="half PG unit, 5 uA tail")
-s.string("RPLOAD", 480, -200, "1u", "154u", "VDD", "SPLOAD", 2)
+s.string("RPLOAD", 480, -200, "1u", "154u", "VDD", "SPLOAD", 2, note="as RPTAIL")
 s.mos("pmos", "MPLOAD", 600, 0, "4u", "2u", "GATE", "PG", "SPLOAD", "VDD",
       note="half PG unit, no cascode to keep GATE headroom at 3.0 V")
-s.string("RPSINK", 1080, -200, "1u", "308u", "VDD", "SPSINK", 2)
+s.string("RPSINK", 1080, -200, "1u", "308u", "VDD", "SPSINK", 2, note="2 x 1u/308u, quarter-unit degeneration")
 s.mos("pmos", "MPSINK", 1200, 0, "2u", "2u", "SINKBIAS", "PG", "SPSINK", "VDD",
       note="quarter PG unit, sink bias")
 s.mos("nmos", "MNSINKB", 1200, 400, P["bias_w"], P["bias_l"], "SINKBIAS", "SINKBIAS", "VSS", "VSS",
@@ -35,9 +35,10 @@ s.mos("pmos", "MINM[3:0]", 600, 1000, P["pair_w"], P["pair_l"], "MIRROR", "FBIN"
 s.text(-400, 1200, "FIRST STAGE LOAD")
 s.mos("nmos", "MLOADO", 0, 1400, P["load_w"], P["load_l"], "STAGE1", "MIRROR", "SLOADO", "VSS",
       note="8u/16u with 80 kOhm for low offset and flicker")
-s.string("RLOADO", -100, 1550, "1u", "154u", "SLOADO", "VSS", P["load_seg"])
-s.mos("nmos", "MLOADD", 600, 1400, P["load_w"], P["load_l"], "MIRROR", "MIRROR", "SLOADD", "VSS")
-s.string("RLOADD", 500, 1550, "1u", "154u", "SLOADD", "VSS", P["load_seg"])
+s.string("RLOADO", -100, 1550, "1u", "154u", "SLOADO", "VSS", P["load_seg"], note="2 x 1u/154u, 80 kOhm")
+s.mos("nmos", "MLOADD", 600, 1400, P["load_w"], P["load_l"], "MIRROR", "MIRROR", "SLOADD", "VSS",
+      note="matches MLOADO")
+s.string("RLOADD", 500, 1550, "1u", "154u", "SLOADD", "VSS", P["load_seg"], note="as RLOADO")
 
 s.text(-400, 1800, "SECOND STAGE")
 s.mos("nmos", f"MCS[{P['cs_n'] - 1}:0]", 0, 2000, P["cs_w"], P["cs_l"], "GATE", "STAGE1", "VSS", "VSS",
@@ -54,7 +55,7 @@ s.mos("nmos", f"MSINK[{P['sink_n'] - 1}:0]", 600, 2500, P["bias_w"], P["bias_l"]
 s.text(-400, 2800, "FEEDBACK DIVIDER")
 s.string("RF", 0, 3000, "1u", P["unit_l"], "VREF", "FB", P["rf_n"],
          note="5.5 kOhm units, gain 1 + 3/20 = 1.200 V over the 1.044 V zero-TC tap. The RG unit count sets the gain.")
-s.string("RG", 0, 3200, "1u", P["unit_l"], "FB", "VSS", P["rg_n"])
+s.string("RG", 0, 3200, "1u", P["unit_l"], "FB", "VSS", P["rg_n"], note="20 of the same 5.5 kOhm units")
 
 s.text(-400, 3400, "SHUTDOWN")
 s.mos("nmos", "MSDREF", 0, 3600, "10u", "0.45u", "VREF", "SHDN", "VSS", "VSS", note="10u/0.45u, pulls VREF to VSS")

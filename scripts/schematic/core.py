@@ -72,12 +72,15 @@ def core():
 
     # CASCODE BIAS
     pg_unit(sh, "SB", 1300, -900, "SB", 1, half=True)
+    sh.text(1340, -940, "2 x 1u/154u, 80 kOhm, half-unit degeneration")
     sh.mos("pmos", "MPB", 1300, -700, "4u", "2u", "NB", "PG", "SB", "VDD")
     sh.text(1360, -720, "half PG unit, 5 uA")
     sh.mos("nmos", "MNB", 1300, -400, "8u", "4u", "NB", "NB", "VSS", "VSS")
     sh.mos("nmos", "MNC", 1600, -400, "8u", "4u", "PC", "NB", "VSS", "VSS")
+    sh.text(1640, -440, "copy of MNB, sinks the PC stack")
     sh.text(1360, -380, "8u/4u NMOS mirror, 1:1, low Vdsat keeps PC sink saturated hot")
     pg_unit(sh, "SC", 1600, -900, "SC", 1, half=True)
+    sh.text(1640, -940, "2 x 1u/154u, same as SB")
     sh.mos("pmos", "MPC", 1600, -700, PC_W, PC_L, "PC", "PC", "SC", "VDD")
     sh.text(1660, -720, f"{PC_W}/{PC_L}, sets mirror Vds about 0.5 V")
 

@@ -75,7 +75,7 @@ legs = [("MNQ4[2:0]", "1u", "ND4"), ("MNQ3", "1.5u", "ND3"), ("MNQ2", "0.75u", "
 for bit, (name, w, drain) in zip((4, 3, 2, 1, 0), legs):
     x = 900 + 300 * (4 - bit)
     mos("nmos", x, 1150, name, w, "8u", 1, drain, "DG", "VSS", "VSS",
-        "MSB, 3 units" if bit == 4 else None)
+        "MSB, 3 units" if bit == 4 else f"bit {bit}, {w} wide for its binary weight")
     mos("nmos", x, 1300, f"MNS{bit}", "1u", "0.5u", 1, f"ND{bit}", f"ITRIM{bit}", "NC", "VSS")
 mos("nmos", 2400, 1150, "MNQ0B", "0.375u", "8u", 1, "ND0", "DG", "NQ0", "VSS",
     "series pair, 16u exceeds the 10u model range")
@@ -85,16 +85,16 @@ mos("pmos", 0, 700, "MPD", "16u", "8u", 4, "XD", "X", "VDD", "VDD", "128 um2 for
 mos("pmos", 0, 850, "MPDC", "16u", "1u", 4, "X", "PG", "XD", "VDD",
     "cascodes on PG, which sits 1.65 V below VDD")
 mos("pmos", 600, 700, "MPO", "16u", "8u", 4, "XO", "X", "VDD", "VDD", "1:1 with MPD")
-mos("pmos", 600, 850, "MPOC", "16u", "1u", 4, "IPTRT", "PG", "XO", "VDD")
+mos("pmos", 600, 850, "MPOC", "16u", "1u", 4, "IPTRT", "PG", "XO", "VDD", "as MPDC")
 
 # SHUTDOWN
 text(1500, 650, "SHUTDOWN", 0.4)
 mos("pmos", 1500, 750, "MPIV", "1u", "0.5u", 1, "SHDNB", "SHDN", "VDD", "VDD", "small, static")
-mos("nmos", 1500, 900, "MNIV", "1u", "0.5u", 1, "SHDNB", "SHDN", "VSS", "VSS")
+mos("nmos", 1500, 900, "MNIV", "1u", "0.5u", 1, "SHDNB", "SHDN", "VSS", "VSS", "SHDN inverter")
 mos("nmos", 1800, 900, "MNSF", "1u", "0.5u", 1, "FG", "SHDN", "VSS", "VSS",
     "follower off, VTAP can stay up")
-mos("nmos", 2100, 900, "MNSG", "1u", "0.5u", 1, "DG", "SHDN", "VSS", "VSS")
-mos("nmos", 2400, 900, "MNSB", "1u", "0.5u", 1, "NB", "SHDN", "VSS", "VSS")
+mos("nmos", 2100, 900, "MNSG", "1u", "0.5u", 1, "DG", "SHDN", "VSS", "VSS", "1u/0.5u pull-down, off in operation")
+mos("nmos", 2400, 900, "MNSB", "1u", "0.5u", 1, "NB", "SHDN", "VSS", "VSS", "same as MNSG")
 mos("pmos", 2100, 750, "MPSX", "1u", "0.5u", 1, "X", "SHDNB", "VDD", "VDD", "output mirror off")
 
 s.write()

@@ -13,6 +13,7 @@ def startup():
     # SHUTDOWN
     sh.mos("pmos", "MPI0", 0, -700, "2u", "0.45u", "SHDN_N", "SHDN", "VDD", "VDD")
     sh.mos("nmos", "MNI0", 0, -580, "1u", "0.45u", "SHDN_N", "SHDN", "VSS", "VSS")
+    sh.text(60, -620, "SHDN inverter, 2u and 1u at 0.45u, static so no bias current")
     sh.mos("pmos", "MPOFF", 300, -700, "2u", "0.45u", "PG", "SHDN_N", "VDD", "VDD")
     sh.text(360, -720, "holds PG at VDD in shutdown")
 
@@ -27,13 +28,16 @@ def startup():
     sh.text(960, -480, "clears SENSE in shutdown")
     sh.mos("pmos", "MPH0", 300, -500, "4u", "4u", "HYST", "PG", "VDD", "VDD")
     sh.mos("pmos", "MPH1", 300, -380, "1u", "0.45u", "SENSE", "FIRE", "HYST", "VDD")
+    sh.text(360, -400, "1u/0.45u switch, carries only the hysteresis copy")
     sh.text(360, -520, "adds four sense copies once released, so SENSE snaps instead of resting at the inverter threshold at low supply")
     sh.cap("CS", 900, -300, "25u", "25u", "SENSE", "VSS")
     sh.text(940, -280, "about 1 pF on SENSE")
     sh.mos("pmos", "MPI1", 1200, -700, "1u", "0.45u", "FIRE", "SENSE", "VDD", "VDD")
     sh.mos("nmos", "MNI1", 1200, -580, "1u", "0.45u", "FIRE", "SENSE", "VSS", "VSS")
+    sh.text(1260, -620, "1u/0.45u, light load on SENSE")
     sh.mos("pmos", "MPI2", 1500, -700, "2u", "0.45u", "FIRE_N", "FIRE", "VDD", "VDD")
     sh.mos("nmos", "MNI2", 1500, -580, "1u", "0.45u", "FIRE_N", "FIRE", "VSS", "VSS")
+    sh.text(1560, -620, "2u and 1u, drives the replica switch MPE1")
 
     # SWITCHED PG REPLICA
     sh.mos("pmos", "MPE0", 0, -200, "4u", "0.45u", "RTOP0", "SHDN", "VDD", "VDD")
@@ -41,6 +45,7 @@ def startup():
     sh.text(60, -100, "two series switches, either one opens the replica")
     sh.res("RRA", 300, -200, "1u", "77u", "RTOP", "RMID")
     sh.res("RRB", 300, -80, "1u", "77u", "RMID", "RSRC")
+    sh.text(340, -160, "2 x 1u/77u, the PG unit degeneration, so the replica copies MP0")
     sh.mos("pmos", "MPR", 300, 100, "8u", "2u", "PG", "PG", "RSRC", "VDD", ng=2)
     sh.text(360, 80, "PG unit replica, diode connected")
 
@@ -49,6 +54,7 @@ def startup():
     sh.text(740, -140, f"{N_LIMIT} x 20 kOhm, about half a unit into the replica")
     sh.mos("nmos", "MNE0", 700, 100, "1u", "0.45u", "KNEE", "FIRE", "SINK", "VSS")
     sh.mos("nmos", "MNE1", 700, 220, "1u", "0.45u", "SINK", "SHDN_N", "VSS", "VSS")
+    sh.text(760, 160, "1u/0.45u switches, RLIM sets the current")
     sh.write()
 
 

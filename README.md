@@ -1,6 +1,6 @@
 # SUMTRA
 
-SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT, about 19) before it reaches the error amplifier, so the amplifier's offset and flicker noise reach VREF divided by that gain. A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
+SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT) before it reaches the error amplifier, so the amplifier's offset and flicker noise reach VREF divided by that gain. A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
 
 ```
                  VDD
@@ -16,11 +16,11 @@ SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13
    +-------------------------------------------------------------------+
 ```
 
-Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. The zero-TC tap sits at 1.044 V, and the buffer gain of 1 + 3/20 brings it to 1.200 V.
+Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. The zero-TC tap sits at 1.044 V at code 16, and the buffer gain of 1 + 3/20 brings it to 1.200 V. That tap voltage, and G = 18.8, come from a block testbench of the core schematic at tt with its loop closed by an ideal amplifier, run while the core was sized and not kept in the repository.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each was made by `signoff sim signoff/sumtra.toml BENCH --corner CORNER` on the bench named, or by `make vref-temp` for the temperature table. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+All figures are from the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each was made by `signoff sim signoff/sumtra.toml BENCH --corner CORNER` on the bench named (with `--samples 30` for the mismatch rows), or by `make vref-temp` for the temperature table. The CI run of `signoff run signoff/sumtra.toml` on a clean clone gave the same figures. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ All figures are from the schematic with estimated wire loads, at trim code 16 un
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
 | Shutdown current (stretch) | at most 100 nA | 1.5 nA | | 11.8 nA | shdn |
 
-The npn figures behind the drift budget come from `make vbe` (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
+The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
 VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
