@@ -54,6 +54,11 @@ Top level and benches
   .dc sweep, which starts from the neighbouring solution, and refuses any
   point outside the VREF window.
 
+- **Planted fault went stale.** Adding reasons beside the start-up devices
+  moved the context of the planted patch, so it no longer applied and the
+  CI run failed its fault check. The patch was made again against the new
+  files, and a test now checks that every planted patch applies.
+
 Error amplifier
 ---------------
 
