@@ -88,4 +88,4 @@ and the tests run with
 
     make test
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 16 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches, and its `signoff run` ended with SIGNOFF OPEN: every failed item stands in `signoff/pending`.
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 15 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches, and its `signoff run` ended with SIGNOFF OPEN: every failed item stands in `signoff/pending`.
