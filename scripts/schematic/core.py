@@ -98,11 +98,15 @@ def core():
             out = "VTAP" if level == 4 else f"SEL{level}_{j}"
             y = -200 + 140 * j
             x = 2000 + 300 * level
-            sh.mos("nmos", f"MS{level}_{j}L", x, y, "1u", "0.45u", out, f"TRIM{level}_N", nodes[2 * j], "VSS")
-            sh.mos("nmos", f"MS{level}_{j}H", x, y + 70, "1u", "0.45u", out, f"TRIM{level}", nodes[2 * j + 1], "VSS")
+            low, high = nodes[2 * j], nodes[2 * j + 1]
+            sh.mos("nmos", f"MS{level}_{j}L", x, y, "1u", "0.45u", out, f"TRIM{level}_N", low, "VSS")
+            sh.mos("pmos", f"MSP{level}_{j}L", x + 120, y, "2u", "0.45u", out, f"TRIM{level}", low, "VDD")
+            sh.mos("nmos", f"MS{level}_{j}H", x, y + 70, "1u", "0.45u", out, f"TRIM{level}", high, "VSS")
+            sh.mos("pmos", f"MSP{level}_{j}H", x + 120, y + 70, "2u", "0.45u", out, f"TRIM{level}_N", high, "VDD")
             parents.append(out)
         nodes = parents
-    sh.text(2000, -260, "pass pairs 1u/0.45u, gates only on VTAP so no DC in any switch")
+    sh.text(2000, -260, "transmission gates, NMOS 1u/0.45u and PMOS 2u/0.45u, gates only on VTAP so no DC in any switch")
+    sh.text(2000, -230, "The PMOS half carries the taps near 1.1 V while VDD is below about 2 V, where the NMOS half alone is off.")
     sh.write()
 
 
