@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics netlist test signoff vref-temp vbe clean
+.PHONY: all schematics netlist test signoff vref-temp vbe clean ramps crossings
 
 all: netlist
 
@@ -36,3 +36,23 @@ vbe: netlist
 
 signoff: netlist
 	signoff run signoff/sumtra.toml
+
+# SLOW RAMPS AND CROSSINGS
+# Too long for CI. Each writes its signoff sim output to build/ for doc/crossings.rst.
+CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_low ff_cold_high tt_wcs tt_bcs ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt settle psrr
+
+ramps: netlist
+	@mkdir -p build/ramps
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/sumtra.toml startup --corner $$corner --samples 0 --at ramp=100m --at vdd=3.0,3.6 \
+	    > build/ramps/$$corner.log 2>&1; grep '^startup' build/ramps/$$corner.log; done
+	! grep -l 'gave no value' build/ramps/*.log
+
+crossings: netlist
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$corner.$$bench.log 2>&1; grep "^$$bench " build/crossings/$$corner.$$bench.log; done; done
+	! grep -l 'gave no value' build/crossings/*.log

@@ -1,23 +1,43 @@
-SUMTRA start-up on a 1 ms supply ramp
+SUMTRA start-up on a supply ramp from 0 V
 .include spice/sumtra.spice
 .include benches/fixture.spice
 .include benches/loads.spice
 
-vdd VDD 0 pwl(0 0 1m {vdd})
+.param ramp=1m
+.csparam ramp={ramp}
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
-.option method=gear reltol=1e-4
+* The largest step is a thousandth of the ramp, kept within 0.1 to 10 us, so a
+* fast ramp is resolved and a slow one does not take millions of steps. The
+* start-up logic moves on nanoamperes below 1.5 V, where the default abstol let
+* the npn card stop the solver at ff_hot.
+.option method=gear reltol=1e-4 abstol=1e-15
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
-tran 1u 3m
+let stop = ramp + 2m
+let step = ramp / 1000
+if step gt 10u
+  let step = 10u
+end
+if step lt 0.1u
+  let step = 0.1u
+end
+tran $&step $&stop 0 $&step
 let final = v(vref)[length(v(vref)) - 1]
 let outside = abs(v(vref) - final) gt (5e-3 * final)
 let settle_ms = vecmax(time * outside) * 1e3
+let late = vecmax(time * outside) - ramp
+if late lt 0
+  let late = 0
+end
+let late_ms = late * 1e3
 let vce_q1 = vecmax(v(xdut.a))
 let vce_q2 = vecmax(v(xdut.b) - v(xdut.xopen.xcore.e2))
 let vce_max = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
 echo "vref_v = $&final"
 echo "settle_ms = $&settle_ms"
+echo "late_ms = $&late_ms"
 echo "vce_max_v = $&vce_max"
 .endc
 .end

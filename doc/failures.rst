@@ -25,6 +25,24 @@ Core and start-up
   near zero current. Every npn carries selft=0, since a unit dissipates well
   under 1 uW.
 
+- **Slow supply ramps stopped the solver.** On 10 ms and 100 ms ramps the
+  transient stopped with "timestep too small" near VDD 0.6 to 1.1 V, naming
+  a Q1 unit. The start-up acted while every tap switch and logic gate was
+  below threshold. Transmission gates in the tap tree alone did not clear
+  it. A supply detector (one PMOS diode and two stacked NMOS thresholds) now
+  holds PG at VDD and the sink off until VDD passes about |Vtp| + 2 Vtn.
+- **Detector released with a creeping edge.** At ff_hot and ss_cold on a
+  10 ms ramp to 3.6 V the detector output fell over hundreds of
+  microseconds, RUN crept up with it, and the solver stopped as the sink
+  and MPOFF fought over PG. A tighter abstol and trapezoidal integration
+  each cleared one case and broke another. MNVH now latches the detector
+  once RUN rises, so RUN snaps.
+- **Detector undefined below every threshold.** With two PMOS diodes and one
+  NMOS threshold the detector output sat near VSS while VDD was under
+  0.5 V at ff_hot, because the NMOS out-leaked the weak pull-up, so RUN rose
+  and the sink pulled PG down at VDD 0.4 V. One PMOS diode and two stacked
+  NMOS thresholds keep the pull-up ahead in subthreshold.
+
 Top level and benches
 ---------------------
 
