@@ -114,159 +114,193 @@ C {lab_pin.sym} 1480 -580 0 0 {name=l52 lab=FIRE}
 C {lab_pin.sym} 1520 -550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1520 -580 0 1 {name=l54 lab=VSS}
 T {2u and 1u, drives the replica switch MPE1} 1560 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPV1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPV1 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 430 0 1 {name=l55 lab=V2}
 C {lab_pin.sym} -20 400 0 0 {name=l56 lab=V2}
 C {lab_pin.sym} 20 370 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 20 400 0 1 {name=l58 lab=VDD}
-T {PMOS diode, V2 follows VDD less one |Vtp|} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MNV0A l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MNV0 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 610 0 1 {name=l59 lab=V2}
-C {lab_pin.sym} -20 640 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} 20 670 0 1 {name=l61 lab=V2MID}
+C {lab_pin.sym} -20 640 0 0 {name=l60 lab=V2}
+C {lab_pin.sym} 20 670 0 1 {name=l61 lab=V2LOW}
 C {lab_pin.sym} 20 640 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MNV0B l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 730 0 1 {name=l63 lab=V2MID}
-C {lab_pin.sym} -20 760 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} 20 790 0 1 {name=l65 lab=V2LOW}
-C {lab_pin.sym} 20 760 0 1 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MNVS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 850 0 1 {name=l67 lab=V2LOW}
-C {lab_pin.sym} -20 880 0 0 {name=l68 lab=SHDN_N}
-C {lab_pin.sym} 20 910 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 20 880 0 1 {name=l70 lab=VSS}
-T {two 0.5u/100u in series, under 1.5 uA at 3.6 V} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 640 0 0 {name=MNV1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 20 850 0 1 {name=l63 lab=V2LOW}
+C {lab_pin.sym} -20 880 0 0 {name=l64 lab=SHDN_N}
+C {lab_pin.sym} 20 910 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 20 880 0 1 {name=l66 lab=VSS}
+T {PMOS and NMOS diodes in series, 0.5u/50u each, about 0.5 uA at 3.6 V} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 640 0 0 {name=MNV1 l=50u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 610 0 1 {name=l71 lab=LOWSUP}
-C {lab_pin.sym} 280 640 0 0 {name=l72 lab=V2}
-C {lab_pin.sym} 320 670 0 1 {name=l73 lab=NV1}
-C {lab_pin.sym} 320 640 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 760 0 0 {name=MNV2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 320 730 0 1 {name=l75 lab=NV1}
-C {lab_pin.sym} 280 760 0 0 {name=l76 lab=NV1}
-C {lab_pin.sym} 320 790 0 1 {name=l77 lab=NV2}
-C {lab_pin.sym} 320 760 0 1 {name=l78 lab=VSS}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 320 610 0 1 {name=l67 lab=LOWSUP}
+C {lab_pin.sym} 280 640 0 0 {name=l68 lab=V2}
+C {lab_pin.sym} 320 670 0 1 {name=l69 lab=NV2}
+C {lab_pin.sym} 320 640 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 880 0 0 {name=MNVS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 320 850 0 1 {name=l79 lab=NV2}
-C {lab_pin.sym} 280 880 0 0 {name=l80 lab=SHDN_N}
-C {lab_pin.sym} 320 910 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 320 880 0 1 {name=l82 lab=VSS}
-T {2u/1u pair needs two Vtn on V2, so LOWSUP falls past |Vtp| + 2 Vtn (2.1 V tt, 1.6 V ff_hot, 2.4 V ss_cold)} 360 620 0 0 0.2 0.2 {}
-T {The diode-connected MNV2 also starves this side in subthreshold, so LOWSUP stays high while VDD is below every threshold.} 360 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 850 0 1 {name=l71 lab=NV2}
+C {lab_pin.sym} 280 880 0 0 {name=l72 lab=SHDN_N}
+C {lab_pin.sym} 320 910 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 320 880 0 1 {name=l74 lab=VSS}
+T {copies the diode chain eight times against MPV3, so LOWSUP falls past about |Vtp| + 1.7 Vtn (1.7 V tt, 1.2 V ff_hot, 2.0 V ss_cold)} 360 620 0 0 0.2 0.2 {}
+T {Below every threshold the copy needs |Vtp| + Vtn and the pull-up only |Vtp|, so LOWSUP stays high however weak both are.} 360 740 0 0 0.2 0.2 {}
 T {MNVS0 and MNVS1 cut both branches in shutdown} 360 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 760 0 0 {name=MNVH l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 620 730 0 1 {name=l83 lab=LOWSUP}
-C {lab_pin.sym} 580 760 0 0 {name=l84 lab=RUN}
-C {lab_pin.sym} 620 790 0 1 {name=l85 lab=NV2}
-C {lab_pin.sym} 620 760 0 1 {name=l86 lab=VSS}
-T {latches LOWSUP low once RUN rises, so RUN snaps instead of creeping up with a slow ramp, which stopped the solver} 660 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MPV3 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 320 430 0 1 {name=l87 lab=LOWSUP}
-C {lab_pin.sym} 280 400 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 320 370 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 320 400 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 320 430 0 1 {name=l75 lab=LOWSUP}
+C {lab_pin.sym} 280 400 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 320 370 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 320 400 0 1 {name=l78 lab=VDD}
 T {weak pull-up, under 1 uA} 360 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MNSL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 610 0 1 {name=l91 lab=SENSE}
-C {lab_pin.sym} 580 640 0 0 {name=l92 lab=LOWSUP}
-C {lab_pin.sym} 620 670 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 620 640 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 620 610 0 1 {name=l79 lab=SENSE}
+C {lab_pin.sym} 580 640 0 0 {name=l80 lab=LOWB}
+C {lab_pin.sym} 620 670 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 620 640 0 1 {name=l82 lab=VSS}
 T {keeps the kick armed while the supply is low} 660 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MPT0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 620 1030 0 1 {name=l83 lab=TP}
+C {lab_pin.sym} 580 1000 0 0 {name=l84 lab=LOWSUP}
+C {lab_pin.sym} 620 970 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 620 1000 0 1 {name=l86 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1120 0 0 {name=MPT1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 620 1150 0 1 {name=l87 lab=SUPOK}
+C {lab_pin.sym} 580 1120 0 0 {name=l88 lab=LOWSUP}
+C {lab_pin.sym} 620 1090 0 1 {name=l89 lab=TP}
+C {lab_pin.sym} 620 1120 0 1 {name=l90 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1240 0 0 {name=MNT1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 620 1210 0 1 {name=l91 lab=SUPOK}
+C {lab_pin.sym} 580 1240 0 0 {name=l92 lab=LOWSUP}
+C {lab_pin.sym} 620 1270 0 1 {name=l93 lab=TN}
+C {lab_pin.sym} 620 1240 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1360 0 0 {name=MNT0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 620 1330 0 1 {name=l95 lab=TN}
+C {lab_pin.sym} 580 1360 0 0 {name=l96 lab=LOWSUP}
+C {lab_pin.sym} 620 1390 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 620 1360 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1120 0 0 {name=MPT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 920 1150 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 880 1120 0 0 {name=l100 lab=SUPOK}
+C {lab_pin.sym} 920 1090 0 1 {name=l101 lab=TP}
+C {lab_pin.sym} 920 1120 0 1 {name=l102 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1240 0 0 {name=MNT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 920 1210 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 880 1240 0 0 {name=l104 lab=SUPOK}
+C {lab_pin.sym} 920 1270 0 1 {name=l105 lab=TN}
+C {lab_pin.sym} 920 1240 0 1 {name=l106 lab=VSS}
+T {Schmitt inverter on LOWSUP, so RUN snaps instead of creeping up with a slow ramp, which stopped the solver as MPOFF and the sink fought over PG} 660 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPT3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 1030 0 1 {name=l107 lab=LOWB}
+C {lab_pin.sym} 1180 1000 0 0 {name=l108 lab=SUPOK}
+C {lab_pin.sym} 1220 970 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 1 {name=l110 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1120 0 0 {name=MNT3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1220 1090 0 1 {name=l111 lab=LOWB}
+C {lab_pin.sym} 1180 1120 0 0 {name=l112 lab=SUPOK}
+C {lab_pin.sym} 1220 1150 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1220 1120 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPN0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 430 0 1 {name=l95 lab=RUNP}
-C {lab_pin.sym} 880 400 0 0 {name=l96 lab=SHDN}
-C {lab_pin.sym} 920 370 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 920 400 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 920 430 0 1 {name=l115 lab=RUNP}
+C {lab_pin.sym} 880 400 0 0 {name=l116 lab=SHDN}
+C {lab_pin.sym} 920 370 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 920 400 0 1 {name=l118 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 520 0 0 {name=MPN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 550 0 1 {name=l99 lab=RUN}
-C {lab_pin.sym} 880 520 0 0 {name=l100 lab=LOWSUP}
-C {lab_pin.sym} 920 490 0 1 {name=l101 lab=RUNP}
-C {lab_pin.sym} 920 520 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 920 550 0 1 {name=l119 lab=RUN}
+C {lab_pin.sym} 880 520 0 0 {name=l120 lab=LOWB}
+C {lab_pin.sym} 920 490 0 1 {name=l121 lab=RUNP}
+C {lab_pin.sym} 920 520 0 1 {name=l122 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MNN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 610 0 1 {name=l103 lab=RUN}
-C {lab_pin.sym} 880 640 0 0 {name=l104 lab=SHDN}
-C {lab_pin.sym} 920 670 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 920 640 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 920 610 0 1 {name=l123 lab=RUN}
+C {lab_pin.sym} 880 640 0 0 {name=l124 lab=SHDN}
+C {lab_pin.sym} 920 670 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 920 640 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MNN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 610 0 1 {name=l107 lab=RUN}
-C {lab_pin.sym} 1180 640 0 0 {name=l108 lab=LOWSUP}
-C {lab_pin.sym} 1220 670 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 1220 640 0 1 {name=l110 lab=VSS}
-T {RUN is SHDN nor LOWSUP. Below the threshold PG is held at VDD, so the core, its tap switches and the error amplifier wake together once every switch can conduct.} 960 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 610 0 1 {name=l127 lab=RUN}
+C {lab_pin.sym} 1180 640 0 0 {name=l128 lab=LOWB}
+C {lab_pin.sym} 1220 670 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 1220 640 0 1 {name=l130 lab=VSS}
+T {RUN is SHDN nor LOWB. Below the threshold PG is held at VDD, so the core, its tap switches and the error amplifier wake together once every switch can conduct.} 960 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPE0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 -170 0 1 {name=l111 lab=RTOP0}
-C {lab_pin.sym} -20 -200 0 0 {name=l112 lab=SHDN}
-C {lab_pin.sym} 20 -230 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 20 -200 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 20 -170 0 1 {name=l131 lab=RTOP0}
+C {lab_pin.sym} -20 -200 0 0 {name=l132 lab=SHDN}
+C {lab_pin.sym} 20 -230 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l134 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MPE1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 -50 0 1 {name=l115 lab=RTOP}
-C {lab_pin.sym} -20 -80 0 0 {name=l116 lab=FIRE_N}
-C {lab_pin.sym} 20 -110 0 1 {name=l117 lab=RTOP0}
-C {lab_pin.sym} 20 -80 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 20 -50 0 1 {name=l135 lab=RTOP}
+C {lab_pin.sym} -20 -80 0 0 {name=l136 lab=FIRE_N}
+C {lab_pin.sym} 20 -110 0 1 {name=l137 lab=RTOP0}
+C {lab_pin.sym} 20 -80 0 1 {name=l138 lab=VDD}
 T {two series switches, either one opens the replica} 60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RRA w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -230 0 1 {name=l119 lab=RTOP}
-C {lab_pin.sym} 300 -170 0 1 {name=l120 lab=RMID}
+C {lab_pin.sym} 300 -230 0 1 {name=l139 lab=RTOP}
+C {lab_pin.sym} 300 -170 0 1 {name=l140 lab=RMID}
 C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=RRB w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -110 0 1 {name=l121 lab=RMID}
-C {lab_pin.sym} 300 -50 0 1 {name=l122 lab=RSRC}
+C {lab_pin.sym} 300 -110 0 1 {name=l141 lab=RMID}
+C {lab_pin.sym} 300 -50 0 1 {name=l142 lab=RSRC}
 T {2 x 1u/77u, the PG unit degeneration, so the replica copies MP0} 340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MPR l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 320 130 0 1 {name=l123 lab=PG}
-C {lab_pin.sym} 280 100 0 0 {name=l124 lab=PG}
-C {lab_pin.sym} 320 70 0 1 {name=l125 lab=RSRC}
-C {lab_pin.sym} 320 100 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 320 130 0 1 {name=l143 lab=PG}
+C {lab_pin.sym} 280 100 0 0 {name=l144 lab=PG}
+C {lab_pin.sym} 320 70 0 1 {name=l145 lab=RSRC}
+C {lab_pin.sym} 320 100 0 1 {name=l146 lab=VDD}
 T {PG unit replica, diode connected} 360 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RLIM[19:0] w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -130 0 1 {name=l127 lab=PG,LIM[19:1]}
-C {lab_pin.sym} 700 -70 0 1 {name=l128 lab=LIM[19:1],KNEE}
+C {lab_pin.sym} 700 -130 0 1 {name=l147 lab=PG,LIM[19:1]}
+C {lab_pin.sym} 700 -70 0 1 {name=l148 lab=LIM[19:1],KNEE}
 T {20 x 20 kOhm, about half a unit into the replica} 740 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MNE0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 70 0 1 {name=l129 lab=KNEE}
-C {lab_pin.sym} 680 100 0 0 {name=l130 lab=FIRE}
-C {lab_pin.sym} 720 130 0 1 {name=l131 lab=SINK}
-C {lab_pin.sym} 720 100 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 720 70 0 1 {name=l149 lab=KNEE}
+C {lab_pin.sym} 680 100 0 0 {name=l150 lab=FIRE}
+C {lab_pin.sym} 720 130 0 1 {name=l151 lab=SINK}
+C {lab_pin.sym} 720 100 0 1 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 220 0 0 {name=MNE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 190 0 1 {name=l133 lab=SINK}
-C {lab_pin.sym} 680 220 0 0 {name=l134 lab=RUN}
-C {lab_pin.sym} 720 250 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 720 220 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 720 190 0 1 {name=l153 lab=SINK}
+C {lab_pin.sym} 680 220 0 0 {name=l154 lab=RUN}
+C {lab_pin.sym} 720 250 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 720 220 0 1 {name=l156 lab=VSS}
 T {1u/0.45u switches, RLIM sets the current} 760 160 0 0 0.2 0.2 {}
