@@ -1,20 +1,21 @@
 * TOP LEVEL
 * The core, buffer and V-to-I loops close here, so a testbench can open any
-* one of them on sumtra_open.
+* one of them on sumtra_open. PGOUT is the error amplifier's output and PG the
+* gate line to every other block.
 .subckt sumtra VDD VSS VREF IPTAT IPTRT SHDN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4
 xopen VDD VSS VREF IPTAT IPTRT SHDN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 B B A A FB FB SENSE SENSE sumtra_open
++ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 B B A A FB FB SENSE SENSE PG PG sumtra_open
 .ends sumtra
 
 .subckt sumtra_open VDD VSS VREF IPTAT IPTRT SHDN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4
-+ B INP A INM FB FBIN SENSE SENSEIN
++ B INP A INM FB FBIN SENSE SENSEIN PGOUT PG
 
 * BLOCKS
 xstartup VDD VSS PG SHDN startup
 xcore VDD VSS PG PC T A B VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 core
-xerramp VDD VSS INP INM PG PC erramp
+xerramp VDD VSS INP INM PGOUT PC erramp
 xbuffer VDD VSS VTAP VREF FB FBIN PG PC SHDN buffer
 xptrt VDD VSS PG VTAP IPTAT IPTRT SENSE SENSEIN ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 SHDN ptrt
 
