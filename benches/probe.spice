@@ -32,7 +32,8 @@ if op_ok
   let points = length(loop)
   let above = mag(loop) gt 1
   let crossings = mean(abs(above[1, points - 1] - above[0, points - 2])) * (points - 1)
-  let negative = real(loop[0]) gt 0
+  let first_real = real(loop[0])
+  let negative = first_real gt 0
   echo "dc_gain_db = $&dc_gain_db"
   echo "crossings = $&crossings"
 
@@ -46,7 +47,7 @@ if op_ok
     echo "ugf_hz = $&ugf_hz"
     echo "pm_deg = $&pm_deg"
   else
-    echo "No lone crossover of a negative feedback loop, so no margin is printed"
+    echo "No margin is printed: $&crossings crossovers, real part $&first_real at the first point"
   end
 end
 .endc
