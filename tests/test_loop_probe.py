@@ -76,7 +76,7 @@ def test_probe_matches_the_analytic_loop(tmp_path):
         assert phase_deg == pytest.approx(math.degrees(cmath.phase(expected)), abs=0.2), frequency
 
     ugf_hz, pm_deg = analytic_crossover(LOOP)
-    assert figures["dc_gain_db"][-1] == pytest.approx(20 * math.log10(abs(analytic_loop(1.0, **LOOP))), abs=0.05)
+    assert figures["dc_gain_db"][-1] == pytest.approx(20 * math.log10(abs(analytic_loop(1e-3, **LOOP))), abs=0.05)
     assert figures["ugf_hz"][-1] == pytest.approx(ugf_hz, rel=0.01)
     assert figures["pm_deg"][-1] == pytest.approx(pm_deg, abs=0.3)
 
