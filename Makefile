@@ -36,3 +36,11 @@ vbe: netlist
 
 signoff: netlist
 	signoff run signoff/sumtra.toml
+
+# CORE LAYOUT
+# Magic draws the core from layout/core.py; the GDS stays in build/.
+.PHONY: layout-core
+layout-core: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
