@@ -43,4 +43,4 @@ signoff: netlist
 layout-core: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py
+	$(PYTHON) layout/core.py
