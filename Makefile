@@ -39,8 +39,12 @@ signoff: netlist
 
 # CORE LAYOUT
 # Magic draws the core from layout/core.py; the GDS stays in build/.
-.PHONY: layout-core
+.PHONY: layout-core core-picture
 layout-core: build/layout/core.gds
+
+# doc/core_layout.png is generated here and committed
+core-picture: build/layout/core.gds
+	$(PYTHON) layout/core.py --png doc/core_layout.png
 
 build/layout/core.gds: layout/core.py
 	$(PYTHON) layout/core.py
