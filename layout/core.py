@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the bandgap core in Magic and writes build/layout/core.gds."""
 import os
 import struct
 import subprocess
@@ -171,6 +170,9 @@ def jumper(level, points, both=True):
 # drains) runs above it and leaves upwards at the same x. Gates rise on Metal3
 # to the two Metal4 bit lines over the row.
 SWITCH_IN_X = 1.8
+PMOS_WIDTH = 2.0
+PMOS_GATE = PMOS_WIDTH / 2 + 0.22  # gate contact centre above the device centre
+PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
 LEVEL_PITCH = 9.5
@@ -187,7 +189,7 @@ def switch(x, y, nmos_gate, pmos_gate, in_end, out_end):
     wire(3, [(x - 0.465, y + 0.3), (x + 3.235, y + 0.3)], 0.2)
     rect("metal3", x + 1.65, in_end - 0.15, x + 1.95, y - 0.2)
     rect("metal3", x + 1.65, y + 0.2, x + 1.95, out_end + 0.15)
-    for gate_x, gate_y, line in ((x, y + 0.72, nmos_gate), (x + 3.6, y + 1.22, pmos_gate)):
+    for gate_x, gate_y, line in ((x, y + 0.72, nmos_gate), (x + 3.6, y + PMOS_GATE, pmos_gate)):
         via(2, gate_x, gate_y)
         rect("metal3", gate_x - 0.15, gate_y - 0.1, gate_x + 0.15, y + GATE_LINE[line] + 0.15)
         via(3, gate_x, y + GATE_LINE[line])
@@ -196,12 +198,12 @@ def switch(x, y, nmos_gate, pmos_gate, in_end, out_end):
 
 def supply_taps(x, y):
     # gate contacts of the small devices grown to the Metal2 minimum area (M2.d)
-    for gate_x, inner, outer in ((x, 0.575, 1.21), (x + 3.6, 1.075, 1.71)):
+    for gate_x, inner, outer in ((x, 0.575, 1.21), (x + 3.6, PMOS_GATE - 0.145, PMOS_GATE + 0.49)):
         rect("metal2", gate_x - 0.115, y + inner, gate_x + 0.115, y + outer)
         rect("metal2", gate_x - 0.115, y - outer, gate_x + 0.115, y - inner)
     rect("metal1", x - 0.75, y - 2.65, x - 0.35, y - 1.01)
     via(1, x - 0.55, y - 2.45)
-    rect("metal1", x + 4.0, y + 1.51, x + 4.4, y + 2.85)
+    rect("metal1", x + 4.0, y + PMOS_RING, x + 4.4, y + 2.85)
     via(1, x + 4.2, y + 2.65)
 
 
@@ -223,8 +225,8 @@ def inverter(x, y):
     rect("metal3", x - 0.15, y + 0.62, x + 0.15, y + GATE_LINE["bit"] + 0.15)
     via(3, x, y + GATE_LINE["bit"])
     # PMOS gate from its lower contact, round the supply strap
-    via(2, x + 3.6, y - 1.22)
-    wire(3, [(x + 3.6, y - 1.12), (x + 3.6, y - 1.7), (x + 5.0, y - 1.7), (x + 5.0, y + GATE_LINE["bit"])], 0.3)
+    via(2, x + 3.6, y - PMOS_GATE)
+    wire(3, [(x + 3.6, y - PMOS_GATE + 0.1), (x + 3.6, y - 1.7), (x + 5.0, y - 1.7), (x + 5.0, y + GATE_LINE["bit"])], 0.3)
     via(3, x + 5.0, y + GATE_LINE["bit"])
     supply_taps(x, y)
 
@@ -330,7 +332,7 @@ def main():
     device("half", "rppd", "w 1.0 l 77 bar 0 guard 0")
     device("long", "rppd", "w 1.0 l 154 bar 0 guard 0")
     device("nswitch", "sg13_hv_nmos", "w 1.0 l 0.45 nf 1 guard 1")
-    device("pswitch", "sg13_hv_pmos", "w 2.0 l 0.45 nf 1 guard 1")
+    device("pswitch", "sg13_hv_pmos", f"w {PMOS_WIDTH} l 0.45 nf 1 guard 1")
     device("mirror", "sg13_hv_pmos", "w 4.0 l 2.0 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80")
     device("cascode", "sg13_hv_pmos", "w 4.0 l 1.0 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80")
     device("bias", "sg13_hv_pmos", "w 4.0 l 2.0 nf 1 guard 1")
