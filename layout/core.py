@@ -73,7 +73,7 @@ NPN_WIDTH = {1: 6.7, 8: 19.65}
 ROW_HEIGHT = 7.11
 ACTIVE_ROWS = 20
 HALF_ROW = [1, 8, 8, 1, 1, 8, 8, 1]
-TRACK = {"collector_a": 2.0, "collector_b": 2.8, "emitter_2": 0.35, "vss": -0.45, "base": -2.2}
+TRACK = {"collector_a": 2.0, "collector_b": 3.3, "emitter_2": 0.35, "vss": -0.45, "base": -2.2}
 ARRAY_WIDTH = 2 * NPN_WIDTH[1] + 8 * (NPN_WIDTH[1] + NPN_WIDTH[8])
 SPINE = {"A": -2.0, "VSS": -4.0, "B": ARRAY_WIDTH + 2.0, "E2": ARRAY_WIDTH + 4.0}
 
