@@ -193,14 +193,16 @@ def switch(x, y, nmos_gate, pmos_gate, in_end, out_end):
         via(2, gate_x, gate_y)
         rect("metal3", gate_x - 0.15, gate_y - 0.1, gate_x + 0.15, y + GATE_LINE[line] + 0.15)
         via(3, gate_x, y + GATE_LINE[line])
-    supply_taps(x, y)
+    pair_straps(x, y)
 
 
-def supply_taps(x, y):
-    # gate contacts of the small devices grown to the Metal2 minimum area (M2.d)
+def pair_straps(x, y):
+    # Gate contacts of the small devices are grown to the Metal2 minimum area (M2.d).
     for gate_x, inner, outer in ((x, 0.575, 1.21), (x + 3.6, PMOS_GATE - 0.145, PMOS_GATE + 0.49)):
         rect("metal2", gate_x - 0.115, y + inner, gate_x + 0.115, y + outer)
         rect("metal2", gate_x - 0.115, y - outer, gate_x + 0.115, y - inner)
+
+    # guard rings to the supply rails
     rect("metal1", x - 0.75, y - 2.65, x - 0.35, y - 1.01)
     via(1, x - 0.55, y - 2.45)
     rect("metal1", x + 4.0, y + PMOS_RING, x + 4.4, y + 2.85)
@@ -228,7 +230,7 @@ def inverter(x, y):
     via(2, x + 3.6, y - PMOS_GATE)
     wire(3, [(x + 3.6, y - PMOS_GATE + 0.1), (x + 3.6, y - 1.7), (x + 5.0, y - 1.7), (x + 5.0, y + GATE_LINE["bit"])], 0.3)
     via(3, x + 5.0, y + GATE_LINE["bit"])
-    supply_taps(x, y)
+    pair_straps(x, y)
 
 
 def tap_tree(y0, inputs, inverter_x, lanes):
