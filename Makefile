@@ -56,3 +56,15 @@ crossings: netlist
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	    > build/crossings/$$corner.$$bench.log 2>&1; grep "^$$bench " build/crossings/$$corner.$$bench.log; done; done
 	! grep -l 'gave no value' build/crossings/*.log
+
+# CORE LAYOUT
+# Magic draws the core from layout/core.py; the GDS stays in build/.
+.PHONY: layout-core core-picture
+layout-core: build/layout/core.gds
+
+# doc/core_layout.png is generated here and committed
+core-picture: build/layout/core.gds
+	$(PYTHON) layout/core.py --png doc/core_layout.png
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py
