@@ -9,10 +9,8 @@ vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
 * The largest step is a thousandth of the ramp, kept within 0.1 to 10 us, so a
-* fast ramp is resolved and a slow one does not take millions of steps. The
-* start-up logic moves on nanoamperes below 1.5 V, where the default abstol let
-* the npn card stop the solver at ff_hot.
-.option method=gear reltol=1e-4 abstol=1e-15
+* fast ramp is resolved and a slow one does not take millions of steps.
+.option method=gear reltol=1e-4
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m

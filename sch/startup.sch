@@ -161,146 +161,150 @@ C {lab_pin.sym} 280 400 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 320 370 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 320 400 0 1 {name=l78 lab=VDD}
 T {weak pull-up, under 1 uA} 360 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CLOW model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 0 1030 0 1 {name=l80 lab=LOWSUP}
+T {about 0.15 pF, holds LOWSUP near VDD on a ramp, where MPV3 alone lags and the Schmitt trigger read the supply as good at 0.1 V} 40 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MNSL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 610 0 1 {name=l79 lab=SENSE}
-C {lab_pin.sym} 580 640 0 0 {name=l80 lab=LOWB}
-C {lab_pin.sym} 620 670 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 620 640 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 620 610 0 1 {name=l81 lab=SENSE}
+C {lab_pin.sym} 580 640 0 0 {name=l82 lab=LOWB}
+C {lab_pin.sym} 620 670 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 620 640 0 1 {name=l84 lab=VSS}
 T {keeps the kick armed while the supply is low} 660 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MPT0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 1030 0 1 {name=l83 lab=TP}
-C {lab_pin.sym} 580 1000 0 0 {name=l84 lab=LOWSUP}
-C {lab_pin.sym} 620 970 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 620 1000 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 620 1030 0 1 {name=l85 lab=TP}
+C {lab_pin.sym} 580 1000 0 0 {name=l86 lab=LOWSUP}
+C {lab_pin.sym} 620 970 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 620 1000 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1120 0 0 {name=MPT1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 1150 0 1 {name=l87 lab=SUPOK}
-C {lab_pin.sym} 580 1120 0 0 {name=l88 lab=LOWSUP}
-C {lab_pin.sym} 620 1090 0 1 {name=l89 lab=TP}
-C {lab_pin.sym} 620 1120 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 620 1150 0 1 {name=l89 lab=SUPOK}
+C {lab_pin.sym} 580 1120 0 0 {name=l90 lab=LOWSUP}
+C {lab_pin.sym} 620 1090 0 1 {name=l91 lab=TP}
+C {lab_pin.sym} 620 1120 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1240 0 0 {name=MNT1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 1210 0 1 {name=l91 lab=SUPOK}
-C {lab_pin.sym} 580 1240 0 0 {name=l92 lab=LOWSUP}
-C {lab_pin.sym} 620 1270 0 1 {name=l93 lab=TN}
-C {lab_pin.sym} 620 1240 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 620 1210 0 1 {name=l93 lab=SUPOK}
+C {lab_pin.sym} 580 1240 0 0 {name=l94 lab=LOWSUP}
+C {lab_pin.sym} 620 1270 0 1 {name=l95 lab=TN}
+C {lab_pin.sym} 620 1240 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1360 0 0 {name=MNT0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 620 1330 0 1 {name=l95 lab=TN}
-C {lab_pin.sym} 580 1360 0 0 {name=l96 lab=LOWSUP}
-C {lab_pin.sym} 620 1390 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 620 1360 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 620 1330 0 1 {name=l97 lab=TN}
+C {lab_pin.sym} 580 1360 0 0 {name=l98 lab=LOWSUP}
+C {lab_pin.sym} 620 1390 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 620 1360 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1120 0 0 {name=MPT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 1150 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 880 1120 0 0 {name=l100 lab=SUPOK}
-C {lab_pin.sym} 920 1090 0 1 {name=l101 lab=TP}
-C {lab_pin.sym} 920 1120 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 920 1150 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 880 1120 0 0 {name=l102 lab=SUPOK}
+C {lab_pin.sym} 920 1090 0 1 {name=l103 lab=TP}
+C {lab_pin.sym} 920 1120 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1240 0 0 {name=MNT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 1210 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 880 1240 0 0 {name=l104 lab=SUPOK}
-C {lab_pin.sym} 920 1270 0 1 {name=l105 lab=TN}
-C {lab_pin.sym} 920 1240 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 920 1210 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 880 1240 0 0 {name=l106 lab=SUPOK}
+C {lab_pin.sym} 920 1270 0 1 {name=l107 lab=TN}
+C {lab_pin.sym} 920 1240 0 1 {name=l108 lab=VSS}
 T {Schmitt inverter on LOWSUP, so RUN snaps instead of creeping up with a slow ramp, which stopped the solver as MPOFF and the sink fought over PG} 660 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPT3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 1030 0 1 {name=l107 lab=LOWB}
-C {lab_pin.sym} 1180 1000 0 0 {name=l108 lab=SUPOK}
-C {lab_pin.sym} 1220 970 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 1 {name=l110 lab=VDD}
+C {lab_pin.sym} 1220 1030 0 1 {name=l109 lab=LOWB}
+C {lab_pin.sym} 1180 1000 0 0 {name=l110 lab=SUPOK}
+C {lab_pin.sym} 1220 970 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 1 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1120 0 0 {name=MNT3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 1090 0 1 {name=l111 lab=LOWB}
-C {lab_pin.sym} 1180 1120 0 0 {name=l112 lab=SUPOK}
-C {lab_pin.sym} 1220 1150 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 1220 1120 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1220 1090 0 1 {name=l113 lab=LOWB}
+C {lab_pin.sym} 1180 1120 0 0 {name=l114 lab=SUPOK}
+C {lab_pin.sym} 1220 1150 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1220 1120 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPN0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 430 0 1 {name=l115 lab=RUNP}
-C {lab_pin.sym} 880 400 0 0 {name=l116 lab=SHDN}
-C {lab_pin.sym} 920 370 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 920 400 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 920 430 0 1 {name=l117 lab=RUNP}
+C {lab_pin.sym} 880 400 0 0 {name=l118 lab=SHDN}
+C {lab_pin.sym} 920 370 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 920 400 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 520 0 0 {name=MPN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 920 550 0 1 {name=l119 lab=RUN}
-C {lab_pin.sym} 880 520 0 0 {name=l120 lab=LOWB}
-C {lab_pin.sym} 920 490 0 1 {name=l121 lab=RUNP}
-C {lab_pin.sym} 920 520 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 920 550 0 1 {name=l121 lab=RUN}
+C {lab_pin.sym} 880 520 0 0 {name=l122 lab=LOWB}
+C {lab_pin.sym} 920 490 0 1 {name=l123 lab=RUNP}
+C {lab_pin.sym} 920 520 0 1 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MNN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 920 610 0 1 {name=l123 lab=RUN}
-C {lab_pin.sym} 880 640 0 0 {name=l124 lab=SHDN}
-C {lab_pin.sym} 920 670 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 920 640 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 920 610 0 1 {name=l125 lab=RUN}
+C {lab_pin.sym} 880 640 0 0 {name=l126 lab=SHDN}
+C {lab_pin.sym} 920 670 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 920 640 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MNN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 610 0 1 {name=l127 lab=RUN}
-C {lab_pin.sym} 1180 640 0 0 {name=l128 lab=LOWB}
-C {lab_pin.sym} 1220 670 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 1220 640 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1220 610 0 1 {name=l129 lab=RUN}
+C {lab_pin.sym} 1180 640 0 0 {name=l130 lab=LOWB}
+C {lab_pin.sym} 1220 670 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1220 640 0 1 {name=l132 lab=VSS}
 T {RUN is SHDN nor LOWB. Below the threshold PG is held at VDD, so the core, its tap switches and the error amplifier wake together once every switch can conduct.} 960 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPE0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 -170 0 1 {name=l131 lab=RTOP0}
-C {lab_pin.sym} -20 -200 0 0 {name=l132 lab=SHDN}
-C {lab_pin.sym} 20 -230 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 20 -200 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 20 -170 0 1 {name=l133 lab=RTOP0}
+C {lab_pin.sym} -20 -200 0 0 {name=l134 lab=SHDN}
+C {lab_pin.sym} 20 -230 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l136 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MPE1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 -50 0 1 {name=l135 lab=RTOP}
-C {lab_pin.sym} -20 -80 0 0 {name=l136 lab=FIRE_N}
-C {lab_pin.sym} 20 -110 0 1 {name=l137 lab=RTOP0}
-C {lab_pin.sym} 20 -80 0 1 {name=l138 lab=VDD}
+C {lab_pin.sym} 20 -50 0 1 {name=l137 lab=RTOP}
+C {lab_pin.sym} -20 -80 0 0 {name=l138 lab=FIRE_N}
+C {lab_pin.sym} 20 -110 0 1 {name=l139 lab=RTOP0}
+C {lab_pin.sym} 20 -80 0 1 {name=l140 lab=VDD}
 T {two series switches, either one opens the replica} 60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RRA w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -230 0 1 {name=l139 lab=RTOP}
-C {lab_pin.sym} 300 -170 0 1 {name=l140 lab=RMID}
+C {lab_pin.sym} 300 -230 0 1 {name=l141 lab=RTOP}
+C {lab_pin.sym} 300 -170 0 1 {name=l142 lab=RMID}
 C {sg13g2_pr/rppd.sym} 300 -80 0 0 {name=RRB w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -110 0 1 {name=l141 lab=RMID}
-C {lab_pin.sym} 300 -50 0 1 {name=l142 lab=RSRC}
+C {lab_pin.sym} 300 -110 0 1 {name=l143 lab=RMID}
+C {lab_pin.sym} 300 -50 0 1 {name=l144 lab=RSRC}
 T {2 x 1u/77u, the PG unit degeneration, so the replica copies MP0} 340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MPR l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 320 130 0 1 {name=l143 lab=PG}
-C {lab_pin.sym} 280 100 0 0 {name=l144 lab=PG}
-C {lab_pin.sym} 320 70 0 1 {name=l145 lab=RSRC}
-C {lab_pin.sym} 320 100 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 320 130 0 1 {name=l145 lab=PG}
+C {lab_pin.sym} 280 100 0 0 {name=l146 lab=PG}
+C {lab_pin.sym} 320 70 0 1 {name=l147 lab=RSRC}
+C {lab_pin.sym} 320 100 0 1 {name=l148 lab=VDD}
 T {PG unit replica, diode connected} 360 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RLIM[19:0] w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -130 0 1 {name=l147 lab=PG,LIM[19:1]}
-C {lab_pin.sym} 700 -70 0 1 {name=l148 lab=LIM[19:1],KNEE}
+C {lab_pin.sym} 700 -130 0 1 {name=l149 lab=PG,LIM[19:1]}
+C {lab_pin.sym} 700 -70 0 1 {name=l150 lab=LIM[19:1],KNEE}
 T {20 x 20 kOhm, about half a unit into the replica} 740 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MNE0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 70 0 1 {name=l149 lab=KNEE}
-C {lab_pin.sym} 680 100 0 0 {name=l150 lab=FIRE}
-C {lab_pin.sym} 720 130 0 1 {name=l151 lab=SINK}
-C {lab_pin.sym} 720 100 0 1 {name=l152 lab=VSS}
+C {lab_pin.sym} 720 70 0 1 {name=l151 lab=KNEE}
+C {lab_pin.sym} 680 100 0 0 {name=l152 lab=FIRE}
+C {lab_pin.sym} 720 130 0 1 {name=l153 lab=SINK}
+C {lab_pin.sym} 720 100 0 1 {name=l154 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 220 0 0 {name=MNE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 190 0 1 {name=l153 lab=SINK}
-C {lab_pin.sym} 680 220 0 0 {name=l154 lab=RUN}
-C {lab_pin.sym} 720 250 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 720 220 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 720 190 0 1 {name=l155 lab=SINK}
+C {lab_pin.sym} 680 220 0 0 {name=l156 lab=RUN}
+C {lab_pin.sym} 720 250 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 720 220 0 1 {name=l158 lab=VSS}
 T {1u/0.45u switches, RLIM sets the current} 760 160 0 0 0.2 0.2 {}

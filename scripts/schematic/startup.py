@@ -51,6 +51,8 @@ def startup():
     sh.text(360, 860, "MNVS0 and MNVS1 cut both branches in shutdown")
     sh.mos("pmos", "MPV3", 300, 400, "0.5u", "100u", "LOWSUP", "VSS", "VDD", "VDD")
     sh.text(360, 420, "weak pull-up, under 1 uA")
+    sh.cap("CLOW", 0, 1000, "10u", "10u", "VDD", "LOWSUP")
+    sh.text(40, 1020, "about 0.15 pF, holds LOWSUP near VDD on a ramp, where MPV3 alone lags and the Schmitt trigger read the supply as good at 0.1 V")
     sh.mos("nmos", "MNSL", 600, 640, "1u", "0.45u", "SENSE", "LOWB", "VSS", "VSS")
     sh.text(660, 620, "keeps the kick armed while the supply is low")
     sh.mos("pmos", "MPT0", 600, 1000, "2u", "0.45u", "TP", "LOWSUP", "VDD", "VDD")
