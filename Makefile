@@ -36,3 +36,13 @@ vbe: netlist
 
 signoff: netlist
 	signoff run signoff/sumtra.toml
+
+# ERROR AMPLIFIER LAYOUT
+# signoff/erramp.toml reads the GDS, so the default target builds it too.
+.PHONY: layout-erramp
+all: layout-erramp
+
+layout-erramp: build/layout/erramp.gds
+
+build/layout/erramp.gds: layout/erramp.py build/xschem/erramp.spice
+	$(PYTHON) layout/erramp.py
