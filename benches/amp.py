@@ -85,6 +85,7 @@ def main():
     print(f"vref_op_v = {vref:.5f}")
     print(f"sat_margin_mv = {margin:.2f}")
     print(f"gain_db = {gain:.2f}")
+    print(f"offset_mv = {1e3 * (voltages['inp'] - voltages['inm']):.4f}")
     return 0
 
 

@@ -175,6 +175,7 @@ def build():
             height_low, height_high = min(height_low, low), max(height_high, high)
         rows.append((row, height_low, height_high))
 
+    mos_right = 0.0
     for row, low, high in rows:
         y_center = y - low
         x = x_start
@@ -193,11 +194,12 @@ def build():
             drawing.box(x_center + ring - 0.75, y_center - 0.2, x_center + ring + 0.12, y_center + 0.2, "metal1")
             stack_to_metal3(drawing, x_center + ring - 0.5, y_center, "metal1")
             pins.append((x_center + ring - 0.5, y_center, bulk))
+            mos_right = max(mos_right, x_center + right)
             x = x_center + right + GAP
         pins_by_row.append((pins, y_center + high))
         y = y_center + high + CHANNEL_GAP + PITCH * (len({net for _, _, net in pins}) + 1)
 
-    # RESISTOR STRINGS AND CAPACITOR
+    # RESISTOR STRINGS
     x = x_start
     pins = []
     string_top = 0.0
@@ -234,33 +236,37 @@ def build():
         string_top = max(string_top, y_center + high)
         x = x_center + right + GAP
 
-    # 16 units of 28.6 um in a 4 x 4 array. Bottom plates (Metal5, PG) and
-    # top plates (TopMetal1, VDD) are strapped to their neighbours.
+    string_right = x - GAP
+
+    # CAPACITOR
+    # 16 units of 28.6 um, three columns by six rows, to the right of every
+    # row. Bottom plates (Metal5, PG) and top plates (TopMetal1, VDD) are
+    # strapped to their neighbours, and both nets join the top channel.
     cap = cells["cmim"]
     half_m5 = cap["extent"][2]
-    x0 = x + 8.0 + half_m5
-    y0 = y + half_m5
-    for row in range(4):
-        for col in range(4):
-            drawing.place("cmim", x0 + col * CAP_PITCH, y0 + row * CAP_PITCH)
-            cx, cy = x0 + col * CAP_PITCH, y0 + row * CAP_PITCH
-            if col < 3:
-                drawing.box(cx + half_m5 - 0.5, cy - 2.0, cx + CAP_PITCH - half_m5 + 0.5, cy + 2.0, "metal5")
-                drawing.box(cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
-            if row < 3:
-                drawing.box(cx - 2.0, cy + half_m5 - 0.5, cx + 2.0, cy + CAP_PITCH - half_m5 + 0.5, "metal5")
-                drawing.box(cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
-    # PG leaves the lower left plate on Metal5, VDD the upper left plate on TopMetal1
+    x0 = max(mos_right, string_right) + 8.0 + half_m5
+    y0 = half_m5
+    units = {(k % 3, k // 3) for k in range(16)}
+    for col, row in sorted(units):
+        cx, cy = x0 + col * CAP_PITCH, y0 + row * CAP_PITCH
+        drawing.place("cmim", cx, cy)
+        if (col + 1, row) in units:
+            drawing.box(cx + half_m5 - 0.5, cy - 2.0, cx + CAP_PITCH - half_m5 + 0.5, cy + 2.0, "metal5")
+            drawing.box(cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
+        if (col, row + 1) in units:
+            drawing.box(cx - 2.0, cy + half_m5 - 0.5, cx + 2.0, cy + CAP_PITCH - half_m5 + 0.5, "metal5")
+            drawing.box(cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
+    # PG leaves the lowest left plate on Metal5, VDD the highest on TopMetal1
     pg_x, vdd_x = x0 - half_m5 - 2.0, x0 - half_m5 - 5.0
     drawing.box(pg_x - 0.3, y0 - 2.0, x0 - half_m5 + 0.5, y0 + 2.0, "metal5")
     stack_to_metal3(drawing, pg_x, y0, "metal5")
     pins.append((pg_x, y0, "PG"))
-    top_y = y0 + 3 * CAP_PITCH
+    top_y = y0 + max(row for _, row in units) * CAP_PITCH
     drawing.box(vdd_x - 1.0, top_y - 1.0, x0 - 10.0, top_y + 1.0, "metal6")
     via(drawing, vdd_x, top_y, "metal5", "via5", "metal6", size=1.0, margin=0.4)
     stack_to_metal3(drawing, vdd_x, top_y, "metal5")
     pins.append((vdd_x, top_y, "VDD"))
-    pins_by_row.append((pins, max(string_top, y0 + 3 * CAP_PITCH + half_m5)))
+    pins_by_row.append((pins, max(string_top, top_y + half_m5)))
 
     # CHANNELS AND TRUNKS
     # Every pin rises on Metal3 to its net's Metal4 track in the channel above
@@ -277,7 +283,7 @@ def build():
         track_y = {net: row_top + CHANNEL_GAP + PITCH * k for k, net in enumerate(row_nets)}
         far = {}
         for px, py, net in pins:
-            drawing.box(px - WIRE / 2, py, px + WIRE / 2, track_y[net], "metal3")
+            drawing.box(px - WIRE / 2, min(py, track_y[net]), px + WIRE / 2, max(py, track_y[net]), "metal3")
             via(drawing, px, track_y[net], "metal3", "via3", "metal4")
             far[net] = max(far.get(net, 0.0), px)
         for net in row_nets:
