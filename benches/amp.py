@@ -71,6 +71,8 @@ def main():
     voltages["vss"] = 0.0
 
     # EACH DEVICE ALONE
+    # In a mismatch sample each device here draws its own mismatch afresh, so
+    # the margin is that of a nominal device at the sample's voltages.
     deck = amplifier.device_deck(header, devices, voltages)
     count = len(devices)
     values = ngspice.run(deck, folder, "devices", [f"vds_{index}" for index in range(count)]
