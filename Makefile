@@ -24,7 +24,7 @@ build/xschem/%.spice: sch/%.sch
 clean:
 	rm -rf build
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 
 vref-temp: netlist
@@ -68,3 +68,18 @@ core-picture: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	$(PYTHON) layout/core.py
+
+# ERROR AMPLIFIER LAYOUT
+# signoff/erramp.toml reads the GDS, so the default target builds it too.
+.PHONY: layout-erramp
+
+layout-erramp: build/layout/erramp.gds
+
+build/layout/erramp.gds: layout/erramp.py build/xschem/erramp.spice
+	$(PYTHON) layout/erramp.py
+
+# Both drawn blocks, which signoff/core.toml, signoff/erramp.toml and the
+# layout keys of signoff/sumtra.toml read.
+.PHONY: layout
+all: layout
+layout: layout-core layout-erramp
