@@ -41,20 +41,24 @@ signoff: netlist
 # Too long for CI. Each writes its signoff sim output to build/ for doc/crossings.rst.
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_low ff_cold_high tt_wcs tt_bcs ss_cold_bcs ff_hot_wcs
+JOBS ?= 6
+comma := ,
+space := $(empty) $(empty)
 CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt settle psrr
 
-ramps: netlist
+ramps: netlist layout
 	@mkdir -p build/ramps
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/sumtra.toml startup --corner $$corner --samples 0 --at ramp=100m --at vdd=3.0,3.6 \
-	    > build/ramps/$$corner.log 2>&1; grep '^startup' build/ramps/$$corner.log; done
-	! grep -l 'gave no value' build/ramps/*.log
+	signoff sim signoff/sumtra.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	  --at ramp=100m --at vdd=3.0,3.6 -j $(JOBS) --out build/ramps/startup > build/ramps/startup.log 2>&1; \
+	  grep '^startup' build/ramps/startup.log
+	! grep -l 'gave no value' build/ramps/startup.log
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	    > build/crossings/$$corner.$$bench.log 2>&1; grep "^$$bench " build/crossings/$$corner.$$bench.log; done; done
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  grep "^$$bench " build/crossings/$$bench.log; done
 	! grep -l 'gave no value' build/crossings/*.log
 
 # CORE LAYOUT
@@ -77,6 +81,11 @@ layout-erramp: build/layout/erramp.gds
 
 build/layout/erramp.gds: layout/erramp.py build/xschem/erramp.spice
 	$(PYTHON) layout/erramp.py
+
+# doc/erramp_layout.png is generated here and committed
+.PHONY: erramp-picture
+erramp-picture: build/layout/erramp.gds
+	$(PYTHON) layout/erramp.py --png doc/erramp_layout.png
 
 # Both drawn blocks, which signoff/core.toml, signoff/erramp.toml and the
 # layout keys of signoff/sumtra.toml read.

@@ -9,7 +9,7 @@ BLOCKS = ["startup", "core", "erramp", "buffer", "ptrt"]
 SCHEMATIC = decks.ROOT / "build" / "xschem"
 
 # Ports of erramp as nets of the open reference below
-PORTS = {"vdd": "v(vdd)", "inp": "v(break)", "inm": "v(breakm)", "pg": "v(xdut.pg)", "pc": "v(xdut.pc)"}
+PORTS = {"vdd": "v(vdd)", "inp": "v(break)", "inm": "v(breakm)", "pg": "v(pg)", "pc": "v(xdut.pc)"}
 
 # The loop is opened at both inputs as in the core loop bench, with a far
 # larger inductor, because the gain is read at 1 mHz where 1 GH would leave
@@ -17,7 +17,7 @@ PORTS = {"vdd": "v(vdd)", "inp": "v(break)", "inm": "v(breakm)", "pg": "v(xdut.p
 OPEN_REFERENCE = """
 .include {root}/benches/pins.spice
 xdut VDD 0 VREF IPTAT IPTRT SHDN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 RETURN BREAK RETURNM BREAKM FB FB SENSE SENSE sumtra_open
++ ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 RETURN BREAK RETURNM BREAKM FB FB SENSE SENSE PG PG sumtra_open
 .include {root}/benches/loads.spice
 lbreak RETURN BREAK 1t
 cbreak BREAK INJECT 1
@@ -54,7 +54,7 @@ def main():
     for net in nets:
         control += [f"let value = {probe(net)}", f'echo "node_{net} = $&value"']
     control += ["ac lin 1 1m 1m",
-                "let gain = v(xdut.pg) / (v(break) - v(breakm))",
+                "let gain = v(pg) / (v(break) - v(breakm))",
                 "let value = real(gain)", 'echo "gain_real = $&value"',
                 "let value = imag(gain)", 'echo "gain_imag = $&value"']
     lines = ["SUMTRA amplifier in the core's operating point", f".include {header}"]

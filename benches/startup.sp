@@ -8,15 +8,17 @@ SUMTRA start-up on a supply ramp from 0 V
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
-* The largest step is a thousandth of the ramp, kept within 0.1 to 10 us, so a
-* fast ramp is resolved and a slow one does not take millions of steps.
+* The largest step is a ten-thousandth of the ramp, kept within 0.1 to 1 us.
+* With larger steps the npn card stopped the solver with "timestep too small"
+* as the core woke (1 us on a 1 ms ramp at ss_cold and 3.6 V, 10 us on a
+* 100 ms ramp at tt and 3.0 V).
 .option method=gear reltol=1e-4
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m
-let step = ramp / 1000
-if step gt 10u
-  let step = 10u
+let step = ramp / 10000
+if step gt 1u
+  let step = 1u
 end
 if step lt 0.1u
   let step = 0.1u

@@ -29,19 +29,31 @@ Core and start-up
   transient stopped with "timestep too small" near VDD 0.6 to 1.1 V, naming
   a Q1 unit. The start-up acted while every tap switch and logic gate was
   below threshold. Transmission gates in the tap tree alone did not clear
-  it. A supply detector (one PMOS diode and two stacked NMOS thresholds) now
-  holds PG at VDD and the sink off until VDD passes about |Vtp| + 2 Vtn.
+  it. A supply detector (a PMOS and an NMOS diode in series, mirrored
+  against a weak pull-up) now holds PG at VDD and the sink off until VDD
+  passes about |Vtp| + 1.7 Vtn.
 - **Detector released with a creeping edge.** At ff_hot and ss_cold on a
   10 ms ramp to 3.6 V the detector output fell over hundreds of
   microseconds, RUN crept up with it, and the solver stopped as the sink
-  and MPOFF fought over PG. A tighter abstol and trapezoidal integration
-  each cleared one case and broke another. MNVH now latches the detector
-  once RUN rises, so RUN snaps.
+  and MPOFF fought over PG. Trapezoidal integration cleared one case and
+  broke another. A Schmitt inverter on the detector output now makes RUN
+  snap.
 - **Detector undefined below every threshold.** With two PMOS diodes and one
   NMOS threshold the detector output sat near VSS while VDD was under
   0.5 V at ff_hot, because the NMOS out-leaked the weak pull-up, so RUN rose
-  and the sink pulled PG down at VDD 0.4 V. One PMOS diode and two stacked
-  NMOS thresholds keep the pull-up ahead in subthreshold.
+  and the sink pulled PG down at VDD 0.4 V. A second try with a latch
+  (MNVH) on the detector held at some corners only. The chain now feeds a
+  mirror eight times its width against the pull-up, and a 0.15 pF MIM from
+  VDD holds the detector output at VDD while the pull-up lags on a fast
+  ramp, where the Schmitt trigger had read the supply as good at 0.1 V.
+- **A tighter abstol made it worse.** ``abstol=1e-15`` in the start-up bench
+  cleared one 10 ms case and stopped two others. The bench keeps gear
+  integration and ``reltol=1e-4`` only.
+- **10 ms ramps still stop the solver.** With the final detector the 10 us,
+  1 ms (and 100 ms, ``make ramps``) ramps run, but several 10 ms cases stop
+  with "timestep too small" on a Q1 unit as the core starts. The fault did
+  not follow any detector or tap-tree change that was tried, so it is
+  recorded as open in ``signoff/pending`` with the runs that show it.
 
 Top level and benches
 ---------------------
@@ -93,6 +105,21 @@ Error amplifier
   branch, so B stays below A for any PG. The cascode bias must sit about
   1.7 V below the unit sources when hot.
 
+- **Fold sinks below saturation (review finding L2).** With 120 kOhm under
+  the cascode-bias diode the fold nodes sat at 0.28 to 0.49 V, 50 to 72 mV
+  short of the sinks' saturation at every corner, and the output
+  conductance at PG turned negative at ff_hot, which left the core loop
+  without a phase margin there. 200 kOhm lifts the fold nodes to 0.44 to
+  0.76 V, and the amp bench now prints the smallest margin of every device.
+- **Mirror cascode out of saturation when hot.** MPCP and MPCM at 4u/1u left
+  saturation at ff_hot. At 2u/8u, long like MPC, their Vsg follows PC. A
+  wider device (W/L above 0.25) made the .op fail at ss_cold.
+- **Benches left behind by a new port pair.** The core loop probe added the
+  PGOUT and PG pair to the open reference, and the amp bench and the core's
+  own loop bench still wrote the old port list, so ngspice stopped with "Too
+  few parameters for subcircuit". Both now join PGOUT to PG, and the core's
+  loop bench uses the same probe as the reference's.
+
 Buffer
 ------
 
@@ -127,3 +154,22 @@ PTRT cell
 - **OTA offset of 1.29 mV.** A larger input pair and longer loads bring it to
   0.55 mV. The phase margin then fell to 63 degrees, so the compensation
   capacitor went from 1.3 to 2.4 pF.
+
+Layout
+------
+
+- **Gate contacts under the Metal2 minimum area.** The small tap-switch
+  devices' gate contacts failed M2.d in the kit's deck. The script grows
+  each one to the minimum area.
+- **rppd without EXTBlock.** Magic writes rppd without the EXTBlock layer
+  (111/0), so the kit's decks saw no resistor. The core script adds it over
+  each resistor, heads and body, grown 0.2 um. In the error amplifier the
+  segments of a string lie closer than EXTBlock's spacing rule, so one
+  EXTBlock covers the whole string.
+- **A and B coupled through the Q2 collector track.** The first extraction
+  put 516 fF between A and B, the two inputs of the error amplifier. The Q2
+  collector track was raised away from the A track, which brought it to
+  361 fF.
+- **Trim range read at the corner temperature.** The core's trim rows first
+  read codes 0 and 31 at each corner's temperature. The trim is set at
+  27 C, so the rows read them there.

@@ -325,6 +325,15 @@ layout.write({str(BUILD / 'erramp.gds')!r})
     subprocess.run([python, "-c", script], check=True)
 
 
+def picture(path):
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    subprocess.run([python, str(ROOT / "layout" / "picture.py"), str(BUILD / "erramp.gds"), path,
+                    "layout/erramp.py --png"], check=True)
+
+
 if __name__ == "__main__":
-    add_extblock(build())
-    print(f"wrote {BUILD / 'erramp.gds'}")
+    if sys.argv[1:2] == ["--png"]:
+        picture(sys.argv[2])
+    else:
+        add_extblock(build())
+        print(f"wrote {BUILD / 'erramp.gds'}")

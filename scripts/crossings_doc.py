@@ -16,8 +16,9 @@ This file is typed out by ``scripts/crossings_doc.py`` from the logs of
 ``make crossings`` and ``make ramps``. Edit the script, not this file.
 
 Each block's shortest bench was run once at the crossings of the
-specification's ranges, outside CI, on the schematic with estimated wire
-loads. Every run is one ``signoff sim`` at one corner with no mismatch
+specification's ranges, outside CI, with the core and error amplifier
+extracted from their layouts and the other blocks on the schematic with
+estimated wire loads. Every run is one ``signoff sim`` at one corner with no mismatch
 samples, for example::
 
     signoff sim crossings/crossings.toml loop_buffer --corner ff_hot_low --samples 0
@@ -33,29 +34,30 @@ samples, for example::
 """
 
 
-def figures(text, bench):
-    """Figure lines of one bench log: {condition: [(name, value)]} and the rows not met."""
+def figures(text, bench, corner):
+    """Figure lines of one bench at one corner: {condition: figures} and the rows not met there."""
     runs, misses = {}, []
     for line in text.splitlines():
-        match = re.match(rf"^{bench} (\S+)(.*?): (.*)$", line)
+        match = re.match(rf"^{bench} {corner}(,[^:]*)?: (.*)$", line)
         if match:
-            condition = match.group(2).strip() or "-"
-            runs[condition] = match.group(3)
-        elif re.match(r"^row \S+, (missed|not measured)", line):
+            condition = (match.group(1) or "").strip(", ") or "-"
+            runs[condition] = match.group(2)
+        elif re.match(r"^row \S+, (missed|not measured)", line) and re.search(rf"\bat {corner}\b", line):
             misses.append(line.strip())
     return runs, misses
 
 
 def crossing_table(folder, corners):
     lines = []
-    for corner in corners:
-        for bench in BENCHES:
-            path = folder / f"{corner}.{bench}.log"
-            if not path.exists():
-                raise SystemExit(f"missing log {path}: run make crossings first")
-            runs, misses = figures(path.read_text(), bench)
+    for bench in BENCHES:
+        path = folder / f"{bench}.log"
+        if not path.exists():
+            raise SystemExit(f"missing log {path}: run make crossings first")
+        text = path.read_text()
+        for corner in corners:
+            runs, misses = figures(text, bench, corner)
             if not runs and not misses:
-                raise SystemExit(f"{path}: no figure and no row line")
+                raise SystemExit(f"{path}: no figure and no row line at {corner}")
             for condition, values in runs.items():
                 lines += [f"   * - {corner}", f"     - {bench}", f"     - {condition}", f"     - {values}"]
             for miss in misses:
@@ -75,14 +77,14 @@ def main():
 
     out += ["", "Supply ramps of 100 ms", "----------------------", "",
             "The 100 ms ramp runs at the three corners by ``make ramps``, for example::", "",
-            "    signoff sim signoff/sumtra.toml startup --corner tt --samples 0 --at ramp=100m --at vdd=3.0,3.6", "",
+            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=100m --at vdd=3.0,3.6", "",
             ".. list-table::", "   :header-rows: 1", "   :widths: 12 25 63", "",
             "   * - Corner", "     - Condition", "     - Figures"]
+    path = ROOT / "build" / "ramps" / "startup.log"
+    if not path.exists():
+        raise SystemExit(f"missing log {path}: run make ramps first")
     for corner in CORNERS:
-        path = ROOT / "build" / "ramps" / f"{corner}.log"
-        if not path.exists():
-            raise SystemExit(f"missing log {path}: run make ramps first")
-        runs, misses = figures(path.read_text(), "startup")
+        runs, misses = figures(path.read_text(), "startup", corner)
         for condition, values in runs.items():
             out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
         for miss in misses:

@@ -69,9 +69,11 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 ## Sources
 
 - `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
-- `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open so a testbench can break one of them.
-- `benches/` holds the ngspice decks and the two Python command benches (trim, ptrt). `sumtra/` holds the measurement code that they use.
-- `signoff/sumtra.toml` is the sign-off configuration. `signoff/sumtra.limits.toml` is a copy of the locked limits and is never edited.
+- `layout/core.py` and `layout/erramp.py` draw the core and the error amplifier in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png` and `doc/erramp_layout.png` are generated from the built GDS by `make core-picture erramp-picture`.
+- `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
+- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, amp). `sumtra/` holds the measurement code that they use. The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
+- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and one bench each).
+- `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
 
 ## Tools
