@@ -49,11 +49,24 @@ Core and start-up
 - **A tighter abstol made it worse.** ``abstol=1e-15`` in the start-up bench
   cleared one 10 ms case and stopped two others. The bench keeps gear
   integration and ``reltol=1e-4`` only.
-- **10 ms ramps still stop the solver.** With the final detector the 10 us,
-  1 ms (and 100 ms, ``make ramps``) ramps run, but several 10 ms cases stop
-  with "timestep too small" on a Q1 unit as the core starts. The fault did
-  not follow any detector or tap-tree change that was tried, so it is
-  recorded as open in ``signoff/pending`` with the runs that show it.
+- **Solver stopped as the core woke on a ramp.** With the largest step at a
+  thousandth of the ramp (1 us on 1 ms, 10 us on 100 ms), ngspice stopped
+  with "timestep too small" on a Q1 unit just as the detector released the
+  start-up: on 1 ms at ss_cold and 3.6 V (VDD 1.84 V) and at three
+  crossings, and on 100 ms at tt and 3.0 V (VDD 1.45 V). The tt case and
+  ff_hot at 3.0 V stopped at the same times with the schematic core, whose
+  npn units have self-heating off, so the extracted units' self-heating is
+  not the cause. The largest step is now a ten-thousandth of the ramp, kept within
+  0.1 to 1 us, and those cases run.
+- **Detector reads a good supply below 0.9 V at ff_hot.** A DC sweep of the
+  detector alone showed LOWSUP pulled low from VDD 0.1 V up to the
+  threshold at ff_hot, because the eight-fold mirror out-leaks the
+  0.5u/100u pull-up in weak inversion. On a slow ramp RUN is then high and
+  the start-up arms at VDD 0.4 V. On the 100 ms ramp at ff_hot the solver
+  stopped at VDD 0.44 V, where the detector changed state. A 0.5u/35u
+  pull-up held LOWSUP high from 0.3 V at ff_hot, but it moved the release
+  at ss_cold from 1.78 to 2.49 V and the ff_hot run then stopped at 0.27 V,
+  so it was not kept. The case stays open in ``signoff/pending``.
 
 Top level and benches
 ---------------------

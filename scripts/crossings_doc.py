@@ -35,34 +35,36 @@ samples, for example::
 
 
 def figures(text, bench, corner):
-    """Figure lines of one bench at one corner: {condition: figures} and the rows not met there."""
-    runs, misses = {}, []
+    """Figure lines of one bench at one corner: {condition: figures}."""
+    runs = {}
     for line in text.splitlines():
-        match = re.match(rf"^{bench} {corner}(,[^:]*)?: (.*)$", line)
+        match = re.match(rf"^{bench} {corner}(,[^:]*| [^:]*)?: (.*)$", line)
         if match:
             condition = (match.group(1) or "").strip(", ") or "-"
             runs[condition] = match.group(2)
-        elif re.match(r"^row \S+, (missed|not measured)", line) and re.search(rf"\bat {corner}\b", line):
-            misses.append(line.strip())
-    return runs, misses
+    return runs
+
+
+def misses(text):
+    """Row lines of a log that are not met, as signoff sim prints them (worst case first)."""
+    return [line.strip() for line in text.splitlines() if re.match(r"^row \S+, (missed|not measured)", line)]
 
 
 def crossing_table(folder, corners):
-    lines = []
+    lines, missed = [], []
     for bench in BENCHES:
         path = folder / f"{bench}.log"
         if not path.exists():
             raise SystemExit(f"missing log {path}: run make crossings first")
         text = path.read_text()
         for corner in corners:
-            runs, misses = figures(text, bench, corner)
-            if not runs and not misses:
-                raise SystemExit(f"{path}: no figure and no row line at {corner}")
+            runs = figures(text, bench, corner)
+            if not runs:
+                raise SystemExit(f"{path}: no figure line at {corner}")
             for condition, values in runs.items():
                 lines += [f"   * - {corner}", f"     - {bench}", f"     - {condition}", f"     - {values}"]
-            for miss in misses:
-                lines += [f"   * - {corner}", f"     - {bench}", "     - not met", f"     - {miss}"]
-    return lines
+        missed += [f"- ``{bench}``: {line}" for line in misses(text)]
+    return lines, missed
 
 
 def main():
@@ -73,7 +75,12 @@ def main():
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C", f"     - {passive}"]
     out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
             "   * - Corner", "     - Bench", "     - Condition", "     - Figures"]
-    out += crossing_table(ROOT / "build" / "crossings", CROSSINGS)
+    table, missed = crossing_table(ROOT / "build" / "crossings", CROSSINGS)
+    out += table
+    out += ["", "Rows not met at the crossings", "-----------------------------", "",
+            "Each line is the row as ``signoff sim`` printed it, with the worst case named."
+            " A row missed at several crossings is printed once.", ""]
+    out += missed or ["None."]
 
     out += ["", "Supply ramps of 100 ms", "----------------------", "",
             "The 100 ms ramp runs at the three corners by ``make ramps``, for example::", "",
@@ -83,12 +90,12 @@ def main():
     path = ROOT / "build" / "ramps" / "startup.log"
     if not path.exists():
         raise SystemExit(f"missing log {path}: run make ramps first")
+    text = path.read_text()
     for corner in CORNERS:
-        runs, misses = figures(path.read_text(), "startup", corner)
-        for condition, values in runs.items():
+        for condition, values in figures(text, "startup", corner).items():
             out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
-        for miss in misses:
-            out += [f"   * - {corner}", "     - not met", f"     - {miss}"]
+    out += ["", "Rows not met on the 100 ms ramps, as printed:", ""]
+    out += [f"- {line}" for line in misses(text)] or ["None."]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
     return 0
 

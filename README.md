@@ -54,6 +54,17 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 9 of 30 samples past 4 C. The core and error amplifier layouts, the Python model and the faults that go with them are not built.
 
+## Layout
+
+The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The estimated wire loads stay only on the nets between blocks.
+
+- The core (106,157 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell. R4A and R4B are interdigitated segment by segment with dummies at both ends. R1 takes both ends of their row, so its centre matches theirs. MP0 with its cascode and the PC bias form one MOS row, and the trim tap tree sits over the tap segments.
+- The error amplifier (56,873 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows.
+
+![Core layout](doc/core_layout.png)
+
+![Error amplifier layout](doc/erramp_layout.png)
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -90,4 +101,9 @@ and the tests run with
 
     make test
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 15 minutes on 8 cores, most of it in the 30 mismatch samples of the trim and PTRT benches, and its `signoff run` ended with SIGNOFF OPEN: every failed item stands in `signoff/pending`.
+which also draws both layouts into `build/layout/` (`make layout`). Two sweeps are too long for CI and are run by hand, with their record in `doc/crossings.rst` (typed out by `python3 scripts/crossings_doc.py` from their logs):
+
+    make ramps       # start-up on 100 ms supply ramps at tt, ss_cold and ff_hot
+    make crossings   # each block's bench at the eight crossings of the ranges
+
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI_RESULT_LINE
