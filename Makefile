@@ -53,13 +53,16 @@ ramps: netlist layout
 	  grep '^startup' build/ramps/startup.log
 	! grep -l 'gave no value' build/ramps/startup.log
 
-crossings: netlist layout
+# One log per bench, so that make -j runs benches side by side (each with -j $(JOBS)).
+CROSSING_LOGS := $(CROSSING_BENCHES:%=build/crossings/%.log)
+crossings: $(CROSSING_LOGS)
+	grep -h "^\($(subst $(space),\|,$(CROSSING_BENCHES))\) " $(CROSSING_LOGS)
+	! grep -l 'gave no value' $(CROSSING_LOGS)
+
+build/crossings/%.log: netlist layout
 	@mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
-	    -j $(JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
-	  grep "^$$bench " build/crossings/$$bench.log; done
-	! grep -l 'gave no value' build/crossings/*.log
+	signoff sim crossings/crossings.toml $* --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	  -j $(JOBS) --out build/crossings/$* > $@ 2>&1
 
 # CORE LAYOUT
 # Magic draws the core from layout/core.py; the GDS stays in build/.

@@ -28,6 +28,17 @@ vdd VDD 0 {{vdd}}
 vshdn SHDN 0 0
 """
 
+# The closed reference as the vref bench runs it. Its PG, A and B start the
+# open reference's operating point, which at ss and 125 C with wcs passives
+# failed gmin, source and transient stepping when it started from zero (and
+# with PG alone set, crawled at ff_hot_low).
+CLOSED_REFERENCE = """
+.include {root}/benches/fixture.spice
+.include {root}/benches/loads.spice
+vdd VDD 0 {{vdd}}
+vshdn SHDN 0 0
+"""
+
 
 def netlists():
     """The signed-off netlist, and the schematic of every block that it lacks."""
@@ -49,6 +60,17 @@ def main():
     devices = amplifier.read_devices((SCHEMATIC / "erramp.spice").read_text())
     nets = sorted({net.lower() for device in devices for net in device.nets} - {"vss"})
 
+    # CLOSED OPERATING POINT, A START FOR THE OPEN ONE
+    lines = ["SUMTRA closed reference", f".include {header}"]
+    lines += [f".include {path}" for path in netlists()]
+    lines += [f".include {decks.ROOT / 'spice' / 'sumtra.spice'}", CLOSED_REFERENCE.format(root=decks.ROOT),
+              ".control", "set num_threads=1", "op"]
+    for net in ["pg", "a", "b"]:
+        lines += [f"let value = v(xdut.{net})", f'echo "{net}_closed = $&value"']
+    lines += [".endc", ".end", ""]
+    closed = ngspice.run("\n".join(lines), folder, "closed", ["pg_closed", "a_closed", "b_closed"])
+    pg, a, b = (closed[f"{net}_closed"][0] for net in ["pg", "a", "b"])
+
     # OPERATING POINT AND GAIN
     control = ["op", "let value = v(vref)", 'echo "vref_op = $&value"']
     for net in nets:
@@ -60,7 +82,7 @@ def main():
     lines = ["SUMTRA amplifier in the core's operating point", f".include {header}"]
     lines += [f".include {path}" for path in netlists()]
     lines += [f".include {decks.ROOT / 'spice' / 'sumtra.spice'}", OPEN_REFERENCE.format(root=decks.ROOT),
-              ".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+              f".nodeset v(pg)={pg:.6g} v(return)={b:.6g} v(break)={b:.6g} v(returnm)={a:.6g} v(breakm)={a:.6g}", ".control", "set num_threads=1"] + control + [".endc", ".end", ""]
     names = ["vref_op", "gain_real", "gain_imag"] + [f"node_{net}" for net in nets]
     figures = ngspice.run("\n".join(lines), folder, "reference", names)
     vref = figures["vref_op"][0]

@@ -66,7 +66,18 @@ Core and start-up
   stopped at VDD 0.44 V, where the detector changed state. A 0.5u/35u
   pull-up held LOWSUP high from 0.3 V at ff_hot, but it moved the release
   at ss_cold from 1.78 to 2.49 V and the ff_hot run then stopped at 0.27 V,
-  so it was not kept. The case stays open in ``signoff/pending``.
+  so it was not kept. With the largest step at 1 us (a ten-thousandth of
+  the ramp, clamped), ``make ramps`` ran ff_hot at 3.0 V through
+  (1.1982 V) but stopped again at 3.6 V, at 11.9 ms (VDD 0.43 V), on
+  Q2 unit X328 of the extracted core, after ngspice warned that the
+  card's temperature limiting function received NaN. The same ramp with
+  the schematic core, whose units carry ``selft=0``, started and settled
+  at 1.1982 V (``signoff sim signoff/sumtra.toml startup --corner ff_hot
+  --samples 0 --at ramp=100m --at vdd=3.6 --schematic``). The stop comes
+  from the card's self-heating network at near-zero collector current,
+  which extraction keeps on because it keeps only Nx on each unit. Three
+  attempts did not clear it, so the case stays open in
+  ``signoff/pending`` with that figure.
 
 Top level and benches
 ---------------------
@@ -132,6 +143,16 @@ Error amplifier
   own loop bench still wrote the old port list, so ngspice stopped with "Too
   few parameters for subcircuit". Both now join PGOUT to PG, and the core's
   loop bench uses the same probe as the reference's.
+- **Amplifier bench lost its operating point at 125 C with wcs passives.**
+  At the crossings ss_hot_low and ff_hot_wcs the open reference of the amp
+  bench, with the extracted core, failed gmin, source and transient stepping
+  (ss_hot_low) or ran past signoff's 30 minutes (ff_hot_wcs), while the
+  closed reference of the vref bench solved at both. The schematic
+  amplifier and core solved both without help. A nodeset of PG alone, taken
+  from the closed reference, cleared both crossings but made ff_hot_low
+  crawl past eight minutes. The bench now solves the closed reference first
+  and sets PG, A and B of the open one from it; all eight crossings then
+  gave their figures (68.1 to 98.2 mV of margin, 92.8 to 118.4 dB).
 
 Buffer
 ------

@@ -62,7 +62,7 @@ def magic(script, name):
     path = BUILD / f"{name}.tcl"
     path.write_text(script + "\nquit -noprompt\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), path.name],
-                            cwd=BUILD, capture_output=True, text=True, timeout=600)
+                            cwd=BUILD, capture_output=True, text=True)
     (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"magic failed on {name}.tcl, see {name}.log")

@@ -3,6 +3,7 @@
 import pathlib
 import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "tt_wcs", "tt_bcs", "ss_cold_bcs", "ff_hot_wcs"]
@@ -45,9 +46,31 @@ def figures(text, bench, corner):
     return runs
 
 
+def held_corners():
+    """{row: corners} for the rows that the limits hold at named corners only."""
+    held = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if "corners" in row:
+                held[row["name"]] = row["corners"]
+    return held
+
+
 def misses(text):
-    """Row lines of a log that are not met, as signoff sim prints them (worst case first)."""
-    return [line.strip() for line in text.splitlines() if re.match(r"^row \S+, (missed|not measured)", line)]
+    """Row lines of a log that are not met, as signoff sim prints them (worst case first).
+
+    signoff sim holds every row of the bench at the corners it was asked for;
+    a row that the limits hold at named corners only is marked as such.
+    """
+    held, lines = held_corners(), []
+    for line in text.splitlines():
+        match = re.match(r"^row (\S+), (missed|not measured)", line)
+        if match:
+            note = ""
+            if match.group(1) in held:
+                note = f" (held at {', '.join(held[match.group(1)])} alone, so not a limit at a crossing)"
+            lines.append(line.strip() + note)
+    return lines
 
 
 def crossing_table(folder, corners):

@@ -29,16 +29,16 @@ def parse_figures(text, names):
     return found
 
 
-def run(deck, folder, name, names, timeout=1800):
-    """Writes deck into folder, runs it, and returns {name: [values in print order]}."""
+def run(deck, folder, name, names):
+    """Writes deck into folder, runs it, and returns {name: [values in print order]}.
+
+    No wall-clock limit here: signoff sim bounds the whole command, and a
+    limit in seconds would pass or fail with the machine's speed.
+    """
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")

@@ -64,7 +64,7 @@ def deck(case, parameters):
 
 
 def run(tmp_path, case, parameters, names):
-    return ngspice.run(deck(case, parameters), tmp_path, "probe", names, timeout=120)
+    return ngspice.run(deck(case, parameters), tmp_path, "probe", names)
 
 
 def test_probe_matches_the_analytic_loop(tmp_path):

@@ -106,4 +106,6 @@ which also draws both layouts into `build/layout/` (`make layout`). Two sweeps a
     make ramps       # start-up on 100 ms supply ramps at tt, ss_cold and ff_hot
     make crossings   # each block's bench at the eight crossings of the ranges
 
+`make -j3 crossings JOBS=2` runs three benches at a time with two ngspice runs each.
+
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI_RESULT_LINE
