@@ -108,6 +108,10 @@ def main():
     out += ["", "Supply ramps of 100 ms", "----------------------", "",
             "The 100 ms ramp runs at the three corners by ``make ramps``, for example::", "",
             "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=100m --at vdd=3.0,3.6", "",
+            "settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself; late_ms,"
+            " the time VREF takes to settle after the ramp ends, is the start-up figure here. The rows"
+            " startup_level, startup_time and startup_vce are held on a 1 ms ramp to 3.0 V, and signoff sim"
+            " prints them against the 100 ms ramp as well.", "",
             ".. list-table::", "   :header-rows: 1", "   :widths: 12 25 63", "",
             "   * - Corner", "     - Condition", "     - Figures"]
     path = ROOT / "build" / "ramps" / "startup.log"
