@@ -103,6 +103,18 @@ Top level and benches
   integration, trtol=1 and itl4=100 each cleared some cases and broke
   others. A 0.1 us maximum step ran all six wake cases to 1.198 to
   1.204 V.
+- **Wake at a crossing ran past signoff's 30 minutes.** At ff_hot_wcs and
+  3.0 V the wake bench, stepping 0.1 us through 1.6 ms with the 320
+  extracted npn units and their self-heating nodes, had not ended after 30
+  minutes, twice; the schematic core ran the same case to 1.2063 V. A hand
+  run of its first 100 us (SHDN still high) took 2.9 minutes, so the time
+  goes into every step, not into one stall. ``crossings/crossings.toml``
+  sets ``patience = 3``, and the run ended in 47 minutes at 1.2063 V.
+- **Late start-up read as a unit slip.** The first CI run with the ramp
+  rows failed ``startup_ramp_late``: signoff run took 0.0157 ms against a
+  0.5 ms limit for a figure printed in the wrong unit. The figure is in ms
+  (VREF settles 16 us after a 10 us ramp ends), so the startup bench
+  declares ``late_ms`` as printed.
 - **Temperature table from separate ops.** The first VREF table ran one .op
   a temperature and read 1.07 V and 1.00 V at some points. It now runs one
   .dc sweep, which starts from the neighbouring solution, and refuses any

@@ -3,6 +3,7 @@
 import pathlib
 import re
 import sys
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,10 +20,17 @@ This file is typed out by ``scripts/crossings_doc.py`` from the logs of
 Each block's shortest bench was run once at the crossings of the
 specification's ranges, outside CI, with the core and error amplifier
 extracted from their layouts and the other blocks on the schematic with
-estimated wire loads. Every run is one ``signoff sim`` at one corner with no mismatch
-samples, for example::
+estimated wire loads, at trim code 16. Each bench is one ``signoff sim``
+over the eight corners with no mismatch samples, one ngspice run a corner
+and condition, as ``make crossings`` writes it, for example::
 
-    signoff sim crossings/crossings.toml loop_buffer --corner ff_hot_low --samples 0
+    signoff sim crossings/crossings.toml loop_buffer --corner ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,tt_wcs,tt_bcs,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/crossings/loop_buffer
+
+``crossings/crossings.toml`` gives each run three times signoff's usual
+time-out (``patience = 3``), which the wake bench at ff_hot_wcs and 3.0 V
+needed. In the runs recorded here (logs dated {dates}), the vref, startup,
+seeded, loop, settle and psrr benches ran before that setting was added,
+and none of them reached the usual time-out.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -93,7 +101,9 @@ def crossing_table(folder, corners):
 def main():
     corners_toml = (ROOT / "crossings" / "crossings.toml").read_text()
     blocks = re.findall(r'name = "(\w+)"\nprocess = "(\w+)"\nvdd = ([\d.]+)\ntemp = (-?\d+)\nres = "(\w+)"', corners_toml)
-    out = [HEADER.rstrip("\n")]
+    logs = sorted((ROOT / "build" / "crossings").glob("*.log")) + [ROOT / "build" / "ramps" / "startup.log"]
+    dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in logs if path.exists()})
+    out = [HEADER.format(dates=" to ".join([dates[0], dates[-1]] if len(dates) > 1 else dates)).rstrip("\n")]
     for name, process, vdd, temp, passive in blocks:
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C", f"     - {passive}"]
     out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
@@ -123,6 +133,8 @@ def main():
             out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
     out += ["", "Rows not met on the 100 ms ramps, as printed:", ""]
     out += [f"- {line}" for line in misses(text)] or ["None."]
+    out += ["", "A stop at ff_hot and 3.6 V stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``,"
+            " with its cause and the figure of the same ramp on the schematic core."]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
     return 0
 
