@@ -20,31 +20,41 @@ Every current source is a copy of the core's degenerated PMOS MP0 through the ga
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each was made by `signoff sim signoff/sumtra.toml BENCH --corner CORNER` on the bench named (with `--samples 30` for the mismatch rows), or by `make vref-temp` for the temperature table. The CI run of `signoff run signoff/sumtra.toml` on a clean clone gave the same figures. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the last whole CI run on a clean clone (`signoff run signoff/sumtra.toml`, read from its run logs in `build/signoff/sumtra/spec/`), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1981 V | vref |
+| VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | vref |
 | Largest npn Vce | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | vref |
-| Drift after the 27 C trim, box method | at most 40 ppm/C | 13.3 | 16.5 | 11.0 | trim |
+| Drift after the 27 C trim, box method | at most 40 ppm/C | 13.2 | 16.4 | 11.0 | trim |
+| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.5 to 15.1 | | | trim |
 | Trim range, code 0 / code 31 | at most -1.5% / at least +1.4% | -1.67 / +1.56% | -1.64 / +1.53% | -1.70 / +1.59% | trim |
-| VREF sigma before trim, 30 samples | at most 0.4% | 0.354% | | | vref |
-| Error after one trim, 30 samples | within 0.15% | -0.048 to +0.050% | | | trim |
-| Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
-| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 95.9 dB | 99.1 dB | 88.4 dB | psrr |
-| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.51 us | 0.51 us | 0.52 us | settle |
-| Supply current | at most 200 uA | 147 uA | | | idd |
-| Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
-| Start-up time to 0.5% | at most 1.5 ms | 0.71 ms | 0.74 ms | 0.81 ms | startup |
+| VREF sigma before trim, 30 samples | at most 0.4% | 0.315% | | | vref |
+| Error after one trim, 30 samples | within 0.15% | -0.050 to +0.041% | | | trim |
+| Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.7 uV (ss, 125 C) | | noise |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.5 dB | 102.6 dB | 95.7 dB | psrr |
+| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.37 us | 0.39 us | 0.36 us | settle |
+| Supply current | at most 200 uA | 148.6 uA | | | idd |
+| Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
+| Start-up time to 0.5% | at most 1.5 ms | 0.71 ms | 0.74 ms | 0.80 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
+| Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
+| Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
+| Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
+| VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
+| VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | wake |
 | Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.73 V | 0.43 V | wake |
-| Core loop phase margin (crossover) | at least 45 deg | 75 deg (78 kHz) | 76 deg | 74 deg | loop_core |
-| Buffer loop phase margin, 0 and 10 pF | at least 45 deg | 56 deg | 60 deg | 49 deg | loop_buffer |
-| PTRT V-to-I loop phase margin | at least 45 deg | 64 deg | 67 deg | 62 deg | loop_ptrt |
-| PTRT reading error after one trim (stretch) | within 4 C | 1.7 C | 1.2 C | 6.7 C, not met | ptrt |
-| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.65 to 7.1 C, 9 of 30 not met | | | ptrt |
+| Core loop phase margin (crossover) | at least 45 deg | 67.5 deg (82 kHz) | 69.0 deg (69 kHz) | 66.1 deg (95 kHz) | loop_core |
+| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 78.5 / 75.4 deg | 81.7 / 78.9 deg | 72.5 / 69.3 deg | loop_buffer |
+| PTRT V-to-I loop phase margin | at least 45 deg | 63.2 deg | 66.1 deg | 60.4 deg | loop_ptrt |
+| Error amplifier, smallest vds - vdsat | at least 50 mV | 96.0 mV | 65.6 mV | 83.3 mV | amp |
+| Error amplifier DC gain in the loop | at least 80 dB | 99.2 dB | 97.9 dB | 110.1 dB | amp |
+| PTRT reading error after one trim (stretch) | within 4 C | 1.6 C | 1.2 C | 6.7 C, not met | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.75 to 6.2 C, 6 of 30 not met | | | ptrt |
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
-| Shutdown current (stretch) | at most 100 nA | 1.5 nA | | 11.8 nA | shdn |
+| Shutdown current (stretch) | at most 100 nA | | | 16.9 nA | shdn |
+
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up rows on the 10 us and 1 ms ramps step at most 0.1 us; the 100 ms ramp and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. On the 100 ms ramp to 3.6 V at ff_hot the solver stops at VDD 0.43 V on an extracted npn unit, whose self-heating extraction keeps on; the same ramp with the schematic core settles at 1.1982 V. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section.
 
 The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
@@ -52,7 +62,7 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 ![VREF against temperature](doc/vref_temp.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 9 of 30 samples past 4 C. The core and error amplifier layouts, the Python model and the faults that go with them are not built.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp at ff_hot to 3.6 V is not shown on the extracted core. The Python model and the fault that goes with it are not built.
 
 ## Layout
 
@@ -60,6 +70,8 @@ The core and the error amplifier are drawn in Magic by `layout/core.py` and `lay
 
 - The core (106,157 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell. R4A and R4B are interdigitated segment by segment with dummies at both ends. R1 takes both ends of their row, so its centre matches theirs. MP0 with its cascode and the PC bias form one MOS row, and the trim tap tree sits over the tap segments.
 - The error amplifier (56,873 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows.
+
+In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.9 to 70.6 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.1 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
@@ -108,4 +120,4 @@ which also draws both layouts into `build/layout/` (`make layout`). Two sweeps a
 
 `make -j3 crossings JOBS=2` runs three benches at a time with two ngspice runs each.
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI_RESULT_LINE
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
