@@ -50,6 +50,14 @@ def netlists():
     return [netlist] + [SCHEMATIC / f"{block}.spice" for block in BLOCKS if block not in present]
 
 
+def reference_deck(title, header, reference, control):
+    """The whole reference: the netlists, the top level, REFERENCE's lines around it, and CONTROL."""
+    lines = [title, f".include {header}"] + [f".include {path}" for path in netlists()]
+    lines += [f".include {decks.ROOT / 'spice' / 'sumtra.spice'}"] + reference
+    lines += [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def probe(net):
     return PORTS.get(net.lower(), f"v(xdut.xerramp.{net.lower()})")
 
@@ -61,14 +69,11 @@ def main():
     nets = sorted({net.lower() for device in devices for net in device.nets} - {"vss"})
 
     # CLOSED OPERATING POINT, A START FOR THE OPEN ONE
-    lines = ["SUMTRA closed reference", f".include {header}"]
-    lines += [f".include {path}" for path in netlists()]
-    lines += [f".include {decks.ROOT / 'spice' / 'sumtra.spice'}", CLOSED_REFERENCE.format(root=decks.ROOT),
-              ".control", "set num_threads=1", "op"]
+    control = ["op"]
     for net in ["pg", "a", "b"]:
-        lines += [f"let value = v(xdut.{net})", f'echo "{net}_closed = $&value"']
-    lines += [".endc", ".end", ""]
-    closed = ngspice.run("\n".join(lines), folder, "closed", ["pg_closed", "a_closed", "b_closed"])
+        control += [f"let value = v(xdut.{net})", f'echo "{net}_closed = $&value"']
+    deck = reference_deck("SUMTRA closed reference", header, [CLOSED_REFERENCE.format(root=decks.ROOT)], control)
+    closed = ngspice.run(deck, folder, "closed", ["pg_closed", "a_closed", "b_closed"])
     pg, a, b = (closed[f"{net}_closed"][0] for net in ["pg", "a", "b"])
 
     # OPERATING POINT AND GAIN
@@ -79,12 +84,11 @@ def main():
                 "let gain = v(pg) / (v(break) - v(breakm))",
                 "let value = real(gain)", 'echo "gain_real = $&value"',
                 "let value = imag(gain)", 'echo "gain_imag = $&value"']
-    lines = ["SUMTRA amplifier in the core's operating point", f".include {header}"]
-    lines += [f".include {path}" for path in netlists()]
-    lines += [f".include {decks.ROOT / 'spice' / 'sumtra.spice'}", OPEN_REFERENCE.format(root=decks.ROOT),
-              f".nodeset v(pg)={pg:.6g} v(return)={b:.6g} v(break)={b:.6g} v(returnm)={a:.6g} v(breakm)={a:.6g}", ".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    nodeset = f".nodeset v(pg)={pg:.6g} v(return)={b:.6g} v(break)={b:.6g} v(returnm)={a:.6g} v(breakm)={a:.6g}"
+    deck = reference_deck("SUMTRA amplifier in the core's operating point", header,
+                          [OPEN_REFERENCE.format(root=decks.ROOT), nodeset], control)
     names = ["vref_op", "gain_real", "gain_imag"] + [f"node_{net}" for net in nets]
-    figures = ngspice.run("\n".join(lines), folder, "reference", names)
+    figures = ngspice.run(deck, folder, "reference", names)
     vref = figures["vref_op"][0]
     if not decks.in_window(vref):
         print(f"VREF at code 16 is {vref:.4f} V, outside {decks.WINDOW}, so no figure is printed")

@@ -109,7 +109,10 @@ Top level and benches
   minutes, twice; the schematic core ran the same case to 1.2063 V. A hand
   run of its first 100 us (SHDN still high) took 2.9 minutes, so the time
   goes into every step, not into one stall. ``crossings/crossings.toml``
-  sets ``patience = 3``, and the run ended in 47 minutes at 1.2063 V.
+  sets ``patience = 3``, and the run ended in 47 minutes at 1.2063 V. The
+  vref, startup, seeded, loop, settle and psrr benches of the recorded
+  crossings had run before that setting, and none reached the usual
+  time-out; amp and wake ran again after it.
 - **Late start-up read as a unit slip.** The first CI run with the ramp
   rows failed ``startup_ramp_late``: signoff run took 0.0157 ms against a
   0.5 ms limit for a figure printed in the wrong unit. The figure is in ms
