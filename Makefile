@@ -1,33 +1,48 @@
 BLOCKS := startup core erramp buffer ptrt
+TESTBENCHES := sumtra_tb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics netlist test signoff vref-temp vbe clean ramps crossings
+.PHONY: all schematics netlist testbench packages test signoff vref-temp vbe clean ramps crossings
 
 all: netlist
 
 # The schematics are typed out by these scripts, and committed beside them.
 schematics:
-	cd scripts/schematic && for block in $(BLOCKS); do $(PYTHON) $$block.py || exit 1; done
+	cd scripts/schematic && for sheet in $(BLOCKS) $(TESTBENCHES); do $(PYTHON) $$sheet.py || exit 1; done
 
 netlist: $(NETLISTS)
 	$(PYTHON) scripts/check_netlist.py $(NETLISTS)
 
-# xschem needs ~/.xschem, and parallel runs need the undo buffer in memory
+# xschem needs ~/.xschem, and parallel runs need the undo buffer in memory.
+# A block is written as its subcircuit and a testbench as a deck.
 build/xschem/%.spice: sch/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd sch && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $*.sch >/dev/null
+	  --tcl 'set top_is_subckt $(if $(filter $*,$(TESTBENCHES)),0,1); set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $*.sch >/dev/null
 	@test -s $@
+
+# The chip-level testbench of sym/sumtra.sym, a deck for ngspice with the kit's .spiceinit
+testbench: build/xschem/sumtra_tb.spice
+build/xschem/sumtra_tb.spice: sym/sumtra.sym spice/sumtra.spice $(NETLISTS)
+
+# PYTHON PACKAGES
+# Only what fails to import is installed, so a machine that has them stays offline.
+packages:
+	@missing=; for package in $$(cat requirements.txt); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; \
+	done; \
+	test -z "$$missing" || $(PYTHON) -m pip install -q $$missing
 
 clean:
 	rm -rf build
 
-test: netlist layout
+test: packages netlist layout
 	$(PYTHON) -m pytest -q tests
 
-vref-temp: netlist
+vref-temp: packages netlist
 	$(PYTHON) scripts/vref_temp.py
 
 # No row reads the npn figures, so signoff run leaves this bench out.

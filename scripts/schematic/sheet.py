@@ -9,6 +9,10 @@ PINS = {
     "rppd": {"P": (0, -30), "M": (0, 30)},
     "rsil": {"P": (0, -30), "M": (0, 30)},
     "cap": {"c0": (0, -30), "c1": (0, 30)},
+    "vsource": {"p": (0, -30), "m": (0, 30)},
+    "capa": {"p": (0, -30), "m": (0, 30)},
+    "sumtra": {"VDD": (0, -120), "VSS": (0, 120), "VREF": (120, -60), "IPTAT": (120, -20), "IPTRT": (120, 20),
+               "SHDN": (-120, -60), "TRIM": (-120, 20), "ITRIM": (-120, 60)},
 }
 SYMBOL = {
     "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
@@ -17,6 +21,9 @@ SYMBOL = {
     "rppd": "sg13g2_pr/rppd.sym",
     "rsil": "sg13g2_pr/rsil.sym",
     "cap": "sg13g2_pr/cap_cmim.sym",
+    "vsource": "vsource.sym",
+    "capa": "capa.sym",
+    "sumtra": "../sym/sumtra.sym",
 }
 
 
@@ -61,7 +68,7 @@ class Sheet:
         self.lines.append(f"C {{{SYMBOL[kind]}}} {x} {y} 0 0 {{{attrs}}}")
         for pin, net in nets.items():
             dx, dy = PINS[kind][pin]
-            self.label(x + dx, y + dy, net, dx > 0 or (kind in ("rppd", "rsil", "cap")))
+            self.label(x + dx, y + dy, net, dx > 0 or (kind in ("rppd", "rsil", "cap", "vsource", "capa")))
 
     def text(self, x, y, words, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")

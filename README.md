@@ -93,8 +93,9 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ## Sources
 
-- `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
+- `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols, and the testbench of the symbol below. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
 - `layout/core.py` and `layout/erramp.py` draw the core and the error amplifier in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png` and `doc/erramp_layout.png` are generated from the built GDS by `make core-picture erramp-picture`.
+- `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
 - `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
 - `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, amp). `sumtra/` holds the measurement code that they use. The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
 - `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and one bench each).
@@ -103,7 +104,7 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ## Tools
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/sumtra.toml` runs every bench at every corner and mismatch sample and holds each figure to its limit. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice 45, Python 3 with the packages listed in `requirements.txt`, and `signoff`, the sign-off command installed on the machine. `make test` and `make vref-temp` install with pip whichever of those packages fails to import. `signoff run signoff/sumtra.toml` runs every bench at every corner and mismatch sample and holds each figure to its limit. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -122,4 +123,4 @@ which also draws both layouts into `build/layout/` (`make layout`). Two sweeps a
 
 `make -j3 crossings JOBS=2` runs three benches at a time with two ngspice runs each.
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
