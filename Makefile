@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics netlist testbench packages test signoff vref-temp vbe clean ramps crossings
+.PHONY: all schematics netlist testbench packages test signoff vref-temp vbe clean ramps crossings model-record
 
 all: netlist
 
@@ -51,6 +51,16 @@ vbe: netlist
 
 signoff: netlist
 	signoff run signoff/sumtra.toml
+
+# MODEL RECORD
+# The model against the reference at the three corners, the mismatch sigmas
+# and the trimmed transistors over 30 samples, and doc/model.rst with its
+# plots, typed out from them.
+model-record: netlist layout packages
+	signoff sim signoff/sumtra.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model
+	signoff sim signoff/sumtra.toml mismatch --corner tt --samples 30 -j 3 --out build/mismatch
+	signoff sim signoff/sumtra.toml trim --corner tt --samples 30 -j 3 --out build/trim30
+	$(PYTHON) scripts/model_report.py
 
 # SLOW RAMPS AND CROSSINGS
 # Too long for CI. Each writes its signoff sim output to build/ for doc/crossings.rst.

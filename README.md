@@ -16,7 +16,7 @@ SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13
    +-------------------------------------------------------------------+
 ```
 
-Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. The zero-TC tap sits at 1.044 V at code 16, and the buffer gain of 1 + 3/20 brings it to 1.200 V. That tap voltage, and G = 18.8, come from a block testbench of the core schematic at tt with its loop closed by an ideal amplifier, run while the core was sized and not kept in the repository.
+Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. At code 16 and 27 C the tap sits at 1.0443 V at tt (1.0479 V at ss_cold and 1.0423 V at ff_hot), and the buffer gain of 1 + 3/20 brings it to 1.200 V. G is 18.7 at tt and 18.6 to 18.8 over the corners. Both are the model's figures from `make model-record` (see the Model section), whose parameters come from block benches of the kit's devices and whose VREF meets the extracted reference within 0.1 mV at every corner.
 
 ## Results
 
