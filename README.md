@@ -64,6 +64,14 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp at ff_hot to 3.6 V is not shown on the extracted core. The Python model and the fault that goes with it are not built.
 
+## Model
+
+`sumtra/model.py` solves the core's equations for VREF against temperature: Vbe of each array against its emitter current, delta-Vbe across R1, both base currents and both arrays' collector-substrate leakage drawn from A and B, the loop holding B at A plus the error amplifier's offset, the tap on R4A, and the buffer's ratio. The model bench (`benches/model.py`, row model_agreement) reads its parameters at each corner from the kit's devices (one npn unit of each array at two currents, the two rppd segment sizes of the strings against temperature) and reads the two amplifiers in the reference's own operating point (the error amplifier's offset as VB - VA and the buffer's ratio as VREF / VTAP). It then compares the model with the extracted reference's VREF at code 16 at 12 temperatures from -40 to 125 C. It also splits `.noise` of the whole reference by block into flicker and white terms, with the amplifiers' terms referred to their inputs through the model's weights.
+
+`make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. `doc/datasheet.rst` is the datasheet.
+
+A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moves the extracted VREF 1.1 to 2.1 mV away from the model at tt, and model_agreement fails on it.
+
 ## Layout
 
 The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The estimated wire loads stay only on the nets between blocks.
