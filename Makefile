@@ -110,3 +110,25 @@ erramp-picture: build/layout/erramp.gds
 .PHONY: layout
 all: layout
 layout: layout-core layout-erramp
+
+# DATASHEET CURVES
+# Hand runs of curves/curves.toml, one log per bench. scripts/curves.py draws
+# the committed doc/*.png from the curves that the runs leave in build/curves/.
+.PHONY: curves
+CURVE_BENCHES := curve_psrr curve_startup curve_settle curve_ptrt
+CURVE_LOGS := $(CURVE_BENCHES:%=build/curves/%.log)
+
+curves: packages $(CURVE_LOGS)
+	grep -h '^curve_' $(CURVE_LOGS)
+	! grep -l "no line 'name = number'" $(CURVE_LOGS)
+	$(PYTHON) scripts/curves.py
+
+# The start-up curve is on the ramp to 3.0 V at every corner, and the PTRT
+# curve is drawn at tt alone.
+CURVE_AT_curve_startup := --at vdd=3.0
+CURVE_CORNERS_curve_ptrt := tt
+
+build/curves/%.log: netlist layout
+	@mkdir -p build/curves
+	signoff sim curves/curves.toml $* --corner $(or $(CURVE_CORNERS_$*),tt$(comma)ss_cold$(comma)ff_hot) $(CURVE_AT_$*) \
+	  --samples 0 -j 2 --out build/curves/$* > $@ 2>&1 || { tail -5 $@; exit 1; }

@@ -64,6 +64,35 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp at ff_hot to 3.6 V is not shown on the extracted core. The Python model and the fault that goes with it are not built.
 
+## Typical curves
+
+The curves below are drawn for the datasheet by `scripts/curves.py` from the runs of `make curves`, which runs each bench of `curves/curves.toml` through `signoff sim` with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic. The PNGs are generated files, committed with their generator, and the curves behind them stay in `build/curves/`. Trim code 16 is used unless a trim is named.
+
+- Supply rejection is VREF/VDD from 1 Hz to 10 MHz with the 5 pF load on VREF (`benches/curve_psrr.sp`).
+- Start-up follows the 1 ms ramp from 0 to 3.0 V, at 3.0 V at every corner (`benches/curve_startup.sp`).
+- Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
+- The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the VREF and ITRIM searches of the ptrt bench. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
+
+The figures that the same run of `make curves` printed:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Supply rejection at 1 kHz | 71.0 dB | 70.2 dB | 71.2 dB | curve_psrr |
+| Supply rejection at 100 kHz | 32.0 dB | 31.9 dB | 32.0 dB | curve_psrr |
+| Start-up time to 0.5%, 1 ms ramp to 3.0 V | 0.71 ms | 0.74 ms | 0.80 ms | curve_startup |
+| VREF dip when 5 pF is switched on | 448 mV | 447 mV | 420 mV | curve_settle |
+| Settling to 0.1% after the switch closes | 0.37 us | 0.39 us | 0.36 us | curve_settle |
+| VREF and ITRIM codes chosen | 15 and 9 | | | curve_ptrt |
+| PTRT reading error after the trims | 1.6 C | | | curve_ptrt |
+
+![Supply rejection against frequency](doc/psrr_frequency.png)
+
+![Start-up on a 1 ms ramp](doc/startup_ramp.png)
+
+![Settling after the sampling capacitor is switched on](doc/settling.png)
+
+![PTRT and PTAT currents against temperature](doc/ptrt_temp.png)
+
 ## Layout
 
 The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The estimated wire loads stay only on the nets between blocks.
@@ -100,6 +129,7 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 - `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, amp). `sumtra/` holds the measurement code that they use. The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
 - `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and one bench each).
 - `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
+- `curves/curves.toml` adds the benches of the typical curves (`benches/curve_*`) for hand runs. `make curves` runs them and draws `doc/psrr_frequency.png`, `doc/startup_ramp.png`, `doc/settling.png` and `doc/ptrt_temp.png` with `scripts/curves.py`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
 
 ## Tools
@@ -122,5 +152,11 @@ which also draws both layouts into `build/layout/` (`make layout`). Two sweeps a
     make crossings   # each block's bench at the eight crossings of the ranges
 
 `make -j3 crossings JOBS=2` runs three benches at a time with two ngspice runs each.
+
+The typical curves are drawn again, from new runs, by
+
+    make curves
+
+which runs one bench at a time with two ngspice runs, and takes about 20 minutes.
 
 `.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
