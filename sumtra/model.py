@@ -133,6 +133,10 @@ class Array:
         return interpolate(self.temps, self.beta_ref, temp)
 
     def leak(self, temp):
+        """The leakage rises about tenfold every 20 C when hot, so it is interpolated
+        on a log scale where the bench points allow."""
+        if all(value > 0 for value in self.leak_ref):
+            return self.units * math.exp(interpolate(self.temps, [math.log(value) for value in self.leak_ref], temp))
         return self.units * interpolate(self.temps, self.leak_ref, temp)
 
 
