@@ -118,3 +118,63 @@ budget and the trimmed Monte Carlo below are the model's, from
 The same 30 samples of the whole reference read 0.315%. The npn pair
 dominates, and four times its units would bring the chance that a set of
 30 samples reads above 0.4% from 10% to nil.
+
+Typical curves
+--------------
+
+Every curve is drawn from the whole reference with the core and the error
+amplifier extracted from their layouts and the start-up, buffer and PTRT
+blocks on the schematic, at trim code 16 unless a trim is named, except the
+model's curves, which say so. ``make curves`` (``scripts/curves.py``) and
+``make model-record`` (``scripts/model_report.py``) generate the PNGs.
+
+.. figure:: vref_model.png
+
+   VREF against temperature at tt, ss_cold and ff_hot: the extracted
+   reference (points) and the model (lines), ``make model-record``.
+
+.. figure:: trimmed_mc.png
+
+   Error after the 27 C trim at 27 C and its largest value from -40 to
+   125 C, model at tt, 10,000 samples, ``make model-record``.
+
+.. figure:: noise_density.png
+
+   VREF noise density at ss_cold and 125 C, the model's terms from
+   ``.noise`` of the whole reference, ``make model-record``.
+
+.. figure:: psrr_frequency.png
+
+   Supply rejection against frequency with 5 pF on VREF, ``make curves``.
+
+.. figure:: startup_ramp.png
+
+   VREF on a 1 ms supply ramp to 3.0 V, ``make curves``.
+
+.. figure:: settling.png
+
+   VREF after a discharged 5 pF sampling capacitor is switched on,
+   ``make curves``.
+
+.. figure:: ptrt_temp.png
+
+   IPTRT and IPTAT against temperature at tt after both trims, pins at
+   1.0 V, ``make curves``.
+
+Layout
+------
+
+The core (106,157 um2) holds the 160 Q1 and 160 Q2 units in a
+common-centroid array inside a ring of dummies, with R4A and R4B
+interdigitated segment by segment and the tap tree over the tap segments.
+The error amplifier (56,873 um2) has its input pair cross-coupled over two
+rows and its 20 pF MIM array beside them. Both pass DRC in the kit's deck
+and LVS in ``signoff/core.toml`` and ``signoff/erramp.toml``.
+
+.. figure:: core_layout.png
+
+   Core layout, ``make core-picture``.
+
+.. figure:: erramp_layout.png
+
+   Error amplifier layout, ``make erramp-picture``.
