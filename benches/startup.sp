@@ -35,9 +35,11 @@ let late_ms = late * 1e3
 let vce_q1 = vecmax(v(xdut.a))
 let vce_q2 = vecmax(v(xdut.b) - v(xdut.xopen.xcore.e2))
 let vce_max = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
+let vref_peak = vecmax(v(vref))
 echo "vref_v = $&final"
 echo "settle_ms = $&settle_ms"
 echo "late_ms = $&late_ms"
 echo "vce_max_v = $&vce_max"
+echo "vref_peak_v = $&vref_peak"
 .endc
 .end

@@ -182,6 +182,37 @@ Buffer
   level FB reached nothing, because FB was internal to the buffer, and the
   operating point fell to VREF = 0 V. The divider tap (FB) and the OTA input
   (FBIN) are now separate ports that the top level joins.
+- **VREF overshoot on the supply ramp (review finding L5).** On a 1 ms ramp
+  to 3.0 V at ss_cold the core starts at VDD 1.86 V, while the follower
+  needs about 2.2 V to bring VREF to 1.2 V. Until then the OTA saw VREF
+  low and wound STAGE1 down to 0.15 V, with MCS off and GATE at VDD. Once the
+  supply caught up, STAGE1 rose and lifted GATE through the Miller capacitor
+  to 0.1 V above VDD before MCS conducted, so VREF peaked at 1.3316 V and
+  rang twice. The figure is from ``signoff sim signoff/sumtra.toml startup
+  --corner ss_cold --samples 0 --at ramp=1m --at vdd=3.0`` with the core and
+  error amplifier extracted, and a hand run of the same deck that saved the
+  buffer's nodes. MPCLAMP (16u/2u, gate on PG) now clamps GATE a little
+  below SPLOAD. Its current goes to MNBLEED, a quarter-unit sink, and only
+  the excess spills into STAGE1 through the diode MNSPILL, which keeps STAGE1
+  up during the ramp. The same run then peaks at 1.2048 V and settles to
+  0.5% at 0.88 ms, against 0.74 ms before. With this fix only that case of
+  the ramp has been run.
+- **Ramp clamp moved VREF when hot (L5, first attempt).** MPCLAMP first
+  drained straight into STAGE1. The 1 ms ramp at ss_cold peaked at
+  1.2039 V, but on both ramps to 3.0 V at ff_hot VREF settled at 1.1929 V
+  against 1.1982 V before (``signoff sim signoff/sumtra.toml startup
+  --corner ss_cold,tt,ff_hot --samples 0 --at ramp=10u,1m --at
+  vdd=3.0,3.6``, extracted core and error amplifier). The degeneration drop
+  is PTAT (0.53 V at 125 C), which leaves GATE closer to SPLOAD when hot.
+  The clamp, the only change, conducted in regulation there, and a current
+  into STAGE1 acts as an input offset. The clamp current in regulation now goes to VSS.
+- **Guarded clamp let go with a jump (L5, second attempt).** A sense copy
+  of one MCS finger against a sixteenth PG unit, with 1.3 pF on the
+  comparator node, closed the clamp path only while MCS was nearly off. On
+  the 1 ms ramp at ss_cold it opened while the clamp still carried the load
+  current and VREF was at 1.09 V, and GATE jumped, so VREF peaked at
+  1.2189 V, 5 mV inside the 1.224 V row. The clamp is now always connected,
+  and MNBLEED takes its current in regulation instead.
 
 PTRT cell
 ---------

@@ -133,109 +133,134 @@ C {sg13g2_pr/rppd.sym} 900 2000 0 0 {name=RZ w=1u l=230u model=rppd body=VSS spi
 C {lab_pin.sym} 900 1970 0 1 {name=l59 lab=MILLER}
 C {lab_pin.sym} 900 2030 0 1 {name=l60 lab=STAGE1}
 T {60 kOhm, zero near the 1.0 to 1.2 MHz unity-gain frequency} 940 1980 0 0 0.2 0.2 {}
+T {GATE CLAMP} 1200 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2000 0 0 {name=MPCLAMP l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 1220 2030 0 1 {name=l61 lab=CLAMPED}
+C {lab_pin.sym} 1180 2000 0 0 {name=l62 lab=PG}
+C {lab_pin.sym} 1220 1970 0 1 {name=l63 lab=GATE}
+C {lab_pin.sym} 1220 2000 0 1 {name=l64 lab=VDD}
+T {16u/2u, four times MPLOAD's width, so it takes the load current once GATE nears SPLOAD. On a supply ramp the follower lacks headroom, and without it STAGE1 wound down toward VSS and GATE overshot VDD as the loop took over.} 1250 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2200 0 0 {name=MNBLEED l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1520 2170 0 1 {name=l65 lab=CLAMPED}
+C {lab_pin.sym} 1480 2200 0 0 {name=l66 lab=SINKBIAS}
+C {lab_pin.sym} 1520 2230 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1520 2200 0 1 {name=l68 lab=VSS}
+T {one MSINK copy, a quarter unit. In regulation hot at 3.0 V GATE sits close to SPLOAD and the clamp conducts, and this sink keeps that current out of STAGE1, where it moved VREF by 5 mV.} 1550 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2200 0 0 {name=MNSPILL l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1820 2170 0 1 {name=l69 lab=CLAMPED}
+C {lab_pin.sym} 1780 2200 0 0 {name=l70 lab=CLAMPED}
+C {lab_pin.sym} 1820 2230 0 1 {name=l71 lab=STAGE1}
+C {lab_pin.sym} 1820 2200 0 1 {name=l72 lab=VSS}
+T {2u/1u diode, passes the clamp current beyond MNBLEED's into STAGE1, so STAGE1 stays up while GATE is clamped} 1850 2150 0 0 0.2 0.2 {}
 T {FOLLOWER} -400 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MFOL l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.64u pd=83.04u}
-C {lab_pin.sym} 20 2470 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} -20 2500 0 0 {name=l62 lab=GATE}
-C {lab_pin.sym} 20 2530 0 1 {name=l63 lab=VREF}
-C {lab_pin.sym} 20 2500 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 20 2470 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} -20 2500 0 0 {name=l74 lab=GATE}
+C {lab_pin.sym} 20 2530 0 1 {name=l75 lab=VREF}
+C {lab_pin.sym} 20 2500 0 1 {name=l76 lab=VSS}
 T {80u/0.5u, GATE 0.83 V below VDD at ss_cold} 50 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2500 0 0 {name=MSINK[15:0] l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 620 2470 0 1 {name=l65 lab=VREF}
-C {lab_pin.sym} 580 2500 0 0 {name=l66 lab=SINKBIAS}
-C {lab_pin.sym} 620 2530 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 620 2500 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 620 2470 0 1 {name=l77 lab=VREF}
+C {lab_pin.sym} 580 2500 0 0 {name=l78 lab=SINKBIAS}
+C {lab_pin.sym} 620 2530 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 620 2500 0 1 {name=l80 lab=VSS}
 T {16 diode copies, 40 uA} 650 2450 0 0 0.2 0.2 {}
 T {FEEDBACK DIVIDER} -400 2800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RF0 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2970 0 1 {name=l69 lab=VREF}
-C {lab_pin.sym} 0 3030 0 1 {name=l70 lab=RF_1}
+C {lab_pin.sym} 0 2970 0 1 {name=l81 lab=VREF}
+C {lab_pin.sym} 0 3030 0 1 {name=l82 lab=RF_1}
 C {sg13g2_pr/rppd.sym} 80 3000 0 0 {name=RF1 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 2970 0 1 {name=l71 lab=RF_1}
-C {lab_pin.sym} 80 3030 0 1 {name=l72 lab=RF_2}
+C {lab_pin.sym} 80 2970 0 1 {name=l83 lab=RF_1}
+C {lab_pin.sym} 80 3030 0 1 {name=l84 lab=RF_2}
 C {sg13g2_pr/rppd.sym} 160 3000 0 0 {name=RF2 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 160 2970 0 1 {name=l73 lab=RF_2}
-C {lab_pin.sym} 160 3030 0 1 {name=l74 lab=FB}
+C {lab_pin.sym} 160 2970 0 1 {name=l85 lab=RF_2}
+C {lab_pin.sym} 160 3030 0 1 {name=l86 lab=FB}
 T {5.5 kOhm units, gain 1 + 3/20 = 1.200 V over the 1.044 V zero-TC tap. The RG unit count sets the gain.} 0 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3200 0 0 {name=RG0 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3170 0 1 {name=l75 lab=FB}
-C {lab_pin.sym} 0 3230 0 1 {name=l76 lab=RG_1}
+C {lab_pin.sym} 0 3170 0 1 {name=l87 lab=FB}
+C {lab_pin.sym} 0 3230 0 1 {name=l88 lab=RG_1}
 C {sg13g2_pr/rppd.sym} 80 3200 0 0 {name=RG1 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 3170 0 1 {name=l77 lab=RG_1}
-C {lab_pin.sym} 80 3230 0 1 {name=l78 lab=RG_2}
+C {lab_pin.sym} 80 3170 0 1 {name=l89 lab=RG_1}
+C {lab_pin.sym} 80 3230 0 1 {name=l90 lab=RG_2}
 C {sg13g2_pr/rppd.sym} 160 3200 0 0 {name=RG2 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 160 3170 0 1 {name=l79 lab=RG_2}
-C {lab_pin.sym} 160 3230 0 1 {name=l80 lab=RG_3}
+C {lab_pin.sym} 160 3170 0 1 {name=l91 lab=RG_2}
+C {lab_pin.sym} 160 3230 0 1 {name=l92 lab=RG_3}
 C {sg13g2_pr/rppd.sym} 240 3200 0 0 {name=RG3 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 3170 0 1 {name=l81 lab=RG_3}
-C {lab_pin.sym} 240 3230 0 1 {name=l82 lab=RG_4}
+C {lab_pin.sym} 240 3170 0 1 {name=l93 lab=RG_3}
+C {lab_pin.sym} 240 3230 0 1 {name=l94 lab=RG_4}
 C {sg13g2_pr/rppd.sym} 320 3200 0 0 {name=RG4 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 3170 0 1 {name=l83 lab=RG_4}
-C {lab_pin.sym} 320 3230 0 1 {name=l84 lab=RG_5}
+C {lab_pin.sym} 320 3170 0 1 {name=l95 lab=RG_4}
+C {lab_pin.sym} 320 3230 0 1 {name=l96 lab=RG_5}
 C {sg13g2_pr/rppd.sym} 400 3200 0 0 {name=RG5 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 3170 0 1 {name=l85 lab=RG_5}
-C {lab_pin.sym} 400 3230 0 1 {name=l86 lab=RG_6}
+C {lab_pin.sym} 400 3170 0 1 {name=l97 lab=RG_5}
+C {lab_pin.sym} 400 3230 0 1 {name=l98 lab=RG_6}
 C {sg13g2_pr/rppd.sym} 480 3200 0 0 {name=RG6 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 3170 0 1 {name=l87 lab=RG_6}
-C {lab_pin.sym} 480 3230 0 1 {name=l88 lab=RG_7}
+C {lab_pin.sym} 480 3170 0 1 {name=l99 lab=RG_6}
+C {lab_pin.sym} 480 3230 0 1 {name=l100 lab=RG_7}
 C {sg13g2_pr/rppd.sym} 560 3200 0 0 {name=RG7 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 3170 0 1 {name=l89 lab=RG_7}
-C {lab_pin.sym} 560 3230 0 1 {name=l90 lab=RG_8}
+C {lab_pin.sym} 560 3170 0 1 {name=l101 lab=RG_7}
+C {lab_pin.sym} 560 3230 0 1 {name=l102 lab=RG_8}
 C {sg13g2_pr/rppd.sym} 640 3200 0 0 {name=RG8 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 3170 0 1 {name=l91 lab=RG_8}
-C {lab_pin.sym} 640 3230 0 1 {name=l92 lab=RG_9}
+C {lab_pin.sym} 640 3170 0 1 {name=l103 lab=RG_8}
+C {lab_pin.sym} 640 3230 0 1 {name=l104 lab=RG_9}
 C {sg13g2_pr/rppd.sym} 720 3200 0 0 {name=RG9 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 3170 0 1 {name=l93 lab=RG_9}
-C {lab_pin.sym} 720 3230 0 1 {name=l94 lab=RG_10}
+C {lab_pin.sym} 720 3170 0 1 {name=l105 lab=RG_9}
+C {lab_pin.sym} 720 3230 0 1 {name=l106 lab=RG_10}
 C {sg13g2_pr/rppd.sym} 800 3200 0 0 {name=RG10 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3170 0 1 {name=l95 lab=RG_10}
-C {lab_pin.sym} 800 3230 0 1 {name=l96 lab=RG_11}
+C {lab_pin.sym} 800 3170 0 1 {name=l107 lab=RG_10}
+C {lab_pin.sym} 800 3230 0 1 {name=l108 lab=RG_11}
 C {sg13g2_pr/rppd.sym} 880 3200 0 0 {name=RG11 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 3170 0 1 {name=l97 lab=RG_11}
-C {lab_pin.sym} 880 3230 0 1 {name=l98 lab=RG_12}
+C {lab_pin.sym} 880 3170 0 1 {name=l109 lab=RG_11}
+C {lab_pin.sym} 880 3230 0 1 {name=l110 lab=RG_12}
 C {sg13g2_pr/rppd.sym} 960 3200 0 0 {name=RG12 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 3170 0 1 {name=l99 lab=RG_12}
-C {lab_pin.sym} 960 3230 0 1 {name=l100 lab=RG_13}
+C {lab_pin.sym} 960 3170 0 1 {name=l111 lab=RG_12}
+C {lab_pin.sym} 960 3230 0 1 {name=l112 lab=RG_13}
 C {sg13g2_pr/rppd.sym} 1040 3200 0 0 {name=RG13 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 3170 0 1 {name=l101 lab=RG_13}
-C {lab_pin.sym} 1040 3230 0 1 {name=l102 lab=RG_14}
+C {lab_pin.sym} 1040 3170 0 1 {name=l113 lab=RG_13}
+C {lab_pin.sym} 1040 3230 0 1 {name=l114 lab=RG_14}
 C {sg13g2_pr/rppd.sym} 1120 3200 0 0 {name=RG14 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 3170 0 1 {name=l103 lab=RG_14}
-C {lab_pin.sym} 1120 3230 0 1 {name=l104 lab=RG_15}
+C {lab_pin.sym} 1120 3170 0 1 {name=l115 lab=RG_14}
+C {lab_pin.sym} 1120 3230 0 1 {name=l116 lab=RG_15}
 C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=RG15 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 3170 0 1 {name=l105 lab=RG_15}
-C {lab_pin.sym} 1200 3230 0 1 {name=l106 lab=RG_16}
+C {lab_pin.sym} 1200 3170 0 1 {name=l117 lab=RG_15}
+C {lab_pin.sym} 1200 3230 0 1 {name=l118 lab=RG_16}
 C {sg13g2_pr/rppd.sym} 1280 3200 0 0 {name=RG16 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 3170 0 1 {name=l107 lab=RG_16}
-C {lab_pin.sym} 1280 3230 0 1 {name=l108 lab=RG_17}
+C {lab_pin.sym} 1280 3170 0 1 {name=l119 lab=RG_16}
+C {lab_pin.sym} 1280 3230 0 1 {name=l120 lab=RG_17}
 C {sg13g2_pr/rppd.sym} 1360 3200 0 0 {name=RG17 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 3170 0 1 {name=l109 lab=RG_17}
-C {lab_pin.sym} 1360 3230 0 1 {name=l110 lab=RG_18}
+C {lab_pin.sym} 1360 3170 0 1 {name=l121 lab=RG_17}
+C {lab_pin.sym} 1360 3230 0 1 {name=l122 lab=RG_18}
 C {sg13g2_pr/rppd.sym} 1440 3200 0 0 {name=RG18 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 3170 0 1 {name=l111 lab=RG_18}
-C {lab_pin.sym} 1440 3230 0 1 {name=l112 lab=RG_19}
+C {lab_pin.sym} 1440 3170 0 1 {name=l123 lab=RG_18}
+C {lab_pin.sym} 1440 3230 0 1 {name=l124 lab=RG_19}
 C {sg13g2_pr/rppd.sym} 1520 3200 0 0 {name=RG19 w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 3170 0 1 {name=l113 lab=RG_19}
-C {lab_pin.sym} 1520 3230 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1520 3170 0 1 {name=l125 lab=RG_19}
+C {lab_pin.sym} 1520 3230 0 1 {name=l126 lab=VSS}
 T {20 of the same 5.5 kOhm units} 0 3250 0 0 0.2 0.2 {}
 T {SHUTDOWN} -400 3400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MSDREF l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 3570 0 1 {name=l115 lab=VREF}
-C {lab_pin.sym} -20 3600 0 0 {name=l116 lab=SHDN}
-C {lab_pin.sym} 20 3630 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 20 3600 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 20 3570 0 1 {name=l127 lab=VREF}
+C {lab_pin.sym} -20 3600 0 0 {name=l128 lab=SHDN}
+C {lab_pin.sym} 20 3630 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 20 3600 0 1 {name=l130 lab=VSS}
 T {10u/0.45u, pulls VREF to VSS} 50 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3600 0 0 {name=MSDGATE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 620 3570 0 1 {name=l119 lab=GATE}
-C {lab_pin.sym} 580 3600 0 0 {name=l120 lab=SHDN}
-C {lab_pin.sym} 620 3630 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 620 3600 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 620 3570 0 1 {name=l131 lab=GATE}
+C {lab_pin.sym} 580 3600 0 0 {name=l132 lab=SHDN}
+C {lab_pin.sym} 620 3630 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 620 3600 0 1 {name=l134 lab=VSS}
 T {2u/0.45u, turns the follower off} 650 3550 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ P = dict(
     pair_w="20u", pair_l="10u",
     load_w="8u", load_l="16u", load_seg=2,
     cs_w="4u", cs_l="4u", cs_n=2,
+    clamp_w="16u", clamp_l="2u",
     fol_w="80u", fol_l="0.5u", fol_ng=8,
     bias_w="4u", bias_l="2u", sink_n=16,
     cc_w="45u", rz_l="230u",
@@ -45,6 +46,16 @@ s.mos("nmos", f"MCS[{P['cs_n'] - 1}:0]", 0, 2000, P["cs_w"], P["cs_l"], "GATE", 
       note="2x 4u/4u, STAGE1 near the mirror voltage for low systematic offset")
 s.cap("CC", 600, 2000, P["cc_w"], P["cc_w"], "GATE", "MILLER", note="45u square, 3.0 pF Miller. 1.5 pF left 43 degrees at ff_hot with 10 pF, measured with the input pair's gate load on FB.")
 s.res("RZ", 900, 2000, "1u", P["rz_l"], "MILLER", "STAGE1", note="60 kOhm, zero near the 1.0 to 1.2 MHz unity-gain frequency")
+
+s.text(1200, 1800, "GATE CLAMP")
+s.mos("pmos", "MPCLAMP", 1200, 2000, P["clamp_w"], P["clamp_l"], "CLAMPED", "PG", "GATE", "VDD", ng=2,
+      note="16u/2u, four times MPLOAD's width, so it takes the load current once GATE nears SPLOAD. "
+           "On a supply ramp the follower lacks headroom, and without it STAGE1 wound down toward VSS and GATE overshot VDD as the loop took over.")
+s.mos("nmos", "MNBLEED", 1500, 2200, P["bias_w"], P["bias_l"], "CLAMPED", "SINKBIAS", "VSS", "VSS",
+      note="one MSINK copy, a quarter unit. In regulation hot at 3.0 V GATE sits close to SPLOAD and the clamp conducts, "
+           "and this sink keeps that current out of STAGE1, where it moved VREF by 5 mV.")
+s.mos("nmos", "MNSPILL", 1800, 2200, "2u", "1u", "CLAMPED", "CLAMPED", "STAGE1", "VSS",
+      note="2u/1u diode, passes the clamp current beyond MNBLEED's into STAGE1, so STAGE1 stays up while GATE is clamped")
 
 s.text(-400, 2300, "FOLLOWER")
 s.mos("nmos", "MFOL", 0, 2500, P["fol_w"], P["fol_l"], "VDD", "GATE", "VREF", "VSS", ng=P["fol_ng"],
