@@ -11,8 +11,10 @@ vshdn SHDN 0 0
 * The largest step is a ten-thousandth of the ramp, kept within 0.1 to 1 us.
 * With larger steps the npn card stopped the solver with "timestep too small"
 * as the core woke (1 us on a 1 ms ramp at ss_cold and 3.6 V, 10 us on a
-* 100 ms ramp at tt and 3.0 V).
-.option method=gear reltol=1e-4
+* 100 ms ramp at tt and 3.0 V). Gear integration stopped the same way at
+* 8 us on the 10 us ramp to 3.6 V at tt, on a Q2 unit whose self-heating the
+* extraction keeps on, so the trapezoidal rule is used.
+.option method=trap reltol=1e-4
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m

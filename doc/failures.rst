@@ -90,6 +90,15 @@ Top level and benches
   stepping and fell back to a transient that stopped in no DC solution
   (VREF 1.04 V, B 90 mV below A). A 1 ms transient from there settled at
   the right point. ``rshunt=1e12`` makes the .op converge directly.
+- **Gear integration stopped on the 10 us ramp.** With the buffer's gate
+  clamp in place, the start-up bench on the 10 us ramp to 3.6 V at tt
+  stopped with "timestep too small" at 7.96 us, on the extracted Q2 unit
+  X328, whose self-heating the extraction keeps on. The other eleven ramps
+  ran. Gear with its order held at 2 stopped at the same time, a fifth of
+  the largest step (0.02 us) ran through, and so did the trapezoidal rule
+  at the usual step. The bench now uses the trapezoidal rule, which keeps
+  its run time, and every ramp of the set and the wake bench at the three
+  corners run with it.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.
@@ -195,8 +204,10 @@ Buffer
   below SPLOAD. Its current goes to MNBLEED, a quarter-unit sink, and only
   the excess spills into STAGE1 through the diode MNSPILL, which keeps STAGE1
   up during the ramp. The same run then peaks at 1.2048 V and settles to
-  0.5% at 0.88 ms, against 0.74 ms before. With this fix only that case of
-  the ramp has been run.
+  0.5% at 0.88 ms, against 0.74 ms before. The whole set of ramps (10 us
+  and 1 ms to 3.0 and 3.6 V at tt, ss_cold and ff_hot, ``--out
+  build/l5set_trap``) then peaks at 1.1984 to 1.2050 V and settles at
+  1.1981 to 1.2038 V, 0.73 to 0.94 ms after a 1 ms ramp starts.
 - **Ramp clamp moved VREF when hot (L5, first attempt).** MPCLAMP first
   drained straight into STAGE1. The 1 ms ramp at ss_cold peaked at
   1.2039 V, but on both ramps to 3.0 V at ff_hot VREF settled at 1.1929 V

@@ -165,6 +165,10 @@ The typical curves are drawn again, from new runs, by
 
     make curves
 
-which runs one bench at a time with two ngspice runs, and takes about 20 minutes.
+which runs one bench at a time with two ngspice runs, and takes about 20 minutes. The model's record (`doc/model.rst` and its three plots) comes from
+
+    make model-record
+
+which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
 `.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
