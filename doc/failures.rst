@@ -97,8 +97,8 @@ Top level and benches
   ran. Gear with its order held at 2 stopped at the same time, a fifth of
   the largest step (0.02 us) ran through, and so did the trapezoidal rule
   at the usual step. The bench now uses the trapezoidal rule, which keeps
-  its run time, and every ramp of the set and the wake bench at the three
-  corners run with it.
+  its run time, and every ramp of the set runs with it. The wake bench,
+  whose deck was not changed, also ran at the three corners with the clamp.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.
