@@ -8,9 +8,9 @@ SUMTRA start-up on a 1 ms supply ramp to 3.0 V
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
-* Same 0.1 us step as benches/startup.sp on a 1 ms ramp, where longer steps
-* stopped the npn card with "timestep too small".
-.option method=gear reltol=1e-4
+* Same step and integration as benches/startup.sp on a 1 ms ramp, where
+* longer steps stopped the npn card with "timestep too small".
+.option method=trap reltol=1e-4
 .control
 save v(vref) v(vdd)
 tran 0.1u 3m 0 0.1u
