@@ -17,6 +17,11 @@ and condition, as ``make crossings`` writes it, for example::
 time-out (``patience = 3``), because the wake bench at ff_hot_wcs and 3.0 V
 takes about 47 minutes. The logs recorded here are dated 2026-12-25.
 
+The crossing runs were made before the buffer's gate clamp (review finding
+L5) went in and before the start-up bench moved from gear to trapezoidal
+integration, and were not run again after them. The 100 ms ramps below
+were run again after both.
+
 .. list-table:: Crossing corners
    :header-rows: 1
 
@@ -615,30 +620,31 @@ settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself;
      - Figures
    * - tt
      - ramp=100m vdd=3.0
-     - vref_v=1.2007, settle_ms=70.377, late_ms=0, vce_max_v=0.59191
+     - vref_v=1.2007, settle_ms=89.39, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
    * - tt
      - ramp=100m vdd=3.6
-     - vref_v=1.2007, settle_ms=58.65, late_ms=0, vce_max_v=0.59191
+     - vref_v=1.2007, settle_ms=74.491, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
    * - ss_cold
      - ramp=100m vdd=3.0
-     - vref_v=1.2038, settle_ms=73.371, late_ms=0, vce_max_v=0.70049
+     - vref_v=1.2038, settle_ms=87.513, late_ms=0, vce_max_v=0.70049, vref_peak_v=1.2038
    * - ss_cold
      - ramp=100m vdd=3.6
-     - vref_v=1.2038, settle_ms=61.143, late_ms=0, vce_max_v=0.70049
+     - vref_v=1.2038, settle_ms=72.928, late_ms=0, vce_max_v=0.70049, vref_peak_v=1.2038
    * - ff_hot
      - ramp=100m vdd=3.0
-     - vref_v=1.1982, settle_ms=79.715, late_ms=0, vce_max_v=0.42872
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
    * - ff_hot
      - ramp=100m vdd=3.6
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
+     - vref_v=1.1982, settle_ms=78.039, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
 
 Rows not met on the 100 ms ramps, as printed:
 
-- row startup_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
-- row startup_time, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
-- row startup_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
-- row startup_ramp_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
-- row startup_ramp_late, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
-- row startup_ramp_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119059, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
+- row startup_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_time, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_ramp_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_ramp_late, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_ramp_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+- row startup_ramp_peak, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
 
-A stop at ff_hot and 3.6 V stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``, with its cause and the figure of the same ramp on the schematic core.
+A stop at ff_hot stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``, with its cause and the figure of the 3.6 V ramp on the schematic core.

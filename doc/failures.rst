@@ -77,7 +77,11 @@ Core and start-up
   from the card's self-heating network at near-zero collector current,
   which extraction keeps on because it keeps only Nx on each unit. Three
   attempts did not clear it, so the case stays open in
-  ``signoff/pending`` with that figure.
+  ``signoff/pending`` with that figure. After the buffer's gate clamp went
+  in and the start-up bench moved to the trapezoidal rule, ``make ramps``
+  ran the 3.6 V ramp at ff_hot through (1.1982 V) and stopped instead on
+  the 3.0 V one, at 14.7 ms (VDD 0.44 V), on the same unit X328. The
+  other four 100 ms ramps settle at 1.2007 V (tt) and 1.2038 V (ss_cold).
 
 Top level and benches
 ---------------------

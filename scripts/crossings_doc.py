@@ -30,6 +30,11 @@ and condition, as ``make crossings`` writes it, for example::
 time-out (``patience = 3``), because the wake bench at ff_hot_wcs and 3.0 V
 takes about 47 minutes. The logs recorded here are dated {dates}.
 
+The crossing runs were made before the buffer's gate clamp (review finding
+L5) went in and before the start-up bench moved from gear to trapezoidal
+integration, and were not run again after them. The 100 ms ramps below
+were run again after both.
+
 .. list-table:: Crossing corners
    :header-rows: 1
 
@@ -131,8 +136,8 @@ def main():
             out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
     out += ["", "Rows not met on the 100 ms ramps, as printed:", ""]
     out += [f"- {line}" for line in misses(text)] or ["None."]
-    out += ["", "A stop at ff_hot and 3.6 V stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``,"
-            " with its cause and the figure of the same ramp on the schematic core."]
+    out += ["", "A stop at ff_hot stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``,"
+            " with its cause and the figure of the 3.6 V ramp on the schematic core."]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
     return 0
 
