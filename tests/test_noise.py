@@ -8,7 +8,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "noise"
 
 
 def test_generators_group_by_block_part_and_kind():
-    groups = noise.group(noise.read_raw((CASES / "noise2.raw").read_text()))
+    groups = noise.group(noise.read_raw((CASES / "noise2.txt").read_text()))
     assert groups[("xerramp", "mos", "flicker")] == pytest.approx(16e-12)
     assert groups[("xerramp", "mos", "white")] == pytest.approx(9e-12)
     assert groups[("xcore", "resistor", "flicker")] == pytest.approx(144e-12)
@@ -17,13 +17,13 @@ def test_generators_group_by_block_part_and_kind():
 
 
 def test_generators_that_miss_the_total_fail():
-    text = (CASES / "noise2.raw").read_text().replace(" 0\t1.3e-05", " 0\t2.6e-05")
+    text = (CASES / "noise2.txt").read_text().replace(" 0\t1.3e-05", " 0\t2.6e-05")
     with pytest.raises(ValueError):
         noise.group(noise.read_raw(text))
 
 
 def test_a_cut_raw_file_fails():
-    text = (CASES / "noise2.raw").read_text()
+    text = (CASES / "noise2.txt").read_text()
     with pytest.raises(ValueError):
         noise.read_raw(text.rsplit("\n", 3)[0])
     with pytest.raises(ValueError):
@@ -31,7 +31,7 @@ def test_a_cut_raw_file_fails():
 
 
 def test_a_garbled_value_fails():
-    text = (CASES / "noise2.raw").read_text().replace("1.2e-05", "nan", 1)
+    text = (CASES / "noise2.txt").read_text().replace("1.2e-05", "nan", 1)
     with pytest.raises(ValueError):
         noise.read_raw(text)
 

@@ -54,7 +54,7 @@ The figures below come from the whole reference with the core and the error ampl
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
 | Shutdown current (stretch) | at most 100 nA | | | 16.9 nA | shdn |
 
-The loops are measured by a two-run voltage and current probe with their loading in place. The start-up rows on the 10 us and 1 ms ramps step at most 0.1 us; the 100 ms ramp and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. On the 100 ms ramp to 3.6 V at ff_hot (`make ramps`, extracted core) the solver stops at VDD 0.43 V on an extracted npn unit, whose self-heating extraction keeps on; the same ramp with the schematic core (`signoff sim signoff/sumtra.toml startup --corner ff_hot --samples 0 --at ramp=100m --at vdd=3.6 --schematic`) settles at 1.1982 V. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section.
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up rows on the 10 us and 1 ms ramps step at most 0.1 us; the 100 ms ramp and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. On the 100 ms ramp to 3.0 V at ff_hot (`make ramps`, extracted core) the solver stops at VDD 0.44 V on an extracted npn unit, whose self-heating extraction keeps on, while the ramp to 3.6 V settles at 1.1982 V. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
 The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
@@ -62,7 +62,7 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 ![VREF against temperature](doc/vref_temp.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp at ff_hot to 3.6 V is not shown on the extracted core. The Python model and the fault that goes with it are not built.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp to 3.0 V at ff_hot is not shown on the extracted core.
 
 ## Model
 
