@@ -15,14 +15,15 @@ Features
   simulated, with a 5-bit tap trim of 0.1% a step.
 - Box drift after the trim of 11 to 16 ppm/C over -40 to 125 C at the
   three corners.
-- 9.7 uV rms from 0.1 to 10 Hz at 125 C on the slow corner.
+- 9.6 uV rms from 0.1 to 10 Hz at 125 C on the slow corner.
 - Settles to 0.1% within 0.4 us after a discharged 5 pF sampling capacitor
   is switched onto VREF, and is stable with 0 to 10 pF.
-- 149 uA from the supply at 3.3 V and 27 C, 17 nA in shutdown at 125 C.
+- 149 uA from the supply at 3.3 V and 27 C, 18 nA in shutdown at 125 C.
 - PTAT current of 10 uA at 27 C and a PTRT current of 50 nA/C with its zero
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
-- Starts on supply ramps from 10 us to 1 ms (and to 100 ms outside the
-  fast hot corner), and after SHDN is released.
+- Starts on supply ramps of 10 us to 100 ms with VREF never above
+  1.224 V, and after SHDN is released. The 100 ms ramp to 3.0 V at the
+  fast hot corner is not shown on the extracted core.
 
 Pins
 ----
@@ -65,6 +66,174 @@ Pins
 
 ``sym/sumtra.sym`` places SUMTRA in an xschem schematic, and its netlist
 line calls the subcircuit ``sumtra`` of ``spice/sumtra.spice``.
+
+Specification
+-------------
+
+Conditions are VDD 3.0 to 3.6 V and -40 to 125 C unless given, trim code 16
+before trim, 5 pF on VREF and both current pins on NMOS diode loads. The
+three columns are the corners tt (tt MOS, 3.3 V, 27 C, typical passives and
+npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+Every figure is from the whole reference with the core and the error
+amplifier extracted from their layouts and the start-up, buffer and PTRT
+blocks on the schematic with estimated wire loads, in the CI run on commit
+6a859f5 (``signoff run signoff/sumtra.toml``), except the model's agreement,
+which compares the model with the same extracted reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 11 11 11
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF before trim
+     - code 16
+     - 1.1808 to 1.2192 V
+     - 1.2007 V
+     - 1.2038 V
+     - 1.1982 V
+   * - VREF sigma before trim
+     - tt, 27 C, 30 mismatch samples
+     - at most 0.4%
+     - 0.317%
+     -
+     -
+   * - VREF error after one trim at 27 C
+     - tt, 30 mismatch samples
+     - within 0.15%
+     - -0.051 to +0.052%
+     -
+     -
+   * - Drift after the 27 C trim, box method
+     - -40 to 125 C
+     - at most 40 ppm/C
+     - 13.2 ppm/C
+     - 16.4 ppm/C
+     - 11.0 ppm/C
+   * - Drift after the 27 C trim, 30 mismatch samples
+     - tt
+     - at most 40 ppm/C
+     - 12.5 to 15.9 ppm/C
+     -
+     -
+   * - Trim range, code 0 and code 31 against code 16
+     - 27 C
+     - at most -1.5%, at least +1.4%
+     - -1.67%, +1.56%
+     - -1.64%, +1.53%
+     - -1.70%, +1.59%
+   * - Noise, 0.1 to 10 Hz
+     - ss_cold at 125 C, .noise
+     - at most 25 uV rms
+     -
+     - 9.6 uV
+     -
+   * - DC supply rejection
+     - VDD 3.0 to 3.6 V
+     - at least 55 dB
+     - 102.4 dB
+     - 102.5 dB
+     - 89.5 dB
+   * - Settling to 0.1%
+     - discharged 5 pF switched on by a kit NMOS
+     - at most 2 us
+     - 0.37 us
+     - 0.39 us
+     - 0.36 us
+   * - Supply current
+     - tt
+     - at most 200 uA
+     - 148.6 uA
+     -
+     -
+   * - Start-up level, time to 0.5% and largest npn Vce
+     - 1 ms ramp to 3.0 V, level 2 ms after the ramp
+     - 1.176 to 1.224 V, at most 1.5 ms, at most 1.0 V
+     - 1.2007 V, 0.89 ms, 0.59 V
+     - 1.2038 V, 0.88 ms, 0.70 V
+     - 1.1981 V, 0.94 ms, 0.43 V
+   * - Largest VREF during start-up
+     - ramps of 10 us and 1 ms to 3.0 and 3.6 V
+     - at most 1.224 V
+     - 1.2021 V
+     - 1.2050 V
+     - 1.2019 V
+   * - Settling after the ramp ends
+     - same ramps
+     - at most 0.5 ms
+     - 0.014 ms
+     - 0.016 ms
+     - 0.013 ms
+   * - VREF after SHDN release, largest npn Vce
+     - 3.0 and 3.6 V
+     - 1.176 to 1.224 V, at most 1.0 V
+     - 1.2007 V, 0.59 V
+     - 1.2038 V, 0.73 V
+     - 1.1982 V, 0.43 V
+   * - VREF from seeded operating points
+     - PG seeded at 0 to 1.2 V
+     - 1.1808 to 1.2192 V
+     - 1.2007 V
+     - 1.2038 V
+     - 1.1982 V
+   * - Core loop phase margin
+     - probe in the loop
+     - at least 45 deg
+     - 67.6 deg
+     - 69.0 deg
+     - 66.2 deg
+   * - Buffer loop phase margin
+     - 0 and 10 pF on VREF
+     - at least 45 deg
+     - 78.4, 75.4 deg
+     - 81.6, 78.8 deg
+     - 72.4, 69.3 deg
+   * - PTRT V-to-I loop phase margin
+     -
+     - at least 45 deg
+     - 63.2 deg
+     - 66.1 deg
+     - 60.4 deg
+   * - Error amplifier, smallest vds - vdsat and DC gain
+     - in the core's operating point
+     - at least 50 mV, at least 80 dB
+     - 96.0 mV, 99.1 dB
+     - 65.6 mV, 97.8 dB
+     - 83.3 mV, 109.8 dB
+   * - Model against the extracted VREF
+     - code 16, 12 points from -40 to 125 C
+     - at most 0.5 mV
+     - 0.050 mV
+     - 0.100 mV
+     - 0.042 mV
+   * - PTRT reading error after one trim (stretch)
+     - -40 to 125 C, pins at 0.3 V and VDD - 1.0 V
+     - within 4 C
+     - 1.6 C
+     - 1.2 C
+     - 6.7 C, not met
+   * - PTRT reading error, 30 mismatch samples (stretch)
+     - tt
+     - within 4 C
+     - 0.65 to 7.7 C, 6 of 30 not met
+     -
+     -
+   * - IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V
+     - 3.0 V supply
+     - at most 1%
+     - 0.53%
+     - 0.47%
+     - 0.62%
+   * - Shutdown current (stretch)
+     - ff_hot
+     - at most 100 nA
+     -
+     -
+     - 17.7 nA
 
 Theory of operation
 -------------------
@@ -115,7 +284,9 @@ budget and the trimmed Monte Carlo below are the model's, from
    * - root sum of squares
      - 0.346%
 
-The same 30 samples of the whole reference read 0.315%. The npn pair
+The same 30 samples of the whole reference read 0.315% in that record,
+whose runs were made before the buffer's gate clamp went in, and 0.317% in
+the CI run after it. The npn pair
 dominates, and four times its units would bring the chance that a set of
 30 samples reads above 0.4% from 10% to nil.
 
