@@ -27,32 +27,34 @@ The figures below come from the whole reference with the core and the error ampl
 | VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | vref |
 | Largest npn Vce | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | vref |
 | Drift after the 27 C trim, box method | at most 40 ppm/C | 13.2 | 16.4 | 11.0 | trim |
-| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.5 to 15.1 | | | trim |
+| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.5 to 15.9 | | | trim |
 | Trim range, code 0 / code 31 | at most -1.5% / at least +1.4% | -1.67 / +1.56% | -1.64 / +1.53% | -1.70 / +1.59% | trim |
-| VREF sigma before trim, 30 samples | at most 0.4% | 0.315% | | | vref |
-| Error after one trim, 30 samples | within 0.15% | -0.050 to +0.041% | | | trim |
-| Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.7 uV (ss, 125 C) | | noise |
-| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.5 dB | 102.6 dB | 95.7 dB | psrr |
+| VREF sigma before trim, 30 samples | at most 0.4% | 0.317% | | | vref |
+| Error after one trim, 30 samples | within 0.15% | -0.051 to +0.052% | | | trim |
+| Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.5 dB | 89.5 dB | psrr |
 | Settling to 0.1%, 5 pF switched on | at most 2 us | 0.37 us | 0.39 us | 0.36 us | settle |
 | Supply current | at most 200 uA | 148.6 uA | | | idd |
 | Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
-| Start-up time to 0.5% | at most 1.5 ms | 0.71 ms | 0.74 ms | 0.80 ms | startup |
+| Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.88 ms | 0.94 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
 | Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
 | Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
 | Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
+| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2021 V | 1.2050 V | 1.2019 V | startup |
 | VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
 | VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | wake |
 | Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.73 V | 0.43 V | wake |
-| Core loop phase margin (crossover) | at least 45 deg | 67.5 deg (82 kHz) | 69.0 deg (69 kHz) | 66.1 deg (95 kHz) | loop_core |
-| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 78.5 / 75.4 deg | 81.7 / 78.9 deg | 72.5 / 69.3 deg | loop_buffer |
+| Core loop phase margin (crossover) | at least 45 deg | 67.6 deg (82 kHz) | 69.0 deg (69 kHz) | 66.2 deg (95 kHz) | loop_core |
+| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 78.4 / 75.4 deg | 81.6 / 78.8 deg | 72.4 / 69.3 deg | loop_buffer |
 | PTRT V-to-I loop phase margin | at least 45 deg | 63.2 deg | 66.1 deg | 60.4 deg | loop_ptrt |
 | Error amplifier, smallest vds - vdsat | at least 50 mV | 96.0 mV | 65.6 mV | 83.3 mV | amp |
-| Error amplifier DC gain in the loop | at least 80 dB | 99.2 dB | 97.9 dB | 110.1 dB | amp |
+| Error amplifier DC gain in the loop | at least 80 dB | 99.1 dB | 97.8 dB | 109.8 dB | amp |
 | PTRT reading error after one trim (stretch) | within 4 C | 1.6 C | 1.2 C | 6.7 C, not met | ptrt |
-| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.75 to 6.2 C, 6 of 30 not met | | | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.65 to 7.7 C, 6 of 30 not met | | | ptrt |
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
-| Shutdown current (stretch) | at most 100 nA | | | 16.9 nA | shdn |
+| Shutdown current (stretch) | at most 100 nA | | | 17.7 nA | shdn |
+| Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.050 mV | 0.100 mV | 0.042 mV | model |
 
 The loops are measured by a two-run voltage and current probe with their loading in place. The start-up rows on the 10 us and 1 ms ramps step at most 0.1 us; the 100 ms ramp and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. On the 100 ms ramp to 3.0 V at ff_hot (`make ramps`, extracted core) the solver stops at VDD 0.44 V on an extracted npn unit, whose self-heating extraction keeps on, while the ramp to 3.6 V settles at 1.1982 V. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
@@ -68,9 +70,9 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `sumtra/model.py` solves the core's equations for VREF against temperature: Vbe of each array against its emitter current, delta-Vbe across R1, both base currents and both arrays' collector-substrate leakage drawn from A and B, the loop holding B at A plus the error amplifier's offset, the tap on R4A, and the buffer's ratio. The model bench (`benches/model.py`, row model_agreement) reads its parameters at each corner from the kit's devices (one npn unit of each array at two currents, the two rppd segment sizes of the strings against temperature) and reads the two amplifiers in the reference's own operating point (the error amplifier's offset as VB - VA and the buffer's ratio as VREF / VTAP). It then compares the model with the extracted reference's VREF at code 16 at 12 temperatures from -40 to 125 C. It also splits `.noise` of the whole reference by block into flicker and white terms, with the amplifiers' terms referred to their inputs through the model's weights.
 
-`make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. `doc/datasheet.rst` is the datasheet.
+`make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. Its runs were made before the buffer's gate clamp went in. The model bench reads the same gaps in the CI run after it, and the whole reference's mismatch figures moved a little there (VREF sigma 0.317% against 0.315%, error after trim -0.051 to +0.052% against -0.050 to +0.041%). `doc/datasheet.rst` is the datasheet.
 
-A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moves the extracted VREF 1.1 to 2.1 mV away from the model at tt, and model_agreement fails on it.
+A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs of the model bench on a patched copy, and signoff's fault check holds model_agreement to fail on it.
 
 ## Typical curves
 
@@ -110,7 +112,7 @@ The areas are those that LVS reported in the CI run named in the Results section
 - The core (106,157 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell. R4A and R4B are interdigitated segment by segment with dummies at both ends. R1 takes both ends of their row, so its centre matches theirs. MP0 with its cascode and the PC bias form one MOS row, and the trim tap tree sits over the tap segments.
 - The error amplifier (56,873 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows.
 
-In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.9 to 70.6 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.1 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
+In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.9 to 70.6 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.0 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
@@ -171,4 +173,4 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last whole run on a clean clone took 51 minutes on 8 cores, over the 30-minute aim; the spec check of `signoff/sumtra.toml` took 45 of them. Its `signoff run` ended SIGNOFF PASS on `signoff/core.toml` and `signoff/erramp.toml` and SIGNOFF OPEN on `signoff/sumtra.toml`, whose one failed row, model_agreement, stands in `signoff/pending` until the model is built.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. In the last run on a clean clone (commit 6a859f5), run on 8 cores shared with other simulations, `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 30 of 30 items in 60 minutes. Its fault check was still running 100 minutes into the run, because the model bench on the planted Q2 slip converges slowly (the ss_cold copy read a 2.41 mV gap), so that run's last line is not recorded here.
