@@ -173,4 +173,4 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. In the last run on a clean clone (commit 6a859f5), run on 8 cores shared with other simulations, `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 30 of 30 items in 60 minutes. Its fault check was still running 100 minutes into the run, because the model bench on the planted Q2 slip converges slowly (the ss_cold copy read a 2.41 mV gap), so that run's last line is not recorded here.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. In the last run on a clean clone (commit 6a859f5), run on 8 cores shared with other simulations, `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 30 of 30 items in 60 minutes. The whole run took 91 minutes and ended SIGNOFF FAIL on `signoff/sumtra.toml`, on its fault check alone: the model bench on the planted Q2 slip read a 2.41 mV gap at ss_cold but ran past the 30-minute time-out at tt and ff_hot, so the slip was not counted as caught. That item now stands in `signoff/pending`, and no CI run has been made since.
