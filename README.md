@@ -72,7 +72,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. Its runs were made before the buffer's gate clamp went in. The model bench reads the same gaps in the CI run after it, and the whole reference's mismatch figures moved a little there (VREF sigma 0.317% against 0.315%, error after trim -0.051 to +0.052% against -0.050 to +0.041%). `doc/datasheet.rst` is the datasheet.
 
-A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs of the model bench on a patched copy, and signoff's fault check holds model_agreement to fail on it.
+A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs of the model bench on a patched copy, and `signoff/sumtra.toml` plants it as a fault on model_agreement. In the last CI run the patched runs at tt and ff_hot passed the 30-minute time-out, so the fault check has not yet counted it caught (see `signoff/pending`).
 
 ## Typical curves
 
