@@ -11,6 +11,9 @@ reach VREF divided by that gain.
 Features
 --------
 
+The figures below are from the CI run named under Specification, with the
+core and the error amplifier extracted from their layouts.
+
 - 1.200 V at 27 C after one trim, within 0.15% on every mismatch sample
   simulated, with a 5-bit tap trim of 0.1% a step.
 - Box drift after the trim of 11 to 16 ppm/C over -40 to 125 C at the
@@ -246,14 +249,14 @@ amplifier holds B at A, so both branches carry I and I R1 = VT ln 8 plus
 the base and leakage corrections.
 
 The amplifier's offset Vos sets the branch currents apart by Vos / R4, so
-delta-Vbe moves by Vos / G with G = I R4 / VT, which is 18.6 to 18.8 over
-the corners. Through R4A the same offset also moves the tap, and the model
+delta-Vbe moves by Vos / G with G = I R4 / VT, which the model puts at
+18.6 to 18.8 over the corners (``make model-record``). Through R4A the same offset also moves the tap, and the model
 puts its weight at VREF at 1.69. A plain two-diode cell of the same PTAT
 weight would carry it at about 10.
 
 VREF is the tap of R4A, VTAP = Vbe1 + I Rx(code), raised by the buffer's
 1 + 3/20. The tap sits at 1.044 V at code 16 and 27 C on the typical
-corner, so the TRIM pins move the PTAT weight itself. A trim that brings
+corner (model, ``make model-record``), so the TRIM pins move the PTAT weight itself. A trim that brings
 VREF to 1.200 V at 27 C therefore also restores the zero TC for errors of
 PTAT origin (Is spread, R1 against R4).
 

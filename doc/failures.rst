@@ -103,6 +103,14 @@ Top level and benches
   at the usual step. The bench now uses the trapezoidal rule, which keeps
   its run time, and every ramp of the set runs with it. The wake bench,
   whose deck was not changed, also ran at the three corners with the clamp.
+- **Planted Q2 cell slip timed out in the fault check.** One Q2 unit placed
+  as the Nx = 1 cell (``tests/faults/core_q2_nx.patch``) moves the extracted
+  VREF 2.41 mV from the model at ss_cold, but on the patched core the model
+  bench's reference sweep and ``.noise`` run converge slowly. In the CI run
+  on 6a859f5 the tt and ff_hot runs passed signoff's 30-minute time-out, so
+  model_agreement gave no value there and the fault check did not count the
+  slip caught. Not fixed yet: a slip that converges as the clean core does is
+  to be chosen, and the item stands in ``signoff/pending``.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.
