@@ -31,28 +31,16 @@ def corner_records():
     return records
 
 
-def mismatch_samples():
-    """Per-sample figures of the mismatch bench, from each run's command log."""
-    folders = sorted(MISMATCH_RUNS.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+def run_figures(runs, names):
+    """Per-sample figures of a bench over the mismatch samples, from each run's command log."""
+    folders = sorted(runs.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(folders) < 2:
-        raise FileNotFoundError(f"fewer than two mismatch samples under {MISMATCH_RUNS}")
-    samples = []
+        raise FileNotFoundError(f"fewer than two mismatch samples under {runs}")
+    found = []
     for folder in folders:
-        figures = ngspice.parse_figures((folder / "command.log").read_text(), MISMATCH_FIGURES)
-        samples.append({name: values[-1] for name, values in figures.items()})
-    return samples
-
-
-def trim_samples():
-    """Per-sample figures of the trim bench over the mismatch samples, from each run's command log."""
-    folders = sorted(TRIM_RUNS.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(folders) < 2:
-        raise FileNotFoundError(f"fewer than two trim samples under {TRIM_RUNS}")
-    samples = []
-    for folder in folders:
-        figures = ngspice.parse_figures((folder / "command.log").read_text(), ["error_pct", "drift_ppm", "code"])
-        samples.append({name: values[-1] for name, values in figures.items()})
-    return samples
+        figures = ngspice.parse_figures((folder / "command.log").read_text(), names)
+        found.append({name: values[-1] for name, values in figures.items()})
+    return found
 
 
 def sigmas_from(samples):
@@ -133,7 +121,7 @@ def plots(records, parameters, trimmed, terms):
 def main():
     records = corner_records()
     parameters = {corner: model.load(record) for corner, record in records.items()}
-    samples = mismatch_samples()
+    samples = run_figures(MISMATCH_RUNS, MISMATCH_FIGURES)
     sigmas = sigmas_from(samples)
     typical = parameters["tt"]
 
@@ -199,13 +187,12 @@ def main():
          f"{percentile(drifts, 0.5):.1f} and {percentile(drifts, 0.9987):.1f} ppm/C"],
         ["Trim codes used", f"{min(sample.code for sample in trimmed)} to {max(sample.code for sample in trimmed)}"]])
 
-    transistors = trim_samples()
-    if transistors:
-        errors = [sample["error_pct"] for sample in transistors]
-        drift = [sample["drift_ppm"] for sample in transistors]
-        lines += [f"The trim bench over the same corner's {len(transistors)} mismatch samples of the whole reference",
-                  f"read errors of {min(errors):+.4f}% to {max(errors):+.4f}% at 27 C after trim and box drifts of",
-                  f"{min(drift):.1f} to {max(drift):.1f} ppm/C.", ""]
+    transistors = run_figures(TRIM_RUNS, ["error_pct", "drift_ppm", "code"])
+    errors = [sample["error_pct"] for sample in transistors]
+    drift = [sample["drift_ppm"] for sample in transistors]
+    lines += [f"The trim bench over the same corner's {len(transistors)} mismatch samples of the whole reference",
+              f"read errors of {min(errors):+.4f}% to {max(errors):+.4f}% at 27 C after trim and box drifts of",
+              f"{min(drift):.1f} to {max(drift):.1f} ppm/C.", ""]
 
     # DRIFT
     rows = [[case, f"{value:.1f} ppm/C"] for case, value in model.drift_shares(typical).items()]

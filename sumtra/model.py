@@ -1,5 +1,9 @@
 import math
+import random
+import statistics
 from dataclasses import dataclass
+
+from sumtra.measure import interpolate
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -9,17 +13,6 @@ TEMPS = list(range(-40, 126, 15))
 
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + ZERO_CELSIUS) / CHARGE
-
-
-def interpolate(xs, ys, x):
-    """Straight-line interpolation, and extrapolation from the end intervals."""
-    if len(xs) != len(ys) or len(xs) < 2:
-        raise ValueError(f"{len(xs)} abscissae against {len(ys)} values")
-    index = 1
-    while index < len(xs) - 1 and x > xs[index]:
-        index += 1
-    x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 def solve(function, low, high, tolerance=1e-15):
@@ -330,14 +323,13 @@ def sensitivities(p, temp, step=1e-4):
     """dVREF per unit of each mismatch term: V/V for delta-Vbe and the two
     offsets, V per unit ratio for the two resistor ratios."""
     def slope(**change):
-        up = vref(p, temp, **{key: value for key, value in change.items()})
+        up = vref(p, temp, **change)
         down = vref(p, temp, **{key: -value for key, value in change.items()})
         return (up - down) / (2 * step)
 
-    vos = interpolate(p.temps, p.erramp_vos, temp)
     return {
         "dvbe": slope(dvbe=step),
-        "erramp_vos": (vref(p, temp, vos=vos + step) - vref(p, temp, vos=vos - step)) / (2 * step),
+        "erramp_vos": offset_weight(p, temp, step),
         "buffer_vos": interpolate(p.temps, p.buffer_ratio, temp),
         "r4_ratio": slope(r4_ratio=step),
         "rx_ratio": slope(rx_ratio=step),
@@ -353,8 +345,7 @@ def sigma_budget(p, sigmas, temp=27.0):
 
 
 def sample_sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return statistics.stdev(values)
 
 
 # TRIMMED MONTE CARLO
@@ -374,7 +365,6 @@ def trimmed_monte_carlo(p, sigmas, count, seed, temps=None):
     """Samples drawn from the mismatch sigmas around the nominal part, each trimmed
     at 27 C to the code closest to TARGET. VREF is the nominal curve at that code
     plus each term times its sensitivity at that temperature."""
-    import random
     temps = list(p.temps if temps is None else temps)
     if 27.0 not in temps:
         temps.append(27.0)
@@ -402,7 +392,6 @@ def trimmed_monte_carlo(p, sigmas, count, seed, temps=None):
 def chance_sigma_above(sigma_pct, limit_pct, samples, sets, seed):
     """Chance that a set of `samples` parts drawn at sigma_pct reads a sample
     sigma above limit_pct."""
-    import random
     generator = random.Random(seed)
     above = 0
     for _ in range(sets):
