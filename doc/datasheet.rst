@@ -65,7 +65,7 @@ Pins
    * - ITRIM[4:0]
      - input, static
      - CMOS
-     - PTRT gain trim, 0.75% a step, code 16 nominal
+     - PTRT gain trim, 1.04% a step, gain 0.80 to 1.11, code 16 nominal
 
 ``sym/sumtra.sym`` places SUMTRA in an xschem schematic, and its netlist
 line calls the subcircuit ``sumtra`` of ``spice/sumtra.spice``.

@@ -109,8 +109,14 @@ Top level and benches
   bench's reference sweep and ``.noise`` run converge slowly. In the CI run
   on 6a859f5 the tt and ff_hot runs passed signoff's 30-minute time-out, so
   model_agreement gave no value there and the fault check did not count the
-  slip caught. Not fixed yet: a slip that converges as the clean core does is
-  to be chosen, and the item stands in ``signoff/pending``.
+  slip caught. The patched core extracts as 1621 single-emitter npn devices
+  instead of 348 of Nx = 1 and 160 of Nx = 8 (counted in the two runs'
+  ``cells.spice``), and its reference sweep took 28 minutes at tt against
+  1.5 minutes on the clean core. The case stays in as a listed miss in
+  ``signoff/pending``. A second model fault, tap 16 dropped on the node of
+  tap 17 (``tests/faults/core_tap_slip.patch``), changes only wiring: a
+  hand run of the model bench on a patched copy at tt read a 1.65 mV gap
+  in 2.5 minutes.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.
@@ -148,6 +154,14 @@ Top level and benches
   moved the context of the planted patch, so it no longer applied and the
   CI run failed its fault check. The patch was made again against the new
   files, and a test now checks that every planted patch applies.
+- **PTRT bench stalled in a transient op.** With the wider ITRIM, SPARSE
+  found no pivot on a floating tap-tree node at ff_hot (3.6 V, VREF code
+  16), gmin and source stepping failed, and ngspice fell back on a
+  transient op that ran past signoff's 30 minutes. KLU alone converged
+  there but failed the hot temperature sweep at tt. The ptrt bench now
+  switches the transient op off, because its end state need not be a DC
+  solution, and runs a failed deck again with KLU, so every figure comes
+  from a converged operating point.
 
 Error amplifier
 ---------------
@@ -257,6 +271,44 @@ PTRT cell
 - **OTA offset of 1.29 mV.** A larger input pair and longer loads bring it to
   0.55 mV. The phase margin then fell to 63 degrees, so the compensation
   capacitor went from 1.3 to 2.4 pF.
+- **Zero of IPTRT spread with the core current.** In 30 mismatch samples at
+  tt the zero moved by 1.45 C (one sigma), and 6 samples read more than 4 C
+  off (worst 6.2 C). The shift followed IPTAT at 27 C by -2.06 C per
+  percent and left only 0.44 C unexplained, so the PTAT copy, R3 and the
+  OTA spread the zero far less than the core current (delta-Vbe over R1)
+  does against the trimmed VTAP. A gain trim at 27 C cannot move a zero.
+  The hot end also read high (1.65 C at 125 C, tt), because npn
+  collector-substrate leakage in the core lifts the PTAT current by 0.45%
+  there. At ff_hot the bcs rppd sheet needed a gain of 0.86, below the 0.88
+  of code 0, and the reading missed by 6.7 C, while tt already trimmed to
+  code 9. Both runs had the core and error amplifier extracted
+  (``signoff sim signoff/sumtra.toml ptrt --corner tt --samples 30`` and
+  ``--corner ff_hot --samples 0``).
+- **First attempt, wider trim and a colder zero.** The output mirror became
+  20 units with legs of 4, 2, 1, 0.5 and 0.25 units over the 25 diode
+  units, so a step is 1.04% and the gain runs from 0.80 to 1.11. R3 units
+  went to 73.95 um, which puts the zero 2 C below -55 C so that the -40 C
+  error balances the leakage at 125 C. Over 30 samples at tt the worst
+  error was 4.03 C and 1 of 30 lay outside 4 C. At ff_hot the operating
+  point at VREF code 16 did not converge and the run stopped after 30
+  minutes, so no ff_hot figure came out. The same corner at 3.0 V read
+  1.12 C at ITRIM code 4. The tt run used KLU alone, whose hot sweep failed
+  at the nominal point, so tt itself gave no figure (PTRT bench stalled in
+  a transient op, under Top level and benches).
+- **Second attempt, R3 driven from T.** The V-to-I converter now follows T,
+  the top of R4, instead of VTAP. T holds I R4 on top of Vbe, so it falls
+  with the core current, and the zero moves 1.40 C per percent of IPTAT
+  instead of 2.06 C. R3 units went to 75.5 um (100.9 kOhm with RS3) for a
+  zero 1.5 C below -55 C. Over 30 samples at tt the zero spread by 1.03 C,
+  the worst error was 2.99 C and none lay outside 4 C. The nominal errors
+  read 1.32 C at tt, 1.06 C at ss_cold (ITRIM code 26) and 0.95 C at
+  ff_hot (code 6). Every run of both attempts had the core and error
+  amplifier extracted and the other blocks on the schematic, and was made
+  on a copy of the design before the buffer's gate clamp went in. This
+  design is kept, and with both stretch rows met no third attempt was
+  made. ITRIM codes over the mismatch samples ran from 13 to 19 around 15
+  at tt, so at ss_cold a high sample would use codes up to about 30 of 31;
+  no mismatch run was made at ss_cold.
 
 Layout
 ------

@@ -8,7 +8,7 @@ T {Typed out by scripts/schematic/ptrt.py, which holds the sizes. Edit the scrip
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=PG}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=VTAP}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=T}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=IPTAT}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=IPTRT}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=SENSE}
@@ -60,39 +60,39 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l17 lab=F}
 C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=FG}
 C {lab_pin.sym} 1220 -370 0 1 {name=l19 lab=SENSE}
 C {lab_pin.sym} 1220 -400 0 1 {name=l20 lab=VSS}
-T {wide follower, low Vdsat above VTAP} 1250 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=R3A[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {wide follower, low Vdsat above T} 1250 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=R3A[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -280 0 1 {name=l21 lab=SENSE}
 C {lab_pin.sym} 1200 -220 0 1 {name=l22 lab=R3_1}
-T {R3 places the zero at -55 C for VTAP = 1.0435 V, the tap after VREF trim. 1 mV on VTAP moves the zero by 0.2 C.} 1240 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -170 0 0 {name=R3B[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R3 places the zero 1.5 C below -55 C with T at 1.076 V, so the reading error at -40 C balances the rise from npn leakage at 125 C. T is used, not the trimmed VTAP, because its PTAT part follows the core current, which cuts the zero's spread over mismatch by about 30%. 1 mV on T moves the zero by 0.2 C.} 1240 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -170 0 0 {name=R3B[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -200 0 1 {name=l23 lab=R3_1}
 C {lab_pin.sym} 1200 -140 0 1 {name=l24 lab=R3_2}
-C {sg13g2_pr/rppd.sym} 1200 -90 0 0 {name=R3C[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -90 0 0 {name=R3C[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -120 0 1 {name=l25 lab=R3_2}
 C {lab_pin.sym} 1200 -60 0 1 {name=l26 lab=R3_3}
-C {sg13g2_pr/rppd.sym} 1200 -10 0 0 {name=R3D[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -10 0 0 {name=R3D[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -40 0 1 {name=l27 lab=R3_3}
 C {lab_pin.sym} 1200 20 0 1 {name=l28 lab=R3_4}
-C {sg13g2_pr/rppd.sym} 1200 70 0 0 {name=R3E[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 70 0 0 {name=R3E[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 40 0 1 {name=l29 lab=R3_4}
 C {lab_pin.sym} 1200 100 0 1 {name=l30 lab=R3_5}
-C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=R3F[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=R3F[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 120 0 1 {name=l31 lab=R3_5}
 C {lab_pin.sym} 1200 180 0 1 {name=l32 lab=R3_6}
-C {sg13g2_pr/rppd.sym} 1200 230 0 0 {name=R3G[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 230 0 0 {name=R3G[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 200 0 1 {name=l33 lab=R3_6}
 C {lab_pin.sym} 1200 260 0 1 {name=l34 lab=R3_7}
-C {sg13g2_pr/rppd.sym} 1200 310 0 0 {name=R3H[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 310 0 0 {name=R3H[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 280 0 1 {name=l35 lab=R3_7}
 C {lab_pin.sym} 1200 340 0 1 {name=l36 lab=R3_8}
-C {sg13g2_pr/rppd.sym} 1200 390 0 0 {name=R3I[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 390 0 0 {name=R3I[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 360 0 1 {name=l37 lab=R3_8}
 C {lab_pin.sym} 1200 420 0 1 {name=l38 lab=R3_9}
-C {sg13g2_pr/rppd.sym} 1200 470 0 0 {name=R3J[1:0] w=1u l=73.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 470 0 0 {name=R3J[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 440 0 1 {name=l39 lab=R3_9}
 C {lab_pin.sym} 1200 500 0 1 {name=l40 lab=R3_10}
-T {ten pairs of rppd units, 97.9 kOhm with RS3} 1230 -190 0 0 0.2 0.2 {}
+T {ten pairs of rppd units, 100.9 kOhm with RS3} 1230 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 580 0 0 {name=RS3 w=1u l=430u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 550 0 1 {name=l41 lab=R3_10}
 C {lab_pin.sym} 1200 610 0 1 {name=l42 lab=VSS}
@@ -117,7 +117,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -250 0 0 {name=MNI1 l=8u w=60u ng=6 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=14.4p ad=11.4p ps=82.88u pd=62.28u}
 C {lab_pin.sym} 1820 -280 0 1 {name=l51 lab=OD}
-C {lab_pin.sym} 1780 -250 0 0 {name=l52 lab=VTAP}
+C {lab_pin.sym} 1780 -250 0 0 {name=l52 lab=T}
 C {lab_pin.sym} 1820 -220 0 1 {name=l53 lab=TAIL}
 C {lab_pin.sym} 1820 -250 0 1 {name=l54 lab=VSS}
 T {480 um2 pair for offset} 1850 -300 0 0 0.2 0.2 {}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l77 lab=F}
 C {lab_pin.sym} -20 200 0 0 {name=l78 lab=F}
 C {lab_pin.sym} 20 230 0 1 {name=l79 lab=DG}
 C {lab_pin.sym} 20 200 0 1 {name=l80 lab=VSS}
-T {stacked diode lifts F above VTAP} 50 150 0 0 0.2 0.2 {}
+T {stacked diode lifts F above T} 50 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MNB[24:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -192,22 +192,22 @@ C {lab_pin.sym} 580 200 0 0 {name=l86 lab=F}
 C {lab_pin.sym} 620 230 0 1 {name=l87 lab=NC}
 C {lab_pin.sym} 620 200 0 1 {name=l88 lab=VSS}
 T {cascode, same size as MNT} 650 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=MNM[21:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=MNM[19:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 620 320 0 1 {name=l89 lab=NC}
 C {lab_pin.sym} 580 350 0 0 {name=l90 lab=DG}
 C {lab_pin.sym} 620 380 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 620 350 0 1 {name=l92 lab=VSS}
-T {22 units, gain 0.88} 650 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1150 0 0 {name=MNQ4[2:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {20 units, gain 0.80 at code 0 for the low rppd sheet} 650 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1150 0 0 {name=MNQ4[3:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 920 1120 0 1 {name=l93 lab=ND4}
 C {lab_pin.sym} 880 1150 0 0 {name=l94 lab=DG}
 C {lab_pin.sym} 920 1180 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 920 1150 0 1 {name=l96 lab=VSS}
-T {MSB, 3 units} 950 1100 0 0 0.2 0.2 {}
+T {MSB, 4 units} 950 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MNS4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -215,14 +215,14 @@ C {lab_pin.sym} 920 1270 0 1 {name=l97 lab=ND4}
 C {lab_pin.sym} 880 1300 0 0 {name=l98 lab=ITRIM4}
 C {lab_pin.sym} 920 1330 0 1 {name=l99 lab=NC}
 C {lab_pin.sym} 920 1300 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1150 0 0 {name=MNQ3 l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1150 0 0 {name=MNQ3[1:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1220 1120 0 1 {name=l101 lab=ND3}
 C {lab_pin.sym} 1180 1150 0 0 {name=l102 lab=DG}
 C {lab_pin.sym} 1220 1180 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 1150 0 1 {name=l104 lab=VSS}
-T {bit 3, 1.5u wide for its binary weight} 1250 1100 0 0 0.2 0.2 {}
+T {2 units} 1250 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MNS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -230,14 +230,14 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l105 lab=ND3}
 C {lab_pin.sym} 1180 1300 0 0 {name=l106 lab=ITRIM3}
 C {lab_pin.sym} 1220 1330 0 1 {name=l107 lab=NC}
 C {lab_pin.sym} 1220 1300 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1150 0 0 {name=MNQ2 l=8u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1150 0 0 {name=MNQ2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1520 1120 0 1 {name=l109 lab=ND2}
 C {lab_pin.sym} 1480 1150 0 0 {name=l110 lab=DG}
 C {lab_pin.sym} 1520 1180 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1520 1150 0 1 {name=l112 lab=VSS}
-T {bit 2, 0.75u wide for its binary weight} 1550 1100 0 0 0.2 0.2 {}
+T {1 unit} 1550 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1300 0 0 {name=MNS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -245,14 +245,14 @@ C {lab_pin.sym} 1520 1270 0 1 {name=l113 lab=ND2}
 C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=ITRIM2}
 C {lab_pin.sym} 1520 1330 0 1 {name=l115 lab=NC}
 C {lab_pin.sym} 1520 1300 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1150 0 0 {name=MNQ1 l=8u w=0.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1150 0 0 {name=MNQ1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1275p ad=0.1275p ps=1.43u pd=1.43u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1820 1120 0 1 {name=l117 lab=ND1}
 C {lab_pin.sym} 1780 1150 0 0 {name=l118 lab=DG}
 C {lab_pin.sym} 1820 1180 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1820 1150 0 1 {name=l120 lab=VSS}
-T {bit 1, 0.375u wide for its binary weight} 1850 1100 0 0 0.2 0.2 {}
+T {half unit} 1850 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1300 0 0 {name=MNS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -260,14 +260,14 @@ C {lab_pin.sym} 1820 1270 0 1 {name=l121 lab=ND1}
 C {lab_pin.sym} 1780 1300 0 0 {name=l122 lab=ITRIM1}
 C {lab_pin.sym} 1820 1330 0 1 {name=l123 lab=NC}
 C {lab_pin.sym} 1820 1300 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1150 0 0 {name=MNQ0A l=8u w=0.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1150 0 0 {name=MNQ0A l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1275p ad=0.1275p ps=1.43u pd=1.43u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2120 1120 0 1 {name=l125 lab=NQ0}
 C {lab_pin.sym} 2080 1150 0 0 {name=l126 lab=DG}
 C {lab_pin.sym} 2120 1180 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 1150 0 1 {name=l128 lab=VSS}
-T {bit 0, 0.375u wide for its binary weight} 2150 1100 0 0 0.2 0.2 {}
+T {LSB, quarter unit} 2150 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1300 0 0 {name=MNS0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -275,15 +275,16 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l129 lab=ND0}
 C {lab_pin.sym} 2080 1300 0 0 {name=l130 lab=ITRIM0}
 C {lab_pin.sym} 2120 1330 0 1 {name=l131 lab=NC}
 C {lab_pin.sym} 2120 1300 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1150 0 0 {name=MNQ0B l=8u w=0.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1150 0 0 {name=MNQ0B l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1275p ad=0.1275p ps=1.43u pd=1.43u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2420 1120 0 1 {name=l133 lab=ND0}
 C {lab_pin.sym} 2380 1150 0 0 {name=l134 lab=DG}
 C {lab_pin.sym} 2420 1180 0 1 {name=l135 lab=NQ0}
 C {lab_pin.sym} 2420 1150 0 1 {name=l136 lab=VSS}
 T {series pair, 16u exceeds the 10u model range} 2450 1100 0 0 0.2 0.2 {}
-T {0.75% a step, gain 1 at code 16, 1u/0.5u switches} 900 1360 0 0 0.2 0.2 {}
+T {1.04% a step, gain 0.96 at code 16, 1u/0.5u switches} 900 1360 0 0 0.2 0.2 {}
+T {The step covers the rppd sheet at both corners with the mismatch spread on top, about 1 C of trim error at 125 C.} 900 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MPD l=8u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
@@ -340,7 +341,7 @@ C {lab_pin.sym} 1820 870 0 1 {name=l161 lab=FG}
 C {lab_pin.sym} 1780 900 0 0 {name=l162 lab=SHDN}
 C {lab_pin.sym} 1820 930 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 1820 900 0 1 {name=l164 lab=VSS}
-T {follower off, VTAP can stay up} 1850 850 0 0 0.2 0.2 {}
+T {follower off, T can stay up} 1850 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MNSG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -11,7 +11,7 @@ SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13
    |   ^  ^             |  |                          |               |
    |   |  +--- A <------+  +--- VTAP (tap of R4a) ---> buffer --> VREF
    |   +------ B <------+                                              |
-   |                    +--- PG, PC, VTAP -> ptrt -> IPTAT, IPTRT      |
+   |                    +--- PG, T -> ptrt -> IPTAT, IPTRT             |
    | SHDN -> every block    TRIM[4:0] -> core    ITRIM[4:0] -> ptrt    |
    +-------------------------------------------------------------------+
 ```
@@ -64,7 +64,7 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 ![VREF against temperature](doc/vref_temp.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The ITRIM gain range runs out at ff_hot, so the PTRT reading there misses its stretch limit, and the spread of the IPTRT zero over mismatch samples takes 6 of 30 samples past 4 C. The 100 ms ramp to 3.0 V at ff_hot is not shown on the extracted core.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The 100 ms ramp to 3.0 V at ff_hot is not shown on the extracted core, and the planted Q2 cell slip is not shown caught (below).
 
 ## Model
 
@@ -72,7 +72,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. Its runs were made before the buffer's gate clamp went in. The model bench reads the same gaps in the CI run after it, and the whole reference's mismatch figures moved a little there (VREF sigma 0.317% against 0.315%, error after trim -0.051 to +0.052% against -0.050 to +0.041%). `doc/datasheet.rst` is the datasheet.
 
-A planted slip in the core's layout (one Q2 unit placed as the Nx = 1 cell, `tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs of the model bench on a patched copy, and `signoff/sumtra.toml` plants it as a fault on model_agreement. In the last CI run the patched runs at tt and ff_hot passed the 30-minute time-out, so the fault check has not yet counted it caught (see `signoff/pending`).
+Two planted slips in the core's layout are faults on model_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring; a hand run of the model bench on a patched copy read a 1.65 mV gap at tt. One Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs, but the patched core extracts as 1621 single-emitter npn devices and its runs at tt and ff_hot passed the 30-minute time-out in CI, so that case stays in as a listed miss in `signoff/pending`.
 
 ## Typical curves
 
@@ -128,7 +128,7 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 | IPTRT | output, sourcing | 50 nA/C, zero at -55 C | PTRT current, 0.3 V to VDD - 1.0 V |
 | SHDN | input | CMOS | high is shutdown |
 | TRIM[4:0] | input, static | CMOS | VREF tap, 0.1% a step, code 16 nominal |
-| ITRIM[4:0] | input, static | CMOS | PTRT gain trim, 0.75% a step, code 16 nominal |
+| ITRIM[4:0] | input, static | CMOS | PTRT gain trim, 1.04% a step, gain 0.80 to 1.11, code 16 nominal |
 
 ## Sources
 
