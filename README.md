@@ -83,17 +83,17 @@ The curves below are drawn for the datasheet by `scripts/curves.py` from the run
 - Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
 - The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the VREF and ITRIM searches of the ptrt bench. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
 
-The figures that the runs printed are below. Supply rejection, start-up and settling were run again after the buffer's gate clamp went in, and the PTRT curve is from the run before it, which differs only in the buffer.
+The figures that the runs printed are below. All four curves were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Supply rejection at 1 kHz | 70.9 dB | 70.1 dB | 71.1 dB | curve_psrr |
-| Supply rejection at 100 kHz | 31.9 dB | 31.8 dB | 31.9 dB | curve_psrr |
-| Start-up time to 0.5%, 1 ms ramp to 3.0 V | 0.89 ms | 0.88 ms | 0.94 ms | curve_startup |
-| VREF dip when 5 pF is switched on | 442 mV | 440 mV | 416 mV | curve_settle |
-| Settling to 0.1% after the switch closes | 0.37 us | 0.39 us | 0.36 us | curve_settle |
-| VREF and ITRIM codes chosen | 15 and 9 | | | curve_ptrt |
-| PTRT reading error after the trims | 1.6 C | | | curve_ptrt |
+| Supply rejection at 1 kHz | 71.0 dB | 70.1 dB | 71.2 dB | curve_psrr |
+| Supply rejection at 100 kHz | 31.9 dB | 31.9 dB | 32.0 dB | curve_psrr |
+| Start-up time to 0.5%, 1 ms ramp to 3.0 V | 0.89 ms | 0.87 ms | 0.94 ms | curve_startup |
+| VREF dip when 5 pF is switched on | 444 mV | 442 mV | 417 mV | curve_settle |
+| Settling to 0.1% after the switch closes | 0.35 us | 0.38 us | 0.34 us | curve_settle |
+| VREF and ITRIM codes chosen | 15 and 15 | | | curve_ptrt |
+| PTRT reading error after the trims | 1.3 C | | | curve_ptrt |
 
 ![Supply rejection against frequency](doc/psrr_frequency.png)
 
