@@ -6,41 +6,6 @@ from sumtra import decks, measure, ngspice
 TEMPS = list(range(-40, 126, 5))
 MID_PIN = 1.0
 
-# SOLVERS
-# The transient op that ngspice falls back on is switched off, because its end
-# state need not be a DC solution and on the extracted npn array it ran past 30
-# minutes. Where SPARSE loses its pivot on a floating node, the same deck runs
-# again with KLU, and only a converged operating point gives a figure.
-NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
-SOLVERS = (("", ""), ("_klu", "\n.option klu"))
-
-
-def solved(folder, name, title, body, control, names):
-    failures = []
-    for suffix, option in SOLVERS:
-        deck = decks.reference_deck(title, body + option, NO_TRANSIENT_OP + "\n" + control)
-        try:
-            return ngspice.run(deck, folder, name + suffix, names)
-        except ngspice.SimulationError as error:
-            failures.append(str(error))
-    raise ngspice.SimulationError("; ".join(failures))
-
-
-def evaluator(folder, name, parameter, probe, body):
-    """A function that simulates a list of codes and returns {code: value}."""
-    calls = []
-
-    def evaluate(codes):
-        calls.append(codes)
-        control = decks.code_sweep(parameter, codes, probe, "value_code")
-        values = solved(folder, f"{name}{len(calls)}", f"SUMTRA {probe} against {parameter}", body, control,
-                        ["value_code"])["value_code"]
-        if len(values) != len(codes):
-            raise ngspice.SimulationError(f"{name}: expected {len(codes)} codes, read {len(values)}")
-        return dict(zip(codes, values))
-
-    return evaluate
-
 
 def main():
     folder = decks.run_folder()
@@ -48,7 +13,7 @@ def main():
     pins = f"vdd VDD 0 {{vdd}}\nvshdn SHDN 0 0\ncvref VREF 0 5p\nviptat IPTAT 0 {MID_PIN}\nviptrt IPTRT 0 {MID_PIN}"
 
     # VREF TRIM FIRST
-    evaluate = evaluator(folder, "codes", "code", "v(vref)", pins)
+    evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", pins)
     code, vref = measure.search_code(evaluate, measure.TARGET_VREF)
     if not decks.in_window(vref[16]):
         print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
@@ -56,7 +21,7 @@ def main():
 
     # ITRIM SEARCH AT 27 C
     # The reading rises with the ITRIM code, so the search runs on the reading in degrees.
-    evaluate = evaluator(folder, "icodes", "icode", "i(viptrt)", pins + f"\n.param code={code}")
+    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + f"\n.param code={code}")
     def reading(codes):
         return {key: measure.ptrt_reading_c(value) for key, value in evaluate(codes).items()}
 
@@ -70,7 +35,7 @@ def main():
             control += decks.temperature_sweep("25 -40 -5", f"i({source})", f"{kind}_{name}_cold")
             control += decks.temperature_sweep("30 125 5", f"i({source})", f"{kind}_{name}_hot")
     names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
-    halves = solved(folder, "temps", "SUMTRA PTRT and PTAT currents against temperature",
+    halves = decks.solved(folder, "temps", "SUMTRA PTRT and PTAT currents against temperature",
                     pins + f"\n.param code={code} icode={icode}", "\n".join(control),
                     [f"{name}_{end}" for name in names for end in ("cold", "hot")])
     curves = {name: halves[f"{name}_cold"][::-1] + halves[f"{name}_hot"] for name in names}

@@ -26,9 +26,8 @@ def main():
         "let value = v(vref)",
         'echo "vref_27 = $&value"',
     ] + decks.temperature_sweep("25 -40 -5", "v(vref)", "vref_cold") + decks.temperature_sweep("30 125 5", "v(vref)", "vref_hot"))
-    deck = decks.reference_deck("SUMTRA VREF against temperature after trim",
-                                supply + f"\n.param code={code}", control)
-    figures = ngspice.run(deck, folder, "drift", ["vref_27", "vref_cold", "vref_hot"])
+    figures = decks.solved(folder, "drift", "SUMTRA VREF against temperature after trim",
+                           supply + f"\n.param code={code}", control, ["vref_27", "vref_cold", "vref_hot"])
     again, curve = figures["vref_27"][0], figures["vref_cold"][::-1] + figures["vref_hot"]
     if len(curve) != len(TEMPS):
         raise ngspice.SimulationError(f"expected {len(TEMPS)} temperatures, read {len(curve)}")

@@ -61,38 +61,38 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=FG}
 C {lab_pin.sym} 1220 -370 0 1 {name=l19 lab=SENSE}
 C {lab_pin.sym} 1220 -400 0 1 {name=l20 lab=VSS}
 T {wide follower, low Vdsat above T} 1250 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=R3A[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=R3A[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -280 0 1 {name=l21 lab=SENSE}
 C {lab_pin.sym} 1200 -220 0 1 {name=l22 lab=R3_1}
-T {R3 places the zero 1.5 C below -55 C with T at 1.076 V, so the reading error at -40 C balances the rise from npn leakage at 125 C. T is used, not the trimmed VTAP, because its PTAT part follows the core current, which cuts the zero's spread over mismatch by about 30%. 1 mV on T moves the zero by 0.2 C.} 1240 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -170 0 0 {name=R3B[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R3 places the zero 2.2 C below -55 C with T at 1.076 V. Over mismatch the zero sits 0.6 C above its nominal on average, and the error at 125 C spreads 1.6 times as far as at -40 C, so this depth balances the two ends two sigma out. T is used, not the trimmed VTAP, because its PTAT part follows the core current, which cuts the zero's spread over mismatch by about 30%. 1 mV on T moves the zero by 0.2 C.} 1240 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -170 0 0 {name=R3B[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -200 0 1 {name=l23 lab=R3_1}
 C {lab_pin.sym} 1200 -140 0 1 {name=l24 lab=R3_2}
-C {sg13g2_pr/rppd.sym} 1200 -90 0 0 {name=R3C[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -90 0 0 {name=R3C[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -120 0 1 {name=l25 lab=R3_2}
 C {lab_pin.sym} 1200 -60 0 1 {name=l26 lab=R3_3}
-C {sg13g2_pr/rppd.sym} 1200 -10 0 0 {name=R3D[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -10 0 0 {name=R3D[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -40 0 1 {name=l27 lab=R3_3}
 C {lab_pin.sym} 1200 20 0 1 {name=l28 lab=R3_4}
-C {sg13g2_pr/rppd.sym} 1200 70 0 0 {name=R3E[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 70 0 0 {name=R3E[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 40 0 1 {name=l29 lab=R3_4}
 C {lab_pin.sym} 1200 100 0 1 {name=l30 lab=R3_5}
-C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=R3F[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=R3F[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 120 0 1 {name=l31 lab=R3_5}
 C {lab_pin.sym} 1200 180 0 1 {name=l32 lab=R3_6}
-C {sg13g2_pr/rppd.sym} 1200 230 0 0 {name=R3G[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 230 0 0 {name=R3G[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 200 0 1 {name=l33 lab=R3_6}
 C {lab_pin.sym} 1200 260 0 1 {name=l34 lab=R3_7}
-C {sg13g2_pr/rppd.sym} 1200 310 0 0 {name=R3H[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 310 0 0 {name=R3H[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 280 0 1 {name=l35 lab=R3_7}
 C {lab_pin.sym} 1200 340 0 1 {name=l36 lab=R3_8}
-C {sg13g2_pr/rppd.sym} 1200 390 0 0 {name=R3I[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 390 0 0 {name=R3I[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 360 0 1 {name=l37 lab=R3_8}
 C {lab_pin.sym} 1200 420 0 1 {name=l38 lab=R3_9}
-C {sg13g2_pr/rppd.sym} 1200 470 0 0 {name=R3J[1:0] w=1u l=75.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 470 0 0 {name=R3J[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 440 0 1 {name=l39 lab=R3_9}
 C {lab_pin.sym} 1200 500 0 1 {name=l40 lab=R3_10}
-T {ten pairs of rppd units, 100.9 kOhm with RS3} 1230 -190 0 0 0.2 0.2 {}
+T {ten pairs of rppd units, 101.2 kOhm with RS3} 1230 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 580 0 0 {name=RS3 w=1u l=430u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 550 0 1 {name=l41 lab=R3_10}
 C {lab_pin.sym} 1200 610 0 1 {name=l42 lab=VSS}

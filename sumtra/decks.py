@@ -46,6 +46,29 @@ def reference_deck(title, body, control):
     return "\n".join(lines)
 
 
+# SOLVERS
+# ngspice's last resort for an operating point is a transient op, which keeps
+# its end state as the operating point whether or not the circuit has settled.
+# On the extracted npn array it ran past 30 minutes in the ptrt bench, and on
+# a mismatch sample of the trim bench it stopped with "timestep too small", so
+# it is switched off. Where SPARSE then finds no operating point, the same deck
+# runs again with KLU, and only a converged operating point gives a figure.
+NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
+SOLVERS = (("", ""), ("_klu", "\n.option klu"))
+
+
+def solved(folder, name, title, body, control, names):
+    """ngspice.run on a reference deck, SPARSE first and KLU second, with no transient op."""
+    failures = []
+    for suffix, option in SOLVERS:
+        deck = reference_deck(title, body + option, NO_TRANSIENT_OP + "\n" + control)
+        try:
+            return ngspice.run(deck, folder, name + suffix, names)
+        except ngspice.SimulationError as error:
+            failures.append(str(error))
+    raise ngspice.SimulationError("; ".join(failures))
+
+
 def code_sweep(parameter, codes, probe, label):
     """Control lines that set each trim code in turn at 27 C and echo one probe each."""
     lines = []
@@ -61,8 +84,9 @@ def evaluator(folder, name, parameter, probe, body):
 
     def evaluate(codes):
         calls.append(codes)
-        deck = reference_deck(f"SUMTRA {probe} against {parameter}", body, code_sweep(parameter, codes, probe, "value_code"))
-        values = ngspice.run(deck, folder, f"{name}{len(calls)}", ["value_code"])["value_code"]
+        control = code_sweep(parameter, codes, probe, "value_code")
+        values = solved(folder, f"{name}{len(calls)}", f"SUMTRA {probe} against {parameter}", body, control,
+                        ["value_code"])["value_code"]
         if len(values) != len(codes):
             raise ngspice.SimulationError(f"{name}: expected {len(codes)} codes, read {len(values)}")
         return dict(zip(codes, values))

@@ -1,7 +1,7 @@
 from sheet import Sheet
 
 s = Sheet("ptrt")
-R3_UNIT = "75.5u"
+R3_UNIT = "75.75u"
 text = s.text
 
 
@@ -37,11 +37,11 @@ mos("pmos", 600, -150, "MPP[2:0]", "4u", "2u", 1, "F", "PG", "SP", "VDD", "1.5 P
 text(1200, -500, "V-TO-I CONVERTER", 0.4)
 mos("nmos", 1200, -400, "MNF", "20u", "1u", 2, "F", "FG", "SENSE", "VSS", "wide follower, low Vdsat above T")
 res("rppd", 1200, -250, "R3A[1:0]", "1u", R3_UNIT, "SENSE", "R3_1",
-    "R3 places the zero 1.5 C below -55 C with T at 1.076 V, so the reading error at -40 C balances the rise from npn leakage at 125 C. T is used, not the trimmed VTAP, because its PTAT part follows the core current, which cuts the zero's spread over mismatch by about 30%. 1 mV on T moves the zero by 0.2 C.")
+    "R3 places the zero 2.2 C below -55 C with T at 1.076 V. Over mismatch the zero sits 0.6 C above its nominal on average, and the error at 125 C spreads 1.6 times as far as at -40 C, so this depth balances the two ends two sigma out. T is used, not the trimmed VTAP, because its PTAT part follows the core current, which cuts the zero's spread over mismatch by about 30%. 1 mV on T moves the zero by 0.2 C.")
 for index in range(1, 10):
     letter = "ABCDEFGHIJ"[index]
     res("rppd", 1200, -250 + 80 * index, f"R3{letter}[1:0]", "1u", R3_UNIT, f"R3_{index}", f"R3_{index + 1}")
-text(1230, -190, "ten pairs of rppd units, 100.9 kOhm with RS3")
+text(1230, -190, "ten pairs of rppd units, 101.2 kOhm with RS3")
 res("rsil", 1200, 580, "RS3", "1u", "430u", "R3_10", "VSS", "3 kOhm rsil share, balances the rppd TC")
 
 # OTA
