@@ -10,6 +10,10 @@ rshdn SHUTDOWN SHDN 1k
 * The step is held at 0.1 us, because the npn card stalls with "timestep too
 * small" a few microseconds after release when the solver steps longer.
 .option method=gear reltol=1e-4
+* KLU, because at ff_hot and 3.6 V SPARSE found no operating point in shutdown
+* on the extracted core (a NaN in the npn card's self-heating limit), and the
+* transient op that followed stopped.
+.option klu
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 tran 0.1u 1.6m 0 0.1u

@@ -21,9 +21,11 @@ core and the error amplifier extracted from their layouts.
 - 9.6 uV rms from 0.1 to 10 Hz at 125 C on the slow corner.
 - Settles to 0.1% within 0.4 us after a discharged 5 pF sampling capacitor
   is switched onto VREF, and is stable with 0 to 10 pF.
-- 149 uA from the supply at 3.3 V and 27 C, 18 nA in shutdown at 125 C.
+- 148 uA from the supply at 3.3 V and 27 C, 18 nA in shutdown at 125 C.
 - PTAT current of 10 uA at 27 C and a PTRT current of 50 nA/C with its zero
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
+- PTRT reading within 1.8 C from -40 to 125 C after one gain trim at 27 C
+  at the three corners, and within 3.8 C on 30 mismatch samples at tt.
 - Starts on supply ramps of 10 us to 100 ms with VREF never above
   1.224 V, and after SHDN is released. The 100 ms ramp to 3.0 V at the
   fast hot corner is not shown on the extracted core.
@@ -79,9 +81,11 @@ three columns are the corners tt (tt MOS, 3.3 V, 27 C, typical passives and
 npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 Every figure is from the whole reference with the core and the error
 amplifier extracted from their layouts and the start-up, buffer and PTRT
-blocks on the schematic with estimated wire loads, in the CI run on commit
-6a859f5 (``signoff run signoff/sumtra.toml``), except the model's agreement,
-which compares the model with the same extracted reference.
+blocks on the schematic with estimated wire loads, in the spec check of the
+CI run on commit 6474513 (``signoff run signoff/sumtra.toml``), except the
+wake row at ff_hot and 3.6 V, which gave no value there and comes from a hand
+run of the same netlist with KLU, the solver that the wake bench now uses.
+The model's agreement compares the model with the same extracted reference.
 
 .. list-table::
    :header-rows: 1
@@ -144,27 +148,27 @@ which compares the model with the same extracted reference.
    * - Settling to 0.1%
      - discharged 5 pF switched on by a kit NMOS
      - at most 2 us
-     - 0.37 us
-     - 0.39 us
-     - 0.36 us
+     - 0.35 us
+     - 0.38 us
+     - 0.34 us
    * - Supply current
      - tt
      - at most 200 uA
-     - 148.6 uA
+     - 148.3 uA
      -
      -
    * - Start-up level, time to 0.5% and largest npn Vce
      - 1 ms ramp to 3.0 V, level 2 ms after the ramp
      - 1.176 to 1.224 V, at most 1.5 ms, at most 1.0 V
      - 1.2007 V, 0.89 ms, 0.59 V
-     - 1.2038 V, 0.88 ms, 0.70 V
+     - 1.2038 V, 0.87 ms, 0.70 V
      - 1.1981 V, 0.94 ms, 0.43 V
    * - Largest VREF during start-up
      - ramps of 10 us and 1 ms to 3.0 and 3.6 V
      - at most 1.224 V
-     - 1.2021 V
+     - 1.2022 V
      - 1.2050 V
-     - 1.2019 V
+     - 1.2021 V
    * - Settling after the ramp ends
      - same ramps
      - at most 0.5 ms
@@ -175,7 +179,7 @@ which compares the model with the same extracted reference.
      - 3.0 and 3.6 V
      - 1.176 to 1.224 V, at most 1.0 V
      - 1.2007 V, 0.59 V
-     - 1.2038 V, 0.73 V
+     - 1.2038 V, 0.72 V
      - 1.1982 V, 0.43 V
    * - VREF from seeded operating points
      - PG seeded at 0 to 1.2 V
@@ -186,21 +190,21 @@ which compares the model with the same extracted reference.
    * - Core loop phase margin
      - probe in the loop
      - at least 45 deg
-     - 67.6 deg
-     - 69.0 deg
-     - 66.2 deg
+     - 67.4 deg
+     - 68.9 deg
+     - 66.0 deg
    * - Buffer loop phase margin
      - 0 and 10 pF on VREF
      - at least 45 deg
-     - 78.4, 75.4 deg
-     - 81.6, 78.8 deg
-     - 72.4, 69.3 deg
+     - 77.8, 74.8 deg
+     - 81.3, 78.4 deg
+     - 71.5, 68.3 deg
    * - PTRT V-to-I loop phase margin
      -
      - at least 45 deg
-     - 63.2 deg
-     - 66.1 deg
-     - 60.4 deg
+     - 63.7 deg
+     - 66.6 deg
+     - 60.5 deg
    * - Error amplifier, smallest vds - vdsat and DC gain
      - in the core's operating point
      - at least 50 mV, at least 80 dB
@@ -216,13 +220,13 @@ which compares the model with the same extracted reference.
    * - PTRT reading error after one trim (stretch)
      - -40 to 125 C, pins at 0.3 V and VDD - 1.0 V
      - within 4 C
+     - 1.8 C
      - 1.6 C
-     - 1.2 C
-     - 6.7 C, not met
+     - 1.5 C
    * - PTRT reading error, 30 mismatch samples (stretch)
      - tt
      - within 4 C
-     - 0.65 to 7.7 C, 6 of 30 not met
+     - 0.58 to 3.73 C
      -
      -
    * - IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V

@@ -162,6 +162,15 @@ Top level and benches
   switches the transient op off, because its end state need not be a DC
   solution, and runs a failed deck again with KLU, so every figure comes
   from a converged operating point.
+- **Wake bench found no operating point at ff_hot.** In the CI run on
+  6474513 the wake bench at ff_hot and 3.6 V found no operating point in
+  shutdown: SPARSE gmin and source stepping failed, and the transient op
+  stopped with "timestep too small" on Q2 unit X328 of the extracted core,
+  after ngspice reported a NaN in the npn card's temperature limiting
+  (self-heating, which extraction keeps on). The same deck with KLU
+  (hand run on that run's netlist) converged by gmin stepping and read
+  1.1982 V, 0.012 ms and a largest Vce of 0.43 V. The wake bench now runs
+  on KLU at every corner.
 - **Trim bench stopped on a mismatch sample.** In the CI run on 278bce3
   the trim bench found no operating point for tt sample 21 at code 31:
   gmin and source stepping failed, and the transient op stopped with

@@ -20,7 +20,7 @@ Every current source is a copy of the core's degenerated PMOS MP0 through the ga
 
 ## Results
 
-The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the last whole CI run on a clean clone (`signoff run signoff/sumtra.toml`, read from its run logs in `build/signoff/sumtra/spec/`), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 6474513 (`signoff run signoff/sumtra.toml`, read from its run logs in `build/signoff/sumtra/spec/`), except the wake rows at ff_hot and 3.6 V, which gave no value there and come from a hand run of the same netlist with KLU, the solver the wake bench now uses; which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -33,25 +33,25 @@ The figures below come from the whole reference with the core and the error ampl
 | Error after one trim, 30 samples | within 0.15% | -0.051 to +0.052% | | | trim |
 | Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
 | DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.5 dB | 89.5 dB | psrr |
-| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.37 us | 0.39 us | 0.36 us | settle |
-| Supply current | at most 200 uA | 148.6 uA | | | idd |
+| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.35 us | 0.38 us | 0.34 us | settle |
+| Supply current | at most 200 uA | 148.3 uA | | | idd |
 | Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
-| Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.88 ms | 0.94 ms | startup |
+| Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.87 ms | 0.94 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
 | Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
 | Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
 | Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
-| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2021 V | 1.2050 V | 1.2019 V | startup |
+| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2022 V | 1.2050 V | 1.2021 V | startup |
 | VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
 | VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | wake |
-| Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.73 V | 0.43 V | wake |
-| Core loop phase margin (crossover) | at least 45 deg | 67.6 deg (82 kHz) | 69.0 deg (69 kHz) | 66.2 deg (95 kHz) | loop_core |
-| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 78.4 / 75.4 deg | 81.6 / 78.8 deg | 72.4 / 69.3 deg | loop_buffer |
-| PTRT V-to-I loop phase margin | at least 45 deg | 63.2 deg | 66.1 deg | 60.4 deg | loop_ptrt |
+| Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.72 V | 0.43 V | wake |
+| Core loop phase margin (crossover) | at least 45 deg | 67.4 deg (82 kHz) | 68.9 deg (69 kHz) | 66.0 deg (94 kHz) | loop_core |
+| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 77.8 / 74.8 deg | 81.3 / 78.4 deg | 71.5 / 68.3 deg | loop_buffer |
+| PTRT V-to-I loop phase margin | at least 45 deg | 63.7 deg | 66.6 deg | 60.5 deg | loop_ptrt |
 | Error amplifier, smallest vds - vdsat | at least 50 mV | 96.0 mV | 65.6 mV | 83.3 mV | amp |
 | Error amplifier DC gain in the loop | at least 80 dB | 99.1 dB | 97.8 dB | 109.8 dB | amp |
-| PTRT reading error after one trim (stretch) | within 4 C | 1.6 C | 1.2 C | 6.7 C, not met | ptrt |
-| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.65 to 7.7 C, 6 of 30 not met | | | ptrt |
+| PTRT reading error after one trim (stretch) | within 4 C | 1.8 C | 1.6 C | 1.5 C | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.58 to 3.73 C | | | ptrt |
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
 | Shutdown current (stretch) | at most 100 nA | | | 17.7 nA | shdn |
 | Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.050 mV | 0.100 mV | 0.042 mV | model |
@@ -83,7 +83,7 @@ The curves below are drawn for the datasheet by `scripts/curves.py` from the run
 - Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
 - The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the VREF and ITRIM searches of the ptrt bench. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
 
-The figures that the runs printed are below. All four curves were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T.
+The figures that the runs printed are below. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The figures that the runs printed are below. All four curves were run on the des
 | VREF dip when 5 pF is switched on | 444 mV | 442 mV | 417 mV | curve_settle |
 | Settling to 0.1% after the switch closes | 0.35 us | 0.38 us | 0.34 us | curve_settle |
 | VREF and ITRIM codes chosen | 15 and 15 | | | curve_ptrt |
-| PTRT reading error after the trims | 1.3 C | | | curve_ptrt |
+| PTRT reading error after the trims | 1.8 C | | | curve_ptrt |
 
 ![Supply rejection against frequency](doc/psrr_frequency.png)
 
@@ -112,7 +112,7 @@ The areas are those that LVS reported in the CI run named in the Results section
 - The core (106,157 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell. R4A and R4B are interdigitated segment by segment with dummies at both ends. R1 takes both ends of their row, so its centre matches theirs. MP0 with its cascode and the PC bias form one MOS row, and the trim tap tree sits over the tap segments.
 - The error amplifier (56,873 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows.
 
-In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.9 to 70.6 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.0 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
+In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.8 to 70.5 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.0 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
@@ -173,4 +173,4 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. In the last run on a clean clone (commit 6a859f5), run on 8 cores shared with other simulations, `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 30 of 30 items in 60 minutes. The whole run took 91 minutes and ended SIGNOFF FAIL on `signoff/sumtra.toml`, on its fault check alone: the model bench on the planted Q2 slip read a 2.41 mV gap at ss_cold but ran past the 30-minute time-out at tt and ff_hot, so the slip was not counted as caught. That item now stands in `signoff/pending`, and no CI run has been made since.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Two runs on clean clones were made on the way to the present commit, both on 8 cores with nothing else running. On 278bce3 (103 minutes) `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and `signoff/sumtra.toml` ended SIGNOFF FAIL: its spec check passed 28 of 30 items, because the trim bench found no operating point on one mismatch sample, and its fault check caught the tap slip at every corner (1.65, 1.55 and 1.71 mV at tt, ss_cold and ff_hot) while the Q2 cell slip timed out at ff_hot, which `signoff/pending` lists. On 6474513 both blocks again ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 28 of 30 items in 51 minutes: the wake bench found no operating point at ff_hot and 3.6 V. That run was stopped in its fault check. The trim bench's and the wake bench's solver changes are recorded in `doc/failures.rst`; the whole CI has not been run on the present commit.
