@@ -36,8 +36,8 @@ def main():
             control += decks.temperature_sweep("30 125 5", f"i({source})", f"{kind}_{name}_hot")
     names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
     halves = decks.solved(folder, "temps", "SUMTRA PTRT and PTAT currents against temperature",
-                    pins + f"\n.param code={code} icode={icode}", "\n".join(control),
-                    [f"{name}_{end}" for name in names for end in ("cold", "hot")])
+                          pins + f"\n.param code={code} icode={icode}", "\n".join(control),
+                          [f"{name}_{end}" for name in names for end in ("cold", "hot")])
     curves = {name: halves[f"{name}_cold"][::-1] + halves[f"{name}_hot"] for name in names}
     for name in names:
         if len(curves[name]) != len(TEMPS):
