@@ -28,6 +28,7 @@ T {40 kOhm with RA2, 0.4 V at 10 uA} 40 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RA2 w=1u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l3 lab=SA1}
 C {lab_pin.sym} 0 -270 0 1 {name=l4 lab=SA}
+T {second half of the 40 kOhm} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPA l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
@@ -44,6 +45,7 @@ T {three half units, 80 kOhm each} 640 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RP2[2:0] w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 1 {name=l11 lab=SP1}
 C {lab_pin.sym} 600 -270 0 1 {name=l12 lab=SP}
+T {second half, same as RP1} 640 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -150 0 0 {name=MPP[2:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -68,30 +70,39 @@ T {R3 places the zero 2.2 C below -55 C with T at 1.076 V. Over mismatch the zer
 C {sg13g2_pr/rppd.sym} 1200 -170 0 0 {name=R3B[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -200 0 1 {name=l23 lab=R3_1}
 C {lab_pin.sym} 1200 -140 0 1 {name=l24 lab=R3_2}
+T {same unit as R3A, for matching} 1240 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -90 0 0 {name=R3C[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -120 0 1 {name=l25 lab=R3_2}
 C {lab_pin.sym} 1200 -60 0 1 {name=l26 lab=R3_3}
+T {same unit as R3A, for matching} 1240 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -10 0 0 {name=R3D[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -40 0 1 {name=l27 lab=R3_3}
 C {lab_pin.sym} 1200 20 0 1 {name=l28 lab=R3_4}
+T {same unit as R3A, for matching} 1240 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 70 0 0 {name=R3E[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 40 0 1 {name=l29 lab=R3_4}
 C {lab_pin.sym} 1200 100 0 1 {name=l30 lab=R3_5}
+T {same unit as R3A, for matching} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 150 0 0 {name=R3F[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 120 0 1 {name=l31 lab=R3_5}
 C {lab_pin.sym} 1200 180 0 1 {name=l32 lab=R3_6}
+T {same unit as R3A, for matching} 1240 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 230 0 0 {name=R3G[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 200 0 1 {name=l33 lab=R3_6}
 C {lab_pin.sym} 1200 260 0 1 {name=l34 lab=R3_7}
+T {same unit as R3A, for matching} 1240 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 310 0 0 {name=R3H[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 280 0 1 {name=l35 lab=R3_7}
 C {lab_pin.sym} 1200 340 0 1 {name=l36 lab=R3_8}
+T {same unit as R3A, for matching} 1240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 390 0 0 {name=R3I[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 360 0 1 {name=l37 lab=R3_8}
 C {lab_pin.sym} 1200 420 0 1 {name=l38 lab=R3_9}
+T {same unit as R3A, for matching} 1240 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 470 0 0 {name=R3J[1:0] w=1u l=75.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 440 0 1 {name=l39 lab=R3_9}
 C {lab_pin.sym} 1200 500 0 1 {name=l40 lab=R3_10}
+T {same unit as R3A, for matching} 1240 450 0 0 0.2 0.2 {}
 T {ten pairs of rppd units, 101.2 kOhm with RS3} 1230 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 580 0 0 {name=RS3 w=1u l=430u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 550 0 1 {name=l41 lab=R3_10}
@@ -113,6 +124,7 @@ C {lab_pin.sym} 2120 -370 0 1 {name=l47 lab=FG}
 C {lab_pin.sym} 2080 -400 0 0 {name=l48 lab=OD}
 C {lab_pin.sym} 2120 -430 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 2120 -400 0 1 {name=l50 lab=VDD}
+T {matches MPL1} 2150 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -250 0 0 {name=MNI1 l=8u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=14.4p ad=11.4p ps=82.88u pd=62.28u}
@@ -149,6 +161,7 @@ T {half PG unit} 2440 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 -300 0 0 {name=RB2 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -330 0 1 {name=l67 lab=SB1}
 C {lab_pin.sym} 2400 -270 0 1 {name=l68 lab=SB}
+T {second half, same as RB1} 2440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -150 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -215,6 +228,7 @@ C {lab_pin.sym} 920 1270 0 1 {name=l97 lab=ND4}
 C {lab_pin.sym} 880 1300 0 0 {name=l98 lab=ITRIM4}
 C {lab_pin.sym} 920 1330 0 1 {name=l99 lab=NC}
 C {lab_pin.sym} 920 1300 0 1 {name=l100 lab=VSS}
+T {1u/0.5u switch, small against its 8u-long leg} 950 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1150 0 0 {name=MNQ3[1:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -230,6 +244,7 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l105 lab=ND3}
 C {lab_pin.sym} 1180 1300 0 0 {name=l106 lab=ITRIM3}
 C {lab_pin.sym} 1220 1330 0 1 {name=l107 lab=NC}
 C {lab_pin.sym} 1220 1300 0 1 {name=l108 lab=VSS}
+T {1u/0.5u switch, small against its 8u-long leg} 1250 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1150 0 0 {name=MNQ2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -245,6 +260,7 @@ C {lab_pin.sym} 1520 1270 0 1 {name=l113 lab=ND2}
 C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=ITRIM2}
 C {lab_pin.sym} 1520 1330 0 1 {name=l115 lab=NC}
 C {lab_pin.sym} 1520 1300 0 1 {name=l116 lab=VSS}
+T {1u/0.5u switch, small against its 8u-long leg} 1550 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1150 0 0 {name=MNQ1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -260,6 +276,7 @@ C {lab_pin.sym} 1820 1270 0 1 {name=l121 lab=ND1}
 C {lab_pin.sym} 1780 1300 0 0 {name=l122 lab=ITRIM1}
 C {lab_pin.sym} 1820 1330 0 1 {name=l123 lab=NC}
 C {lab_pin.sym} 1820 1300 0 1 {name=l124 lab=VSS}
+T {1u/0.5u switch, small against its 8u-long leg} 1850 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1150 0 0 {name=MNQ0A l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -275,6 +292,7 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l129 lab=ND0}
 C {lab_pin.sym} 2080 1300 0 0 {name=l130 lab=ITRIM0}
 C {lab_pin.sym} 2120 1330 0 1 {name=l131 lab=NC}
 C {lab_pin.sym} 2120 1300 0 1 {name=l132 lab=VSS}
+T {1u/0.5u switch, small against its 8u-long leg} 2150 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1150 0 0 {name=MNQ0B l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
