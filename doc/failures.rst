@@ -358,3 +358,13 @@ Layout
 - **Trim range read at the corner temperature.** The core's trim rows first
   read codes 0 and 31 at each corner's temperature. The trim is set at
   27 C, so the rows read them there.
+- **A fault build lost the kit's PCell module.** In the CI run on d69a21b
+  the tap slip's build stopped with FileNotFoundError on
+  ``/tmp/bondpad_code_pre.py``. The kit's KLayout PCell library writes each
+  module it loads to the temp folder under a fixed name and deletes it after
+  loading, and signoff builds the two layout faults side by side, so one
+  build deleted the file the other was loading. Two bare loads of the
+  library at once hit the same error in 2 of 10 tries here. The core script
+  now loads the library through a temp folder of its own, and
+  ``tests/test_layout.py`` checks that no module file is written to the
+  shared one.

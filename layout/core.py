@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -518,7 +519,15 @@ def npn8_pcell(path):
     tech = os.path.join(KIT, "libs.tech", "klayout", "python")
     sys.path.append(tech)
     sys.path.append(os.path.join(tech, "pycell4klayout-api", "source", "python"))
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's library writes each PCell module to <temp>/<name>_pre.py and
+    # deletes it; a temp folder of our own keeps two builds from sharing it.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sumtra_pcell_") as scratch:
+        tempfile.tempdir = scratch
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
     layout = db.Layout()
     top = layout.create_cell("npn13G2_8")

@@ -173,4 +173,13 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Two runs on clean clones were made on the way to the present commit, both on 8 cores with nothing else running. On 278bce3 (103 minutes) `signoff/core.toml` and `signoff/erramp.toml` ended SIGNOFF PASS, and `signoff/sumtra.toml` ended SIGNOFF FAIL: its spec check passed 28 of 30 items, because the trim bench found no operating point on one mismatch sample, and its fault check caught the tap slip at every corner (1.65, 1.55 and 1.71 mV at tt, ss_cold and ff_hot) while the Q2 cell slip timed out at ff_hot, which `signoff/pending` lists. On 6474513 both blocks again ended SIGNOFF PASS, and the spec check of `signoff/sumtra.toml` passed 28 of 30 items in 51 minutes: the wake bench found no operating point at ff_hot and 3.6 V. That run was stopped in its fault check. The trim bench's and the wake bench's solver changes are recorded in `doc/failures.rst`. A third run, on 6a280fc, passed `make test` (97), ended SIGNOFF PASS on both blocks and passed the spec check of `signoff/sumtra.toml` 30 of 30 in 52 minutes, the wake rows at ff_hot included; its fault check had caught the start-up fault and the tap slip and was still running the Q2 slip at ff_hot when this was written, so its last signoff line is not recorded here and no CI run is claimed green.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running:
+
+| commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
+|---|---|---|---|---|---|
+| 278bce3 | passed | SIGNOFF PASS | 28 of 30 (the trim bench found no operating point on one sample) | start-up fault caught, tap slip caught (1.65, 1.55 and 1.71 mV at tt, ss_cold and ff_hot), Q2 slip timed out at ff_hot | SIGNOFF FAIL, 103 min |
+| 6474513 | passed | SIGNOFF PASS | 28 of 30 in 51 min (the wake bench found no operating point at ff_hot and 3.6 V) | stopped by hand | none |
+| 6a280fc | 97 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault and tap slip caught, stopped in the Q2 slip at ff_hot | none |
+| d69a21b | 97 passed | SIGNOFF PASS | 30 of 30 in 49 min | start-up fault caught, the tap slip's build failed on a temp file of the kit's PCell library, Q2 slip timed out at ff_hot | SIGNOFF FAIL, 87 min |
+
+The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
