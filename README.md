@@ -173,7 +173,7 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running:
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running (the last row's commit differs from the present one in this table alone):
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
@@ -181,5 +181,6 @@ which runs the model bench at the three corners and the mismatch and trim benche
 | 6474513 | passed | SIGNOFF PASS | 28 of 30 in 51 min (the wake bench found no operating point at ff_hot and 3.6 V) | stopped by hand | none |
 | 6a280fc | 97 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault and tap slip caught, stopped in the Q2 slip at ff_hot | none |
 | d69a21b | 97 passed | SIGNOFF PASS | 30 of 30 in 49 min | start-up fault caught, the tap slip's build failed on a temp file of the kit's PCell library, Q2 slip timed out at ff_hot | SIGNOFF FAIL, 87 min |
+| 55a0ec7 | 98 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault caught, tap slip caught (1.55 to 1.71 mV), Q2 slip read 2.08 and 2.41 mV at tt and ss_cold and timed out at ff_hot | SIGNOFF OPEN (only the Q2 slip open), 90 min, exit 0 |
 
-The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
+In the run on d69a21b the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
