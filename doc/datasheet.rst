@@ -26,9 +26,10 @@ core and the error amplifier extracted from their layouts.
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
 - PTRT reading within 1.8 C from -40 to 125 C after one gain trim at 27 C
   at the three corners, and within 3.8 C on 30 mismatch samples at tt.
-- Starts on supply ramps of 10 us to 100 ms with VREF never above
-  1.224 V, and after SHDN is released. The 100 ms ramp to 3.0 V at the
-  fast hot corner is not shown on the extracted core.
+- Starts on supply ramps of 10 us and 1 ms with VREF never above
+  1.224 V, and after SHDN is released. The 100 ms ramps were run outside
+  CI (``make ramps``, recorded in Crossings and slow ramps), and the one
+  to 3.0 V at the fast hot corner is not shown on the extracted core.
 
 Pins
 ----
@@ -82,9 +83,8 @@ npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 Every figure is from the whole reference with the core and the error
 amplifier extracted from their layouts and the start-up, buffer and PTRT
 blocks on the schematic with estimated wire loads, in the spec check of the
-CI run on commit 6474513 (``signoff run signoff/sumtra.toml``), except the
-wake row at ff_hot and 3.6 V, which gave no value there and comes from a hand
-run of the same netlist with KLU, the solver that the wake bench now uses.
+CI run on commit 55a0ec7 (``signoff run signoff/sumtra.toml``). Where a
+cell covers two supplies or ramps, it gives the worst of their figures.
 The model's agreement compares the model with the same extracted reference.
 
 .. list-table::
@@ -143,7 +143,7 @@ The model's agreement compares the model with the same extracted reference.
      - VDD 3.0 to 3.6 V
      - at least 55 dB
      - 102.4 dB
-     - 102.5 dB
+     - 102.4 dB
      - 89.5 dB
    * - Settling to 0.1%
      - discharged 5 pF switched on by a kit NMOS
@@ -180,7 +180,7 @@ The model's agreement compares the model with the same extracted reference.
      - 1.176 to 1.224 V, at most 1.0 V
      - 1.2007 V, 0.59 V
      - 1.2038 V, 0.72 V
-     - 1.1982 V, 0.43 V
+     - 1.1981 V, 0.43 V
    * - VREF from seeded operating points
      - PG seeded at 0 to 1.2 V
      - 1.1808 to 1.2192 V

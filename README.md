@@ -20,7 +20,7 @@ Every current source is a copy of the core's degenerated PMOS MP0 through the ga
 
 ## Results
 
-The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 6474513 (`signoff run signoff/sumtra.toml`, read from its run logs in `build/signoff/sumtra/spec/`), except the wake rows at ff_hot and 3.6 V, which gave no value there and come from a hand run of the same netlist with KLU, the solver the wake bench now uses; which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 55a0ec7 (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -32,18 +32,18 @@ The figures below come from the whole reference with the core and the error ampl
 | VREF sigma before trim, 30 samples | at most 0.4% | 0.317% | | | vref |
 | Error after one trim, 30 samples | within 0.15% | -0.051 to +0.052% | | | trim |
 | Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
-| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.5 dB | 89.5 dB | psrr |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.4 dB | 89.5 dB | psrr |
 | Settling to 0.1%, 5 pF switched on | at most 2 us | 0.35 us | 0.38 us | 0.34 us | settle |
 | Supply current | at most 200 uA | 148.3 uA | | | idd |
-| Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
+| Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.87 ms | 0.94 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
-| Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | startup |
+| Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
 | Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
 | Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2022 V | 1.2050 V | 1.2021 V | startup |
 | VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
-| VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1982 V | wake |
+| VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | wake |
 | Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.72 V | 0.43 V | wake |
 | Core loop phase margin (crossover) | at least 45 deg | 67.4 deg (82 kHz) | 68.9 deg (69 kHz) | 66.0 deg (94 kHz) | loop_core |
 | Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 77.8 / 74.8 deg | 81.3 / 78.4 deg | 71.5 / 68.3 deg | loop_buffer |
@@ -72,7 +72,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. Its runs were made before the buffer's gate clamp went in. The model bench reads the same gaps in the CI run after it, and the whole reference's mismatch figures moved a little there (VREF sigma 0.317% against 0.315%, error after trim -0.051 to +0.052% against -0.050 to +0.041%). `doc/datasheet.rst` is the datasheet.
 
-Two planted slips in the core's layout are faults on model_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring; a hand run of the model bench on a patched copy read a 1.65 mV gap at tt. One Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) moved the extracted VREF up to 2.1 mV (tt) and 2.4 mV (ss_cold) away from the model in hand runs, but the patched core extracts as 1621 single-emitter npn devices and its runs at tt and ff_hot passed the 30-minute time-out in CI, so that case stays in as a listed miss in `signoff/pending`.
+Two planted slips in the core's layout are faults on model_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and in the fault check of the CI run on 55a0ec7 the model bench on the patched copy read gaps of 1.65, 1.55 and 1.71 mV (tt, ss_cold, ff_hot; model against the extracted reference). One Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) read 2.08 mV (tt) and 2.41 mV (ss_cold) in the same run, but the patched core extracts as 1621 single-emitter npn devices and its run at ff_hot passed the 30-minute time-out, so that case stays in as a listed miss in `signoff/pending`.
 
 ## Typical curves
 
@@ -173,7 +173,7 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running (the last row's commit differs from the present one in this table alone):
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running (the last row's commit differs from the present one in the README, the datasheet and the wording of one row of `signoff/pending` alone):
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
