@@ -4,6 +4,7 @@ import sys
 from sumtra import decks, measure, ngspice
 
 TEMPS = list(range(-40, 126, 5))
+START_CODES = (0, 16, 31)
 MID_PIN = 1.0
 
 
@@ -14,10 +15,12 @@ def main():
 
     # VREF TRIM FIRST
     evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", pins)
-    code, vref = measure.search_code(evaluate, measure.TARGET_VREF)
-    if not decks.in_window(vref[16]):
-        print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+    # A dead or stuck reference is caught at the first codes, before the search walks.
+    first = evaluate(list(START_CODES))
+    if not decks.in_window(first[16]):
+        print(f"VREF at code 16 is {first[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
         return 1
+    code, vref = measure.search_code(evaluate, measure.TARGET_VREF, start=START_CODES, known=first)
 
     # ITRIM SEARCH AT 27 C
     # The reading rises with the ITRIM code, so the search runs on the reading in degrees.
@@ -31,9 +34,9 @@ def main():
     control = []
     for name, level in (("low", 0.3), ("mid", MID_PIN), ("high", vdd - 1.0)):
         control += [f"alter viptat dc={level}", f"alter viptrt dc={level}"]
-        for kind, source in (("iptrt", "viptrt"), ("iptat", "viptat")):
-            control += decks.temperature_sweep("25 -40 -5", f"i({source})", f"{kind}_{name}_cold")
-            control += decks.temperature_sweep("30 125 5", f"i({source})", f"{kind}_{name}_hot")
+        for half, steps in (("cold", "25 -40 -5"), ("hot", "30 125 5")):
+            probes = {f"{kind}_{name}_{half}": f"i(v{kind})" for kind in ("iptrt", "iptat")}
+            control += decks.temperature_sweeps(steps, probes)
     names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
     halves = decks.solved(folder, "temps", "SUMTRA PTRT and PTAT currents against temperature",
                           pins + f"\n.param code={code} icode={icode}", "\n".join(control),

@@ -4,6 +4,7 @@ import sys
 from sumtra import decks, measure, ngspice
 
 TEMPS = list(range(-40, 126, 5))
+START_CODES = (0, 16, 31)
 
 
 def main():
@@ -12,10 +13,12 @@ def main():
 
     # TRIM SEARCH AT 27 C
     evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", supply)
-    code, vref = measure.search_code(evaluate, measure.TARGET_VREF)
-    if not decks.in_window(vref[16]):
-        print(f"VREF at code 16 is {vref[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+    # A dead or stuck reference is caught at the first codes, before the search walks.
+    first = evaluate(list(START_CODES))
+    if not decks.in_window(first[16]):
+        print(f"VREF at code 16 is {first[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
         return 1
+    code, vref = measure.search_code(evaluate, measure.TARGET_VREF, start=START_CODES, known=first)
 
     # DRIFT AFTER TRIM
     # The sweeps start next to 27 C and walk out to either end, because a cold

@@ -100,13 +100,20 @@ def in_window(vref):
 
 def temperature_sweep(steps, probe, label):
     """Control lines for a .dc temperature sweep that echo one probe a point, in sweep order."""
-    return [
-        f"dc temp {steps}",
-        f"let curve = {probe}",
-        "let index = 0",
-        "while index < length(curve)",
-        "  let value = curve[index]",
-        f'  echo "{label} = $&value"',
-        "  let index = index + 1",
-        "end",
-    ]
+    return temperature_sweeps(steps, {label: probe})
+
+
+def temperature_sweeps(steps, probes):
+    """One .dc temperature sweep that echoes every probe ({label: probe}) a point, in sweep order."""
+    lines = [f"dc temp {steps}"]
+    for label, probe in probes.items():
+        lines += [
+            f"let curve = {probe}",
+            "let index = 0",
+            "while index < length(curve)",
+            "  let value = curve[index]",
+            f'  echo "{label} = $&value"',
+            "  let index = index + 1",
+            "end",
+        ]
+    return lines

@@ -28,14 +28,14 @@ def best_code(values, target):
     return min(sorted(values), key=lambda code: abs(values[code] - target))
 
 
-def search_code(evaluate, target, low=0, high=31, start=(0, 16, 31)):
+def search_code(evaluate, target, low=0, high=31, start=(0, 16, 31), known=None):
     """Closest code to target of a monotonic trim, with few evaluations.
 
     evaluate takes a list of codes and returns {code: value}. The first call
     brackets the target, the next ones walk from a straight-line guess until
-    both neighbours of the best code are known.
+    both neighbours of the best code are known. Codes in known are not asked again.
     """
-    values = {}
+    values = dict(known or {})
 
     def ask(codes):
         codes = sorted({code for code in codes if low <= code <= high} - set(values))

@@ -140,3 +140,16 @@ def test_search_stops_at_the_range_end():
 def test_search_refuses_a_lost_code():
     with pytest.raises(ValueError):
         measure.search_code(lambda codes: {code: 1.2 for code in codes[1:]}, 1.2)
+
+
+def test_search_asks_no_known_code_again():
+    asked = []
+
+    def trim(codes):
+        asked.extend(codes)
+        return {code: 1.18 + 0.0012 * code for code in codes}
+
+    known = trim([0, 16, 31])
+    code, values = measure.search_code(trim, 1.2005, known=known)
+    assert code == 17
+    assert sorted(asked) == sorted(set(asked))
