@@ -12,40 +12,50 @@ NETLIST = ROOT / "build" / "xschem" / "erramp.spice"
 MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 PORTS = ["VDD", "VSS", "INP", "INM", "PG", "PC"]
-PITCH = 0.8        # track pitch, M3 trunks and M4 tracks
+PITCH = 0.8          # M4 track pitch
+TRUNK_PITCH = 1.0    # M5 trunk pitch, Via4 pads are 0.6 um
 WIRE = 0.3
 PAD = 0.4
-GAP = 4.0          # between device extents, wide enough for wells of different nets
-CHANNEL_GAP = 1.5  # between a row and the first track above it
-CAP_PITCH = 31.4   # cap_cmim units of 28.6 um, plates 29.8 um on Metal5
+CLEAR = 1.2          # between two tracks that share a slot
+NEAR = 1.0           # between device extents of one kind and one bulk net
+APART = 2.0          # between wells of different nets, or between NMOS and PMOS
+ROW_GAP = 2.0
+CAP_PITCH = 30.4     # cap_cmim units of 28.6 um, plates 29.8 um on Metal5
+CAP_GAP = 2.0        # between the rows and the capacitor column
 
 # PLACEMENT
-# Each row is a list of (instance, cell, nets) with nets as D G S B for a MOS
-# and as the two string ends and the ring for a resistor string. The sinks and
-# the mirror are drawn as two parallel halves each, in ABBA order.
-MOS_ROWS = [
-    [("MNB", "nmos_16x16", "NBIAS NBIAS SNB VSS"), ("MNC", "nmos_8x8", "NCASC NCASC SNC VSS"),
-     ("MSINKP_A", "nmos_8x16", "FOLDP NBIAS SSINKP VSS"), ("MSINKM_A", "nmos_8x16", "FOLDM NBIAS SSINKM VSS"),
-     ("MSINKM_B", "nmos_8x16", "FOLDM NBIAS SSINKM VSS"), ("MSINKP_B", "nmos_8x16", "FOLDP NBIAS SSINKP VSS"),
-     ("MCASP", "nmos_8x8", "MIRROR NCASC FOLDP VSS"), ("MCASM", "nmos_8x8", "PG NCASC FOLDM VSS")],
-    [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("PMMP")],
-    [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("MPPM", 4)],
-    [("MPTAIL", "pmos_2x2", "TAIL PG SPTAIL VDD"), ("MPNB", "pmos_2x2", "NBIAS PG SPNB VDD"),
-     ("MPNC", "pmos_2x2", "NCASC PG SPNC VDD"),
-     ("MMIRP_A", "pmos_4x16", "CMIRP MIRROR SMIRP VDD"), ("MMIRM_A", "pmos_4x16", "CMIRM MIRROR SMIRM VDD"),
-     ("MMIRM_B", "pmos_4x16", "CMIRM MIRROR SMIRM VDD"), ("MMIRP_B", "pmos_4x16", "CMIRP MIRROR SMIRP VDD"),
-     ("MPCP", "pmos_2x8", "MIRROR PC CMIRP VDD"), ("MPCM", "pmos_2x8", "PG PC CMIRM VDD")],
-]
+# Each row is a list of (instance, cell, nets) with nets as D G S B. The input
+# pair is cross-coupled over two rows, PMMP over MPPM, and the fold sinks and
+# the PMOS mirror are drawn as two parallel halves each, in ABBA order. The
+# bias and cascode devices sit in a short row under the capacitor.
+INPUT_A = [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("PMMP")]
+INPUT_B = [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("MPPM", 4)]
+SINKS = [(f"MSINK{side}_{half}", "nmos_8x16", f"FOLD{side} NBIAS SSINK{side} VSS")
+         for side, half in (("P", "A"), ("M", "A"), ("M", "B"), ("P", "B"))]
+MIRROR = [(f"MMIR{side}_{half}", "pmos_4x16", f"CMIR{side} MIRROR SMIR{side} VDD")
+          for side, half in (("P", "A"), ("M", "A"), ("M", "B"), ("P", "B"))]
+BIAS = [("MNB_A", "nmos_8x16", "NBIAS NBIAS SNB VSS"), ("MNB_B", "nmos_8x16", "NBIAS NBIAS SNB VSS"),
+        ("MNC", "nmos_8x8", "NCASC NCASC SNC VSS"),
+        ("MCASP", "nmos_8x8", "MIRROR NCASC FOLDP VSS"), ("MCASM", "nmos_8x8", "PG NCASC FOLDM VSS"),
+        ("MPTAIL", "pmos_2x2", "TAIL PG SPTAIL VDD"), ("MPNB", "pmos_2x2", "NBIAS PG SPNB VDD"),
+        ("MPNC", "pmos_2x2", "NCASC PG SPNC VDD"),
+        ("MPCP", "pmos_2x8", "MIRROR PC CMIRP VDD"), ("MPCM", "pmos_2x8", "PG PC CMIRM VDD")]
 STRINGS = [("RPTAIL", "VDD", "SPTAIL"), ("RPNB", "VDD", "SPNB"), ("RPNC", "VDD", "SPNC"),
            ("RNB", "SNB", "VSS"), ("RNC", "SNC", "VSS"), ("RSINKP", "SSINKP", "VSS"),
            ("RSINKM", "SSINKM", "VSS"), ("RMIRP", "VDD", "SMIRP"), ("RMIRM", "VDD", "SMIRM")]
 
 MOS_CELLS = {  # kind, w, l; the w of a half is half the schematic's
-    "nmos_16x16": ("nmos", 16, 16), "nmos_8x16": ("nmos", 8, 16), "nmos_8x8": ("nmos", 8, 8),
+    "nmos_8x16": ("nmos", 8, 16), "nmos_8x8": ("nmos", 8, 8),
     "pmos_20x10": ("pmos", 20, 10), "pmos_2x2": ("pmos", 2, 2), "pmos_4x16": ("pmos", 4, 16),
     "pmos_2x8": ("pmos", 2, 8),
 }
 SEGMENT_L = 77
+
+# Matched pairs whose pins must be wired alike, terminal by terminal
+MATCHED = ([(f"MINP_{p}", f"MINM_{m}") for p, m in ((0, 1), (3, 2), (5, 4), (6, 7))]
+           + [("MSINKP_A", "MSINKM_A"), ("MSINKP_B", "MSINKM_B"), ("MSINKP_A", "MSINKP_B"),
+              ("MMIRP_A", "MMIRM_A"), ("MMIRP_B", "MMIRM_B"), ("MMIRP_A", "MMIRP_B"),
+              ("MCASP", "MCASM"), ("MPCP", "MPCM"), ("RSINKP", "RSINKM"), ("RMIRP", "RMIRM")])
 
 
 def segments():
@@ -149,155 +159,223 @@ def stack_to_metal3(drawing, x, y, layer):
         via(drawing, x, y, lower, cut, upper, size=0.5 if cut == "via4" else 0.3)
 
 
+def row_gap(left, right):
+    """Space between two neighbours in a row, from their kinds and bulk nets."""
+    (_, cell_a, nets_a), (_, cell_b, nets_b) = left, right
+    same_kind = MOS_CELLS[cell_a][0] == MOS_CELLS[cell_b][0]
+    return NEAR if same_kind and nets_a.split()[3] == nets_b.split()[3] else APART
+
+
+class Router:
+    """Pins rise on Metal3 to a Metal4 track over their own row, and the
+    tracks of one net in different rows meet on a Metal5 trunk."""
+
+    def __init__(self):
+        self.pins = []       # (region, x, y, net, instance, terminal, stack)
+        self.regions = {}    # name: list of slot heights, lowest first
+        self.fixed = {}      # (region, net): slot height
+
+    def pin(self, region, x, y, net, instance, terminal, stack):
+        self.pins.append((region, x, y, net, instance, terminal, stack))
+
+    def route(self, drawing, trunk_right, reserved):
+        nets_in = {}
+        for region, x, _, net, *_ in self.pins:
+            nets_in.setdefault(net, set()).add(region)
+        crossing = sorted((net for net, regions in nets_in.items() if len(regions) > 1),
+                          key=lambda net: (net not in reserved, net))
+        trunk_x, x = {}, trunk_right
+        for net in crossing:
+            trunk_x[net] = x
+            x -= reserved.get(net, TRUNK_PITCH)
+        self.trunk_x = trunk_x
+
+        self.tracks = {}
+        for region, slots in self.regions.items():
+            spans = {}
+            for name, px, _, net, *_ in self.pins:
+                if name == region:
+                    low, high = spans.get(net, (px, px))
+                    spans[net] = (min(low, px), max(high, px))
+            for net in spans:
+                if net in trunk_x:
+                    low, high = spans[net]
+                    spans[net] = (min(low, trunk_x[net]), max(high, trunk_x[net]))
+            ends = {slot: -1e9 for slot in slots}
+            for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+                if (region, net) in self.fixed:
+                    self.tracks[region, net] = (self.fixed[region, net], low, high)
+                    continue
+                free = [slot for slot in slots if ends[slot] + CLEAR <= low]
+                if not free:
+                    raise SystemExit(f"no free track for {net} over {region}")
+                ends[free[0]] = high
+                self.tracks[region, net] = (free[0], low, high)
+
+        # Stubs and tracks are as wide as the via pads, to leave no notch
+        # where a short one joins two pads.
+        for region, px, py, net, *_ in self.pins:
+            ty = self.tracks[region, net][0]
+            drawing.box(px - PAD / 2, min(py, ty), px + PAD / 2, max(py, ty), "metal3")
+            via(drawing, px, ty, "metal3", "via3", "metal4")
+        for (region, net), (ty, low, high) in self.tracks.items():
+            drawing.box(low, ty - PAD / 2, high, ty + PAD / 2, "metal4")
+            if net in trunk_x:
+                tx = trunk_x[net]
+                via(drawing, tx, ty, "metal4", "via4", "metal5", size=0.5)
+                near = [px for name, px, _, other, *_ in self.pins
+                        if name == region and other == net and abs(px - tx) < 1.2]
+                if near:
+                    drawing.box(min(near + [tx]), ty - 0.3, max(near + [tx]), ty + 0.3, "metal4")
+        for net, tx in trunk_x.items():
+            heights = [ty for (_, name), (ty, _, _) in self.tracks.items() if name == net]
+            drawing.box(tx - WIRE / 2, min(heights), tx + WIRE / 2, max(heights), "metal5")
+
+    def paths(self):
+        """Layers and cuts from each pin to its net's trunk, or to its track."""
+        result = {}
+        for _, _, _, net, instance, terminal, stack in self.pins:
+            path = list(stack) + ["metal3", "via3", "metal4"]
+            if net in self.trunk_x:
+                path += ["via4", "metal5"]
+            result[instance, terminal] = path
+        return result
+
+
+def place_row(drawing, router, cells, region, row, x, y):
+    """Devices left to right from x, bottoms on y; returns the right end and top."""
+    top = y
+    for k, (instance, cell, terminal_nets) in enumerate(row):
+        if k:
+            x += row_gap(row[k - 1], row[k])
+        info = cells[cell]
+        left, low, right, high = info["extent"]
+        cx, cy = x - left, y - low
+        drawing.place(cell, cx, cy)
+        drain, gate, source, bulk = terminal_nets.split()
+        for terminal, net in (("D", drain), ("G", gate), ("S", source)):
+            lx, ly, _ = info["labels"][terminal]
+            stack_to_metal3(drawing, cx + lx, cy + ly, "metal2")
+            router.pin(region, cx + lx, cy + ly, net, instance, terminal, ["via2"])
+        ring = info["ring_left"]
+        drawing.box(cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
+        stack_to_metal3(drawing, cx + ring - 0.5, cy, "metal1")
+        router.pin(region, cx + ring - 0.5, cy, bulk, instance, "B", ["metal1", "via1", "via2"])
+        x = cx + right
+        top = max(top, cy + high)
+    return x, top
+
+
+def place_strings(drawing, router, cells, counts, x, y):
+    """The degeneration strings side by side, both ends of each at the top."""
+    extras, top = [], y
+    for k, (name, top_net, bottom_net) in enumerate(STRINGS):
+        if k:
+            x += NEAR
+        count = counts[name]
+        info = cells[f"rppd_{count}"]
+        left, low, right, high = info["extent"]
+        cx, cy = x - left, y - low
+        drawing.place(f"rppd_{count}", cx, cy)
+        # one EXTBlock over the whole string, since segments lie closer than its spacing rule
+        first, last = info["labels"]["R1_0"], info["labels"][f"R1_{count - 1}"]
+        extras.append((cx + first[0] - 0.7, cy - first[1] - 0.37, cx + last[0] + 0.7, cy + first[1] + 0.37))
+        for j in range(count - 1):
+            end = "R2" if j % 2 == 0 else "R1"
+            here, there = info["labels"][f"{end}_{j}"], info["labels"][f"{end}_{j + 1}"]
+            drawing.box(cx + here[0], cy + here[1] - 0.185, cx + there[0], cy + there[1] + 0.185, "metal2")
+        for j, net, terminal in ((0, top_net, "A"), (count - 1, bottom_net, "B")):
+            lx, ly, _ = info["labels"][f"R1_{j}"]
+            stack_to_metal3(drawing, cx + lx, cy + ly, "metal2")
+            router.pin("strings", cx + lx, cy + ly, net, name, terminal, ["via2"])
+        ring = info["ring_left"]
+        drawing.box(cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
+        stack_to_metal3(drawing, cx + ring - 0.5, cy, "metal1")
+        router.pin("strings", cx + ring - 0.5, cy, "VSS", name, "ring", ["metal1", "via1", "via2"])
+        x = cx + right
+        top = max(top, cy + high)
+    return extras, x, top
+
+
+def slots(low, high):
+    count = int((high - low) / PITCH) + 1
+    return [round(low + PITCH * k, 3) for k in range(count)]
+
+
 def build():
     BUILD.mkdir(parents=True, exist_ok=True)
     CELLS.mkdir(exist_ok=True)
     counts = segments()
     cells = make_cells(counts)
+    # Magic would load and paint over a cell left by an earlier build
+    (BUILD / "erramp.mag").unlink(missing_ok=True)
     drawing = Drawing()
     drawing.lines += ["addpath cells", "load erramp -silent"]
-    nets = []
-    pins_by_row = []       # each row: list of (x, y, net)
-    extras = []            # resistor bodies for EXTBlock, in um
-    x_start = 30.0
-    y = 0.0
+    router = Router()
+    x0 = 1.0
 
-    def add_net(net):
-        if net not in nets:
-            nets.append(net)
+    # ROWS
+    # The strings at the bottom, the two input-pair rows above them, each
+    # filled out to the strings' length by the sinks or the mirror.
+    extras, strings_right, strings_top = place_strings(drawing, router, cells, counts, x0, 0.0)
+    first_y = strings_top + ROW_GAP
+    first = INPUT_A + SINKS
+    second = INPUT_B + MIRROR
+    first_right, first_top = place_row(drawing, router, cells, "first", first, x0, first_y)
+    second_y = first_top + ROW_GAP
+    second_right, second_top = place_row(drawing, router, cells, "second", second, x0, second_y)
+    rows_right = max(strings_right, first_right, second_right)
 
-    # MOS ROWS
-    rows = []
-    for row in MOS_ROWS:
-        placed, height_low, height_high = [], 0.0, 0.0
-        for _, cell, _ in row:
-            low, high = cells[cell]["extent"][1], cells[cell]["extent"][3]
-            height_low, height_high = min(height_low, low), max(height_high, high)
-        rows.append((row, height_low, height_high))
-
-    mos_right = 0.0
-    for row, low, high in rows:
-        y_center = y - low
-        x = x_start
-        pins = []
-        for instance, cell, terminal_nets in row:
-            info = cells[cell]
-            left, _, right, _ = info["extent"]
-            x_center = x - left + 1.0
-            drawing.place(cell, x_center, y_center)
-            drain, gate, source, bulk = terminal_nets.split()
-            for terminal, net in (("D", drain), ("G", gate), ("S", source)):
-                lx, ly, _ = info["labels"][terminal]
-                stack_to_metal3(drawing, x_center + lx, y_center + ly, "metal2")
-                pins.append((x_center + lx, y_center + ly, net))
-            ring = info["ring_left"]
-            drawing.box(x_center + ring - 0.75, y_center - 0.2, x_center + ring + 0.12, y_center + 0.2, "metal1")
-            stack_to_metal3(drawing, x_center + ring - 0.5, y_center, "metal1")
-            pins.append((x_center + ring - 0.5, y_center, bulk))
-            mos_right = max(mos_right, x_center + right)
-            x = x_center + right + GAP
-        pins_by_row.append((pins, y_center + high))
-        y = y_center + high + CHANNEL_GAP + PITCH * (len({net for _, _, net in pins}) + 1)
-
-    # RESISTOR STRINGS
-    x = x_start
-    pins = []
-    string_top = 0.0
-    for name, top_net, bottom_net in STRINGS:
-        count = counts[name]
-        info = cells[f"rppd_{count}"]
-        left, low, right, high = info["extent"]
-        x_center = x - left + 1.0
-        y_center = y - low
-        drawing.place(f"rppd_{count}", x_center, y_center)
-        # one EXTBlock over the whole string, since segments lie closer than its spacing rule
-        first, last = info["labels"]["R1_0"], info["labels"][f"R1_{count - 1}"]
-        extras.append((x_center + first[0] - 0.7, y_center - first[1] - 0.37,
-                       x_center + last[0] + 0.7, y_center + first[1] + 0.37))
-        for k in range(count):
-            top = info["labels"][f"R1_{k}"]
-            bottom = info["labels"][f"R2_{k}"]
-            if k % 2 == 0 and k + 1 < count:
-                nxt = info["labels"][f"R2_{k + 1}"]
-                drawing.box(x_center + bottom[0], y_center + bottom[1] - 0.185,
-                            x_center + nxt[0], y_center + nxt[1] + 0.185, "metal2")
-            if k % 2 == 1 and k + 1 < count:
-                nxt = info["labels"][f"R1_{k + 1}"]
-                drawing.box(x_center + top[0], y_center + top[1] - 0.185,
-                            x_center + nxt[0], y_center + nxt[1] + 0.185, "metal2")
-        for k, net in ((0, top_net), (count - 1, bottom_net)):
-            lx, ly, _ = info["labels"][f"R1_{k}"]
-            stack_to_metal3(drawing, x_center + lx, y_center + ly, "metal2")
-            pins.append((x_center + lx, y_center + ly, net))
-        ring = info["ring_left"]
-        drawing.box(x_center + ring - 0.75, y_center - 0.2, x_center + ring + 0.12, y_center + 0.2, "metal1")
-        stack_to_metal3(drawing, x_center + ring - 0.5, y_center, "metal1")
-        pins.append((x_center + ring - 0.5, y_center, "VSS"))
-        string_top = max(string_top, y_center + high)
-        x = x_center + right + GAP
-
-    string_right = x - GAP
-
-    # CAPACITOR
-    # 16 units of 28.6 um, three columns by six rows, to the right of every
-    # row. Bottom plates (Metal5, PG) and top plates (TopMetal1, VDD) are
-    # strapped to their neighbours, and both nets join the top channel.
+    # CAPACITOR COLUMN
+    # The bias row sits under a 4 x 4 array of cap_cmim units. Bottom plates
+    # (Metal5, PG) and top plates (TopMetal1, VDD) are strapped to their
+    # neighbours.
+    column_x = rows_right + CAP_GAP
+    bias_right, bias_top = place_row(drawing, router, cells, "bias", BIAS, column_x, 0.0)
     cap = cells["cmim"]
-    half_m5 = cap["extent"][2]
-    x0 = max(mos_right, string_right) + 8.0 + half_m5
-    y0 = half_m5
-    units = {(k % 3, k // 3) for k in range(16)}
-    for col, row in sorted(units):
-        cx, cy = x0 + col * CAP_PITCH, y0 + row * CAP_PITCH
-        drawing.place("cmim", cx, cy)
-        if (col + 1, row) in units:
-            drawing.box(cx + half_m5 - 0.5, cy - 2.0, cx + CAP_PITCH - half_m5 + 0.5, cy + 2.0, "metal5")
-            drawing.box(cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
-        if (col, row + 1) in units:
-            drawing.box(cx - 2.0, cy + half_m5 - 0.5, cx + 2.0, cy + CAP_PITCH - half_m5 + 0.5, "metal5")
-            drawing.box(cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
-    # PG leaves the lowest left plate on Metal5, VDD the highest on TopMetal1
-    pg_x, vdd_x = x0 - half_m5 - 2.0, x0 - half_m5 - 5.0
-    drawing.box(pg_x - 0.3, y0 - 2.0, x0 - half_m5 + 0.5, y0 + 2.0, "metal5")
-    stack_to_metal3(drawing, pg_x, y0, "metal5")
-    pins.append((pg_x, y0, "PG"))
-    top_y = y0 + max(row for _, row in units) * CAP_PITCH
-    drawing.box(vdd_x - 1.0, top_y - 1.0, x0 - 10.0, top_y + 1.0, "metal6")
-    via(drawing, vdd_x, top_y, "metal5", "via5", "metal6", size=1.0, margin=0.4)
-    stack_to_metal3(drawing, vdd_x, top_y, "metal5")
-    pins.append((vdd_x, top_y, "VDD"))
-    pins_by_row.append((pins, max(string_top, top_y + half_m5)))
+    half = cap["extent"][2]
+    cap_x0 = column_x + half
+    cap_y0 = bias_top + 2.0 + half
+    for col in range(4):
+        for row in range(4):
+            cx, cy = cap_x0 + col * CAP_PITCH, cap_y0 + row * CAP_PITCH
+            drawing.place("cmim", cx, cy)
+            if col < 3:
+                drawing.box(cx + half - 0.5, cy - 2.0, cx + CAP_PITCH - half + 0.5, cy + 2.0, "metal5")
+                drawing.box(cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
+            if row < 3:
+                drawing.box(cx - 2.0, cy + half - 0.5, cx + 2.0, cy + CAP_PITCH - half + 0.5, "metal5")
+                drawing.box(cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
+    height = max(second_top, cap_y0 + 3 * CAP_PITCH + half)
 
-    # CHANNELS AND TRUNKS
-    # Every pin rises on Metal3 to its net's Metal4 track in the channel above
-    # its row, and each track runs left to the net's Metal3 trunk.
-    for pins, _ in pins_by_row:
-        for _, _, net in pins:
-            add_net(net)
-    for port in PORTS:
-        add_net(port)
-    trunk_x = {net: 2.0 + PITCH * k for k, net in enumerate(nets)}
-    trunk_span = {}
-    for pins, row_top in pins_by_row:
-        row_nets = sorted({net for _, _, net in pins}, key=nets.index)
-        track_y = {net: row_top + CHANNEL_GAP + PITCH * k for k, net in enumerate(row_nets)}
-        far = {}
-        for px, py, net in pins:
-            drawing.box(px - WIRE / 2, min(py, track_y[net]), px + WIRE / 2, max(py, track_y[net]), "metal3")
-            via(drawing, px, track_y[net], "metal3", "via3", "metal4")
-            far[net] = max(far.get(net, 0.0), px)
-        for net in row_nets:
-            ty = track_y[net]
-            drawing.box(trunk_x[net], ty - WIRE / 2, far[net], ty + WIRE / 2, "metal4")
-            via(drawing, trunk_x[net], ty, "metal3", "via3", "metal4")
-            low, high = trunk_span.get(net, (ty, ty))
-            trunk_span[net] = (min(low, ty), max(high, ty))
-    for net in nets:
-        low, high = trunk_span.get(net, (0.0, 0.0))
-        tx = trunk_x[net]
-        drawing.box(tx - WIRE / 2, low - 0.2, tx + WIRE / 2, high + 0.2, "metal3")
-        port = PORTS.index(net) + 1 if net in PORTS else None
-        drawing.label(tx, low, net, "metal3", port)
+    # TRACKS
+    # PG runs just under the lowest plates and rises into them on Via4; the
+    # other bias tracks stay below the plates.
+    plate_bottom = cap_y0 - half
+    pg_y = plate_bottom + 0.3
+    router.regions = {
+        "bias": slots(0.4, pg_y - PITCH),
+        "strings": slots(pg_y + PITCH, strings_top + ROW_GAP / 2 - 0.4),
+        "first": slots(first_y - ROW_GAP / 2 + 0.4, first_top + ROW_GAP / 2 - 0.4),
+        "second": slots(second_y - ROW_GAP / 2 + 0.4, height - 0.4),
+    }
+    router.fixed[("bias", "PG")] = pg_y
+    vdd_x = rows_right - 1.5
+    router.route(drawing, vdd_x, {"VDD": 2.0})
+    pg_low = router.tracks["bias", "PG"][1]
+    drawing.box(column_x + 1.0, pg_y - WIRE / 2, pg_low, pg_y + WIRE / 2, "metal4")
+    for x in (column_x + 1.0, column_x + 1.0 + CAP_PITCH):
+        via(drawing, x, pg_y, "metal4", "via4", "metal5", size=0.5)
+
+    # VDD leaves the lowest left plate on TopMetal1 for its trunk
+    drawing.box(vdd_x - 1.0, cap_y0 - 1.0, cap_x0 - 10.0, cap_y0 + 1.0, "metal6")
+    via(drawing, vdd_x, cap_y0, "metal5", "via5", "metal6", size=1.0, margin=0.4)
+
+    # PORTS
+    for number, port in enumerate(PORTS, 1):
+        region, (ty, low, _) = next((region, track) for (region, net), track in router.tracks.items()
+                                    if net == port)
+        drawing.label(low + 0.3, ty, port, "metal4", number)
 
     drawing.lines += [f"cd {BUILD}", "select top cell", "save erramp",
                       "drc catchup", 'puts "DRC_COUNT [drc list count total]"',
@@ -305,7 +383,7 @@ def build():
     output = magic("\n".join(drawing.lines), "erramp")
     match = re.search(r"DRC_COUNT (\S+)", output)
     print(f"magic drc count: {match.group(1) if match else 'not reported'}")
-    return extras
+    return extras, router
 
 
 # EXTBLOCK
@@ -335,5 +413,6 @@ if __name__ == "__main__":
     if sys.argv[1:2] == ["--png"]:
         picture(sys.argv[2])
     else:
-        add_extblock(build())
+        extras, _ = build()
+        add_extblock(extras)
         print(f"wrote {BUILD / 'erramp.gds'}")
