@@ -153,10 +153,9 @@ def via(drawing, x, y, lower, cut, upper, size=0.3, margin=0.05):
 def stack_to_metal3(drawing, x, y, layer):
     """Vias from a pin's own layer up to Metal3 at one point."""
     steps = {"metal1": [("metal1", "via1", "metal2"), ("metal2", "via2", "metal3")],
-             "metal2": [("metal2", "via2", "metal3")],
-             "metal5": [("metal4", "via4", "metal5"), ("metal3", "via3", "metal4")]}
+             "metal2": [("metal2", "via2", "metal3")]}
     for lower, cut, upper in steps[layer]:
-        via(drawing, x, y, lower, cut, upper, size=0.5 if cut == "via4" else 0.3)
+        via(drawing, x, y, lower, cut, upper)
 
 
 def row_gap(left, right):
@@ -302,13 +301,8 @@ def slots(low, high):
     return [round(low + PITCH * k, 3) for k in range(count)]
 
 
-def build():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    CELLS.mkdir(exist_ok=True)
-    counts = segments()
-    cells = make_cells(counts)
-    # Magic would load and paint over a cell left by an earlier build
-    (BUILD / "erramp.mag").unlink(missing_ok=True)
+def plan(cells, counts):
+    """Placement and routing as Magic commands, the EXTBlock boxes and the router."""
     drawing = Drawing()
     drawing.lines += ["addpath cells", "load erramp -silent"]
     router = Router()
@@ -363,7 +357,7 @@ def build():
     vdd_x = rows_right - 1.5
     router.route(drawing, vdd_x, {"VDD": 2.0})
     pg_low = router.tracks["bias", "PG"][1]
-    drawing.box(column_x + 1.0, pg_y - WIRE / 2, pg_low, pg_y + WIRE / 2, "metal4")
+    drawing.box(column_x + 1.0, pg_y - PAD / 2, pg_low, pg_y + PAD / 2, "metal4")
     for x in (column_x + 1.0, column_x + 1.0 + CAP_PITCH):
         via(drawing, x, pg_y, "metal4", "via4", "metal5", size=0.5)
 
@@ -373,10 +367,19 @@ def build():
 
     # PORTS
     for number, port in enumerate(PORTS, 1):
-        region, (ty, low, _) = next((region, track) for (region, net), track in router.tracks.items()
-                                    if net == port)
+        ty, low, _ = next(track for (_, net), track in router.tracks.items() if net == port)
         drawing.label(low + 0.3, ty, port, "metal4", number)
+    return drawing, extras, router
 
+
+def build():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    CELLS.mkdir(exist_ok=True)
+    counts = segments()
+    cells = make_cells(counts)
+    # Magic would load and paint over a cell left by an earlier build
+    (BUILD / "erramp.mag").unlink(missing_ok=True)
+    drawing, extras, router = plan(cells, counts)
     drawing.lines += [f"cd {BUILD}", "select top cell", "save erramp",
                       "drc catchup", 'puts "DRC_COUNT [drc list count total]"',
                       "gds write erramp_magic.gds"]
