@@ -368,3 +368,20 @@ Layout
   now loads the library through a temp folder of its own, and
   ``tests/test_layout.py`` checks that no module file is written to the
   shared one.
+- **Error amplifier drawn over its earlier build.** The first build of the
+  compacted amplifier came out at 57,135 um2 with 1,133 errors in Magic's
+  own check, because ``load erramp`` read the cell that the previous build
+  had left in ``build/layout`` and the script painted the new placement over
+  it. The script now deletes that cell before it loads.
+- **Notches between short stubs and their pads.** With 0.3 um Metal3 stubs
+  and Metal4 tracks, the kit's deck found 10 M3.b and 2 M4.b notches where a
+  stub joined two 0.4 um via pads less than 0.6 um apart, or a track joined
+  a 0.6 um Via4 pad beside a Via3 pad. Stubs and tracks are now as wide as
+  the pads, and a Via4 pad within 1.2 um of a Via3 pad on its own track is
+  joined to it by a 0.6 um bar.
+- **Mirror margin read high from the earlier amplifier layout.** The earlier
+  layout drew MNB in one piece and the fold sinks as halves, so the
+  extracted sinks ran about 1% below MNB and the mirror's smallest margin
+  read 65.6 mV at ss_cold, against 57.4 mV on the schematic. The compacted
+  layout draws MNB as two halves of the sinks' own cell, and the extracted
+  amplifier reads 58.6 mV (``signoff run signoff/erramp.toml``).
