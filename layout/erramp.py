@@ -27,7 +27,7 @@ CAP_GAP = 2.0        # between the rows and the capacitor column
 # Each row is a list of (instance, cell, nets) with nets as D G S B. The input
 # pair is cross-coupled over two rows, PMMP over MPPM, and the fold sinks and
 # the PMOS mirror are drawn as two parallel halves each, in ABBA order. The
-# bias and cascode devices sit in a short row under the capacitor.
+# bias and cascode devices form a short row below the capacitor array.
 INPUT_A = [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("PMMP")]
 INPUT_B = [(f"MIN{side}_{k}", "pmos_20x10", f"FOLD{side} IN{side} TAIL TAIL") for k, side in enumerate("MPPM", 4)]
 SINKS = [(f"MSINK{side}_{half}", "nmos_8x16", f"FOLD{side} NBIAS SSINK{side} VSS")
@@ -297,7 +297,7 @@ def place_strings(drawing, router, cells, counts, x, y):
 
 
 def slots(low, high):
-    count = int((high - low) / PITCH) + 1
+    count = int((high - low) / PITCH + 1e-6) + 1
     return [round(low + PITCH * k, 3) for k in range(count)]
 
 
@@ -321,7 +321,7 @@ def plan(cells, counts):
     rows_right = max(strings_right, first_right, second_right)
 
     # CAPACITOR COLUMN
-    # The bias row sits under a 4 x 4 array of cap_cmim units. Bottom plates
+    # The bias row sits below a 4 x 4 array of cap_cmim units. Bottom plates
     # (Metal5, PG) and top plates (TopMetal1, VDD) are strapped to their
     # neighbours.
     column_x = rows_right + CAP_GAP
@@ -343,8 +343,8 @@ def plan(cells, counts):
     height = max(second_top, cap_y0 + 3 * CAP_PITCH + half)
 
     # TRACKS
-    # PG runs just under the lowest plates and rises into them on Via4; the
-    # other bias tracks stay below the plates.
+    # The PG track runs beneath the edge of the lowest plates and rises into
+    # them on Via4. The other bias tracks stay clear of the plates.
     plate_bottom = cap_y0 - half
     pg_y = plate_bottom + 0.3
     router.regions = {
