@@ -385,3 +385,8 @@ Layout
   read 65.6 mV at ss_cold, against 57.4 mV on the schematic. The compacted
   layout draws MNB as two halves of the sinks' own cell, and the extracted
   amplifier reads 58.6 mV (``signoff run signoff/erramp.toml``).
+- **Via4 beside the MIM plates.** The first compacted amplifier joined PG to
+  the lowest bottom plates with Via4 0.05 um from the MIM. The kit's deck
+  passed it, but Magic's own rules flagged 2 places (MIM.i, Via4 at least
+  0.81 um from a MIM). The PG track now runs below the plates and rises into
+  them on Via4 and a Metal5 tab, 0.85 um from the MIM.

@@ -343,10 +343,11 @@ def plan(cells, counts):
     height = max(second_top, cap_y0 + 3 * CAP_PITCH + half)
 
     # TRACKS
-    # The PG track runs beneath the edge of the lowest plates and rises into
-    # them on Via4. The other bias tracks stay clear of the plates.
+    # The PG track runs just below the lowest plates and rises into them on
+    # Via4 and a Metal5 tab. The kit's Magic rules want Via4 0.81 um from any
+    # MIM (MIM.i), which the KLayout deck does not check.
     plate_bottom = cap_y0 - half
-    pg_y = plate_bottom + 0.3
+    pg_y = plate_bottom - 0.5
     router.regions = {
         "bias": slots(0.4, pg_y - PITCH),
         "strings": slots(pg_y + PITCH, strings_top + ROW_GAP / 2 - 0.4),
@@ -360,6 +361,7 @@ def plan(cells, counts):
     drawing.box(column_x + 1.0, pg_y - PAD / 2, pg_low, pg_y + PAD / 2, "metal4")
     for x in (column_x + 1.0, column_x + 1.0 + CAP_PITCH):
         via(drawing, x, pg_y, "metal4", "via4", "metal5", size=0.5)
+        drawing.box(x - 0.3, pg_y, x + 0.3, plate_bottom + 0.3, "metal5")
 
     # VDD leaves the lowest left plate on TopMetal1 for its trunk
     drawing.box(vdd_x - 1.0, cap_y0 - 1.0, cap_x0 - 10.0, cap_y0 + 1.0, "metal6")
