@@ -4,7 +4,6 @@ import sys
 from sumtra import decks, measure, ngspice
 
 TEMPS = list(range(-40, 126, 5))
-START_CODES = (0, 16, 31)
 MID_PIN = 1.0
 
 
@@ -13,18 +12,19 @@ def main():
     vdd = decks.corner_vdd()
     pins = f"vdd VDD 0 {{vdd}}\nvshdn SHDN 0 0\ncvref VREF 0 5p\nviptat IPTAT 0 {MID_PIN}\nviptrt IPTRT 0 {MID_PIN}"
 
-    # VREF TRIM FIRST
-    evaluate = decks.evaluator(folder, "codes", "code", "v(vref)", pins)
-    # A dead or stuck reference is caught at the first codes, before the search walks.
-    first = evaluate(list(START_CODES))
-    if not decks.in_window(first[16]):
-        print(f"VREF at code 16 is {first[16]:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+    # WINDOW AT CODE 16
+    # The VREF tap moves no current in the core, so the PTRT reading is taken at
+    # code 16 and the VREF trim search is left to the trim bench.
+    control = "op\nlet value = v(vref)\necho \"vref_16 = $&value\""
+    vref = decks.solved(folder, "window", "SUMTRA VREF at code 16", pins + "\n.param code=16", control,
+                        ["vref_16"])["vref_16"][0]
+    if not decks.in_window(vref):
+        print(f"VREF at code 16 is {vref:.4f} V, outside {decks.WINDOW}, so no figure is printed")
         return 1
-    code, vref = measure.search_code(evaluate, measure.TARGET_VREF, start=START_CODES, known=first)
 
     # ITRIM SEARCH AT 27 C
     # The reading rises with the ITRIM code, so the search runs on the reading in degrees.
-    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + f"\n.param code={code}")
+    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + "\n.param code=16")
     def reading(codes):
         return {key: measure.ptrt_reading_c(value) for key, value in evaluate(codes).items()}
 
@@ -39,7 +39,7 @@ def main():
             control += decks.temperature_sweeps(steps, probes)
     names = [f"{kind}_{name}" for kind in ("iptrt", "iptat") for name in ("low", "mid", "high")]
     halves = decks.solved(folder, "temps", "SUMTRA PTRT and PTAT currents against temperature",
-                          pins + f"\n.param code={code} icode={icode}", "\n".join(control),
+                          pins + f"\n.param code=16 icode={icode}", "\n".join(control),
                           [f"{name}_{end}" for name in names for end in ("cold", "hot")])
     curves = {name: halves[f"{name}_cold"][::-1] + halves[f"{name}_hot"] for name in names}
     for name in names:
@@ -51,7 +51,6 @@ def main():
                     for pin, mid in zip(curves[f"iptat_{name}"], curves["iptat_mid"]))
     iptat_27 = measure.interpolate(TEMPS, curves["iptat_mid"], 27.0)
 
-    print(f"code = {code}")
     print(f"icode = {icode}")
     print(f"temp_error_c = {abs(max(errors, key=abs)):.3f}")
     print(f"iptrt_27_ua = {1e6 * measure.interpolate(TEMPS, curves['iptrt_mid'], 27.0):.4f}")
