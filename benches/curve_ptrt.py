@@ -13,8 +13,8 @@ def main():
         return status
 
     # The PTRT bench leaves the log of its temperature run (temps.log) in the run
-    # folder. The curves are read back from it, so they carry exactly the VREF and
-    # ITRIM codes that its searches chose, without a second run.
+    # folder. The curves are read back from it, so they carry exactly the ITRIM
+    # code that its search chose, without a second run.
     folder = decks.run_folder()
     names = [f"{pin}_{end}" for pin in PINS for end in ("cold", "hot")]
     halves = ngspice.parse_figures((folder / "temps.log").read_text(), names)
