@@ -5,6 +5,7 @@ from sumtra import decks, measure, ngspice
 
 TEMPS = list(range(-40, 126, 5))
 MID_PIN = 1.0
+START_CODES = (0, 16, 31)
 
 
 def main():
@@ -12,23 +13,21 @@ def main():
     vdd = decks.corner_vdd()
     pins = f"vdd VDD 0 {{vdd}}\nvshdn SHDN 0 0\ncvref VREF 0 5p\nviptat IPTAT 0 {MID_PIN}\nviptrt IPTRT 0 {MID_PIN}"
 
-    # WINDOW AT CODE 16
-    # The VREF tap moves no current in the core, so the PTRT reading is taken at
-    # code 16 and the VREF trim search is left to the trim bench.
-    control = "op\nlet value = v(vref)\necho \"vref_16 = $&value\""
-    vref = decks.solved(folder, "window", "SUMTRA VREF at code 16", pins + "\n.param code=16", control,
-                        ["vref_16"])["vref_16"][0]
-    if not decks.in_window(vref):
-        print(f"VREF at code 16 is {vref:.4f} V, outside {decks.WINDOW}, so no figure is printed")
-        return 1
-
     # ITRIM SEARCH AT 27 C
-    # The reading rises with the ITRIM code, so the search runs on the reading in degrees.
-    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + "\n.param code=16")
+    # The VREF tap moves no current in the core, so the PTRT reading is taken at
+    # code 16 and the VREF trim search is left to the trim bench. The reading
+    # rises with the ITRIM code, so the search runs on the reading in degrees.
+    evaluate = decks.evaluator(folder, "icodes", "icode", "i(viptrt)", pins + "\n.param code=16", watch="v(vref)")
     def reading(codes):
         return {key: measure.ptrt_reading_c(value) for key, value in evaluate(codes).items()}
 
-    icode, _ = measure.search_code(reading, 27.0)
+    # A dead or stuck reference is caught at the first codes, before the search walks.
+    first = reading(list(START_CODES))
+    vref = evaluate.watched[16]
+    if not decks.in_window(vref):
+        print(f"VREF at code 16 is {vref:.4f} V, outside {decks.WINDOW}, so no figure is printed")
+        return 1
+    icode, _ = measure.search_code(reading, 27.0, start=START_CODES, known=first)
 
     # PIN AT 0.3 V, MID AND VDD - 1.0 V
     control = []

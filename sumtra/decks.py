@@ -69,28 +69,39 @@ def solved(folder, name, title, body, control, names):
     raise ngspice.SimulationError("; ".join(failures))
 
 
-def code_sweep(parameter, codes, probe, label):
-    """Control lines that set each trim code in turn at 27 C and echo one probe each."""
+def code_sweep(parameter, codes, probes):
+    """Control lines that set each trim code in turn at 27 C and echo every probe ({label: probe}) each."""
     lines = []
     for code in codes:
-        lines += [f"alterparam {parameter} = {code}", "reset", "option temp=27", "op",
-                  f"let value = {probe}", f'echo "{label} = $&value"']
+        lines += [f"alterparam {parameter} = {code}", "reset", "option temp=27", "op"]
+        for label, probe in probes.items():
+            lines += [f"let value = {probe}", f'echo "{label} = $&value"']
     return "\n".join(lines)
 
 
-def evaluator(folder, name, parameter, probe, body):
-    """A function that simulates a list of codes in one run and returns {code: value}."""
+def evaluator(folder, name, parameter, probe, body, watch=None):
+    """A function that simulates a list of codes in one run and returns {code: value}.
+
+    With watch, a second probe is read at each code too, into evaluate.watched.
+    """
     calls = []
+    probes = {"value_code": probe}
+    if watch:
+        probes["watch_code"] = watch
 
     def evaluate(codes):
         calls.append(codes)
-        control = code_sweep(parameter, codes, probe, "value_code")
-        values = solved(folder, f"{name}{len(calls)}", f"SUMTRA {probe} against {parameter}", body, control,
-                        ["value_code"])["value_code"]
-        if len(values) != len(codes):
-            raise ngspice.SimulationError(f"{name}: expected {len(codes)} codes, read {len(values)}")
-        return dict(zip(codes, values))
+        control = code_sweep(parameter, codes, probes)
+        figures = solved(folder, f"{name}{len(calls)}", f"SUMTRA {probe} against {parameter}", body, control,
+                         list(probes))
+        for label, values in figures.items():
+            if len(values) != len(codes):
+                raise ngspice.SimulationError(f"{name}: expected {len(codes)} codes of {label}, read {len(values)}")
+        if watch:
+            evaluate.watched.update(zip(codes, figures["watch_code"]))
+        return dict(zip(codes, figures["value_code"]))
 
+    evaluate.watched = {}
     return evaluate
 
 
