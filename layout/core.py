@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import json
+import math
 import os
 import subprocess
 import sys
@@ -39,6 +41,19 @@ def stack(low, high, x, y):
         rect(f"metal{level}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via_pair(level, x, y):
+    """Two cuts side by side, with a pad on each metal."""
+    for offset in (-0.25, 0.25):
+        via(level, x + offset, y)
+    for metal in (level, level + 1):
+        rect(f"metal{metal}", x - 0.5, y - 0.3, x + 0.5, y + 0.3)
+
+
+def stack_pair(low, high, x, y):
+    for level in range(low, high):
+        via_pair(level, x, y)
+
+
 def wire(level, points, width=0.4):
     """Manhattan path through `points`, each end held half a width past its point."""
     half = width / 2
@@ -66,20 +81,133 @@ def place_device(key, x, y):
     tcl.append(f"getcell $def({key}) child 0 0 parent {grid(x)} {grid(y)}")
 
 
+def tie_bar(x1, y1, x2, y2):
+    """A contacted p+ substrate tie over the rectangle, Metal1 on top."""
+    rect("pwell", x1, y1, x2, y2)
+    rect("psubdiff", x1, y1, x2, y2)
+    rect("psubdiffcont", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
+    TIES.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+TIES = []
+
+
+# WIRING RESISTANCE
+# Sheet and cut resistances of the kit's Magic extraction file, typical and
+# high end. Level 0 is the poly contact (Cont) and level 5 TopVia1.
+SHEET = {
+    "typical": {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088},
+    "high": {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103},
+}
+CUT = {
+    "typical": {0: 15.0, 1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2},
+    "high": {0: 20.0, 1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, 5: 4.0},
+}
+
+
+class Path:
+    """Series elements of one precision path: metal squares, cut groups and sub-paths."""
+
+    def __init__(self):
+        self.items = []
+
+    def metal(self, level, length, width):
+        self.items.append(("metal", level, length / width))
+
+    def cuts(self, level, count):
+        self.items.append(("cuts", level, count))
+
+    def add(self, other, factor=1.0):
+        self.items.append(("path", factor, other))
+
+    def parallel(self, *others):
+        self.items.append(("parallel", others))
+
+    def ohms(self, corner):
+        total = 0.0
+        for item in self.items:
+            if item[0] == "metal":
+                total += SHEET[corner][item[1]] * item[2]
+            elif item[0] == "cuts":
+                total += CUT[corner][item[1]] / item[2]
+            elif item[0] == "path":
+                total += item[1] * item[2].ohms(corner)
+            else:
+                total += 1.0 / sum(1.0 / branch.ohms(corner) for branch in item[1])
+        return total
+
+
+PATHS = {name: Path() for name in ("R4A_low", "R4A_high", "R4B", "R1", "ground")}
+HEAD_CONTACTS = {}  # rppd head contacts a path passes, which the kit's rppd card holds itself
+
+
+def length(points):
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+
+
+def route(path, level, points, width=0.4):
+    wire(level, points, width)
+    if path is not None:
+        path.metal(level, length(points), width)
+
+
+def jumper(path, points, width=0.6):
+    """Verticals on Metal4 and horizontals on Metal5, two cuts at every via, Metal2 heads at both ends."""
+    segments = list(zip(points, points[1:]))
+    if segments[0][0][0] != segments[0][1][0] or segments[-1][0][0] != segments[-1][1][0]:
+        raise ValueError("a jumper starts and ends with a vertical")
+    for end in (points[0], points[-1]):
+        stack_pair(2, 4, *end)
+        path.cuts(2, 2)
+        path.cuts(3, 2)
+    levels = [4 if start[0] == end[0] else 5 for start, end in segments]
+    for (start, end), level in zip(segments, levels):
+        route(path, level, [start, end], width)
+    for corner, before, after in zip(points[1:], levels, levels[1:]):
+        if before != after:
+            via_pair(4, *corner)
+            path.cuts(4, 2)
+
+
 # NPN ARRAY
 # Units abut at their outlines: 6.7 um (Nx=1) and 19.65 um (Nx=8) wide, 7.11 um
-# tall, origin on the first emitter 3.35 um from the left and 3.33 um from the bottom.
+# tall, origin on the first emitter 3.35 um from the left and 3.33 um from the
+# bottom. Tie bars run between row groups, and a tie ring surrounds the array.
 NPN_WIDTH = {1: 6.7, 8: 19.65}
 ROW_HEIGHT = 7.11
 ACTIVE_ROWS = 20
 HALF_ROW = [1, 8, 8, 1, 1, 8, 8, 1]
-TRACK = {"collector_a": 2.0, "collector_b": 3.3, "emitter_2": 0.35, "vss": -0.45, "base": -2.2}
+TRACK = {"collector_a": 2.0, "collector_b": 3.3, "emitter_2": 0.4, "vss": -0.5, "base": -2.2}
+TRACK_WIDTH = {"collector_a": 0.3, "collector_b": 0.3, "emitter_2": 0.5, "vss": 0.5, "base": 0.3}
+STRIPS = (6, 11, 16)  # rows with a tie bar below them
+STRIP = 1.6
+RING = 0.8  # tie ring centre line outside the array outline
 ARRAY_WIDTH = 2 * NPN_WIDTH[1] + 8 * (NPN_WIDTH[1] + NPN_WIDTH[8])
-SPINE = {"A": -2.0, "VSS": -4.0, "B": ARRAY_WIDTH + 2.0, "E2": ARRAY_WIDTH + 4.0}
+ARRAY_HEIGHT = (ACTIVE_ROWS + 2) * ROW_HEIGHT + len(STRIPS) * STRIP
+SPINE = {"A": -2.4, "B": -3.6, "E2": -6.0, "VSS": -10.5}
+SPINE_WIDTH = {"A": 0.6, "B": 0.6, "E2": 3.0, "VSS": 4.0}
+UNITS = {1: [], 8: []}  # outline boxes of the active units
+
+
+def row_base(row):
+    return row * ROW_HEIGHT + STRIP * sum(row >= strip for strip in STRIPS)
+
+
+def collected(positions, end):
+    """Mean drop along a line, in um of line, from equal sources at `positions` to a sink at `end`."""
+    distances = sorted(abs(position - end) for position in positions)
+    count = len(distances)
+    drop, previous, total = 0.0, 0.0, 0.0
+    for index, distance in enumerate(distances):
+        drop += (distance - previous) * (count - index) / count
+        previous = distance
+        total += drop
+    return total / count
 
 
 def npn_array():
     spans = {name: [] for name in SPINE}
+    rows = {"emitter_2": [], "vss": []}
     for row in range(ACTIVE_ROWS + 2):
         # Every row holds eight units of each kind in a mirror-symmetric order,
         # and odd rows swap the kinds, so both centroids sit on the array centre.
@@ -88,8 +216,9 @@ def npn_array():
             pattern = [9 - kind for kind in pattern]
         active = 0 < row <= ACTIVE_ROWS
         units = [(1, False)] + [(kind, active) for kind in pattern] + [(1, False)]
-        y = row * ROW_HEIGHT + 3.33
+        y = row_base(row) + 3.33
         x = 0.0
+        sources = {1: [], 8: []}
         for kind, used in units:
             emitter = x + 3.35
             place("npn13G2" if kind == 1 else "npn13G2_8", emitter, y)
@@ -108,55 +237,143 @@ def npn_array():
                 rect("metal2", emitter - 0.15, y + TRACK["base"] - 0.15, emitter + 0.15, y - 1.035)
                 via(2, emitter, y + TRACK["base"])
                 via(2, emitter, y + (TRACK["vss"] if kind == 1 else TRACK["emitter_2"]))
+                sources[kind].append(x + NPN_WIDTH[kind] / 2)
+                UNITS[kind].append((x, row_base(row), x + NPN_WIDTH[kind], row_base(row) + ROW_HEIGHT))
             x += NPN_WIDTH[kind]
 
-        # row tracks run out to the spines
+        # row tracks run out to the spines on the left
         tracks = {"vss": "VSS"}
         if active:
             tracks.update({"collector_a": "A", "base": "A", "collector_b": "B", "emitter_2": "E2"})
         for track, net in tracks.items():
-            wire(3, [(min(SPINE[net], 0.0), y + TRACK[track]), (max(SPINE[net], ARRAY_WIDTH), y + TRACK[track])], 0.3)
-            via(3, SPINE[net], y + TRACK[track])
-            spans[net].append(y + TRACK[track])
-    return spans
+            level = y + TRACK[track]
+            wire(3, [(SPINE[net], level), (ARRAY_WIDTH, level)], TRACK_WIDTH[track])
+            if net in ("E2", "VSS"):
+                via_pair(3, SPINE[net], level)
+            else:
+                via(3, SPINE[net], level)
+            spans[net].append(level)
+        if active:
+            for track, kind in (("emitter_2", 8), ("vss", 1)):
+                path = Path()
+                path.metal(3, collected(sources[kind], SPINE[TRACK_NET[track]]), TRACK_WIDTH[track])
+                path.cuts(3, 2)
+                rows[track].append((path, y + TRACK[track]))
+
+    # tie ring and bars between row groups
+    half = 0.4
+    left, right, bottom, top = -RING, ARRAY_WIDTH + RING, -RING, ARRAY_HEIGHT + RING
+    tie_bar(left - half, bottom - half, left + half, top + half)
+    tie_bar(right - half, bottom - half, right + half, top + half)
+    tie_bar(left - half, bottom - half, right + half, bottom + half)
+    tie_bar(left - half, top - half, right + half, top + half)
+    bars = [bottom, top]
+    for strip in STRIPS:
+        centre = row_base(strip) - STRIP / 2
+        tie_bar(left, centre - half, right, centre + half)
+        bars.append(centre)
+    for level in bars:
+        wire(1, [(left, level), (SPINE["VSS"], level)], 0.6)
+        stack_pair(1, 4, SPINE["VSS"], level)
+    spans["VSS"] += [bottom, top]
+    return spans, rows
+
+
+TRACK_NET = {"emitter_2": "E2", "vss": "VSS"}
+
+
+def tie_distance():
+    """Largest distance from a point of the array (1 um grid, outline included) to the nearest tie."""
+    def distance(x, y, box):
+        x1, y1, x2, y2 = box
+        return math.hypot(max(x1 - x, 0, x - x2), max(y1 - y, 0, y - y2))
+
+    worst = 0.0
+    steps_x = int(ARRAY_WIDTH) + 1
+    steps_y = int(ARRAY_HEIGHT) + 1
+    for i in range(steps_x + 1):
+        for j in range(steps_y + 1):
+            x, y = ARRAY_WIDTH * i / steps_x, ARRAY_HEIGHT * j / steps_y
+            worst = max(worst, min(distance(x, y, box) for box in TIES))
+    return worst
+
+
+def centroids():
+    """Centroid of each kind's active units against the array centre (um)."""
+    centre = (ARRAY_WIDTH / 2, ARRAY_HEIGHT / 2)
+    offsets = {}
+    for kind, boxes in UNITS.items():
+        cx = sum((x1 + x2) / 2 for x1, _, x2, _ in boxes) / len(boxes)
+        cy = sum((y1 + y2) / 2 for _, y1, _, y2 in boxes) / len(boxes)
+        offsets[kind] = (cx - centre[0], cy - centre[1])
+    return offsets
 
 
 # RESISTOR STRINGS
-# R4A and R4B alternate column by column, each string a serpentine whose links
-# alternate between the heads: R4A links on Metal2 outside the heads, R4B links
-# on Metal3 over the heads.
-def string_row(key, y, columns, pad, link, tie_offset, start_top=False):
-    """columns: x and role ('A', i), ('B', i), ('R', name) or 'D'. Returns terminal pads."""
-    ends = {}
-    for name in ("A", "B"):
-        members = sorted((role[1], x) for x, role in columns if isinstance(role, tuple) and role[0] == name)
-        count = len(members)
-        for index, x in members:
-            place_device(key, x, y)
-        for (index, x), (_, x_next) in zip(members, members[1:]):
-            top = (index % 2 == 0) != start_top
-            side = 1 if top else -1
-            if name == "A":
-                wire(2, [(x, y + side * pad), (x, y + side * link), (x_next, y + side * link), (x_next, y + side * pad)])
+# R4A and R4B interdigitate A B B A segment by segment, with a dummy at each
+# end. Links on the first side join segments 0-1, 2-3 and so on: where an A link
+# spans two B segments, the B link between them runs at head level inside it,
+# and on the other side the strings swap roles. Both strings so have the same
+# links, all on Metal2, each through the heads' two or more Via1 cuts.
+LINK_WIDTH = {"unit": 0.6, "trim": 1.0}
+HEAD_CUTS = {"unit": 2, "trim": 9}  # Via1 cuts the kit's rppd cell draws on a head
+HEAD_CONTS = {"unit": 3, "trim": 11}
+
+
+def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7):
+    last = 2 * count + 1
+
+    def column_x(column):
+        return x0 + pitch * ((last - column) if reverse else column)
+
+    columns = {"A": [1 + 2 * i + i % 2 for i in range(count)], "B": [2 + 2 * i - i % 2 for i in range(count)]}
+    result = {}
+    start_side = -1 if first_top else 1
+    end_side = start_side if count % 2 == 0 else -start_side
+    width = LINK_WIDTH[key]
+    for name, cols in columns.items():
+        for column in cols:
+            place_device(key, column_x(column), y)
+        links = []
+        for index in range(count - 1):
+            x1, x2 = column_x(cols[index]), column_x(cols[index + 1])
+            side = 1 if (index % 2 == 0) == first_top else -1
+            if abs(cols[index + 1] - cols[index]) == 1:
+                points = [(x1, y + side * pad), (x2, y + side * pad)]
+                middle = ((x1 + x2) / 2, y + side * pad)
             else:
-                via(2, x, y + side * pad)
-                via(2, x_next, y + side * pad)
-                wire(3, [(x, y + side * pad), (x_next, y + side * pad)])
-        first_side = 1 if start_top else -1
-        last_side = first_side if count % 2 == 0 else -first_side
-        ends[name] = ((members[0][1], y + first_side * pad), (members[-1][1], y + last_side * pad))
-    for x, role in columns:
-        if role == "D":
-            place_device(key, x, y)
-            # dummy: both heads strapped on Metal1 to a substrate tie beside it
-            rect("metal1", x - 0.2, y - pad - 0.1, x + 0.2, y + pad + 0.1)
-            tie = x + tie_offset if x > columns[1][0] else x - tie_offset
-            tcl.append(f"getcell ptap1 child 0.39 0.39 parent {grid(tie)} {grid(y)}")
-            rect("metal1", min(x, tie), y - 0.2, max(x, tie), y + 0.2)
-    return ends
+                points = [(x1, y + side * pad), (x1, y + side * outer), (x2, y + side * outer), (x2, y + side * pad)]
+                middle = ((x1 + x2) / 2, y + side * outer)
+            wire(2, points, width)
+            halves = (Path(), Path())
+            for half in halves:
+                half.cuts(1, HEAD_CUTS[key])
+                half.metal(2, length(points) / 2, width)
+            links.append((halves, middle))
+        result[name] = {
+            "start": (column_x(cols[0]), y + start_side * pad),
+            "end": (column_x(cols[-1]), y + end_side * pad),
+            "links": links,
+        }
+    for column in (0, last):
+        x = column_x(column)
+        place_device(key, x, y)
+        # dummy: both heads strapped on Metal1 to a substrate tie beside it
+        rect("metal1", x - 0.2, y - pad - 0.1, x + 0.2, y + pad + 0.1)
+        outward = -1 if x == min(column_x(0), column_x(last)) else 1
+        tie = x + outward * tie_offset
+        tcl.append(f"getcell ptap1 child 0.39 0.39 parent {grid(tie)} {grid(y)}")
+        rect("metal1", min(x, tie), y - 0.2, max(x, tie), y + 0.2)
+    return result
 
 
-def jumper(level, points, both=True):
+def add_links(path, links):
+    for halves, _ in links:
+        path.add(halves[0])
+        path.add(halves[1])
+
+
+def riser(level, points, both=True):
     """A path on `level`, with stacks down to the Metal2 heads at its start and (with both) its end."""
     stack(2, level, *points[0])
     if both:
@@ -313,9 +530,11 @@ def mos_row(x, y, lanes):
         x += pins["half"] + 2.5
     for net in BUS_ORDER:
         wire(4, [(min(reach[net]), bus_y[net]), (max(reach[net]), bus_y[net])])
-    for net in ("VDD", "VSS", "PG", "PC", "T"):
+    for net in ("VDD", "PG", "PC", "T"):
         label(net, 4, max(reach[net]), bus_y[net])
     return bus_y
+
+
 
 
 def main():
@@ -342,106 +561,146 @@ def main():
     device("sink", "sg13_hv_nmos", "w 8.0 l 4.0 nf 1 guard 1")
     tcl.append("load core")
 
-    array_spans = npn_array()
-    array_top = (ACTIVE_ROWS + 2) * ROW_HEIGHT
+    spans, rows = npn_array()
+    array_top = ARRAY_HEIGHT
+    low_path, high_path, b_path = PATHS["R4A_low"], PATHS["R4A_high"], PATHS["R4B"]
+
+    # R1 AND THE ARRAY GROUND
+    # R1's units stand side by side under the E2 and VSS spines, on 2 um
+    # straps. The VSS spine ends in the VSS pin below the array, where the MOS
+    # row's lane joins it, so no other current shares the array's return.
+    y_r1 = -9.0
+    r1_x = {"E2": -6.5, "VSS": -9.0}
+    head_top, head_bottom = y_r1 + 5.44, y_r1 - 5.44
+    y_pin = head_top - 1.05
+    for x in r1_x.values():
+        place_device("unit", x, y_r1)
+        rect("metal2", x - 1.0, head_top - 1.0, x + 1.0, head_top + 1.0)
+        rect("metal3", x - 1.0, head_top - 1.0, x + 1.0, head_top + 1.0)
+        for offset in (-0.35, 0.35):
+            via_pair(2, x, head_top + offset)
+            via_pair(3, x, head_top + offset)
+    rect("metal2", r1_x["VSS"] - 1.0, head_bottom - 1.0, r1_x["E2"] + 1.0, head_bottom + 1.0)
+
+    r1 = PATHS["R1"]
+    r1.parallel(*[path for path, _ in rows["emitter_2"]])
+    r1.metal(4, collected([y for _, y in rows["emitter_2"]], head_top), SPINE_WIDTH["E2"])
+    r1.cuts(3, 4)
+    r1.cuts(2, 4)
+    r1.metal(2, 1.0, 2.0)
+    r1.cuts(1, HEAD_CUTS["unit"])
+    r1.cuts(1, HEAD_CUTS["unit"])
+    r1.metal(2, r1_x["E2"] - r1_x["VSS"], 2.0)
+    r1.cuts(1, HEAD_CUTS["unit"])
+    r1.cuts(1, HEAD_CUTS["unit"])
+    r1.metal(2, 1.0, 2.0)
+    r1.cuts(2, 4)
+    r1.cuts(3, 4)
+    r1.metal(4, head_top - y_pin, SPINE_WIDTH["VSS"])
+
+    ground = PATHS["ground"]
+    ground.parallel(*[path for path, _ in rows["vss"]])
+    ground.metal(4, collected([y for _, y in rows["vss"]], y_pin), SPINE_WIDTH["VSS"])
+
+    wire(4, [(SPINE["E2"], head_top), (SPINE["E2"], max(spans["E2"]))], SPINE_WIDTH["E2"])
+    wire(4, [(SPINE["VSS"], y_pin), (SPINE["VSS"], max(spans["VSS"]))], SPINE_WIDTH["VSS"])
+    label("VSS", 4, SPINE["VSS"], y_pin)
 
     # UNIT ROW
-    # R1 takes both ends of the row, so its centre matches that of R4A and R4B.
     y_unit = array_top + 12.0
-    roles = ["D", ("R", "R1_VSS")]
-    for index in range(15):
-        roles += [("A", index), ("B", index)]
-    roles += [("R", "R1_E2"), "D"]
-    columns = [(1.0 + 2.0 * column, role) for column, role in enumerate(roles)]
-    unit_ends = string_row("unit", y_unit, columns, 5.44, 6.64, 1.7)
-    r1_vss_x, r1_e2_x = columns[1][0], columns[-2][0]
-    for x in (r1_vss_x, r1_e2_x):
-        place_device("unit", x, y_unit)
-        via(2, x, y_unit + 5.44)
-    wire(3, [(r1_vss_x, y_unit + 5.44), (r1_vss_x, y_unit + 7.6), (r1_e2_x, y_unit + 7.6), (r1_e2_x, y_unit + 5.44)])
+    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.4)
+    add_links(low_path, units["A"]["links"])
+    add_links(b_path, units["B"]["links"])
 
-    # bottom heads out to the array spines
-    low_vss, low_a = y_unit - 7.6, y_unit - 8.4
-    for (x, y), y_line, net in (((r1_vss_x, y_unit - 5.44), low_vss, "VSS"), (unit_ends["A"][0], low_a, "A"),
-                                (unit_ends["B"][0], low_vss, "B"), ((r1_e2_x, y_unit - 5.44), low_a, "E2")):
-        wire(2, [(x, y), (x, y_line)])
-        via(2, x, y_line)
-        wire(3, [(x, y_line), (SPINE[net], y_line)], 0.3)
-        via(3, SPINE[net], y_line)
-        array_spans[net].append(y_line)
-    for net, x in SPINE.items():
-        wire(4, [(x, min(array_spans[net])), (x, max(array_spans[net]))], 0.6)
-    label("A", 4, SPINE["A"], low_a)
-    label("B", 4, SPINE["B"], low_vss)
+    # bottom heads out to the spines, alike for both strings
+    line = {"A": y_unit - 7.6, "B": y_unit - 8.8}
+    for name, path in (("A", low_path), ("B", b_path)):
+        x, y = units[name]["start"]
+        path.cuts(1, HEAD_CUTS["unit"])
+        stack_pair(2, 3, x, y)
+        path.cuts(2, 2)
+        route(path, 3, [(x, y), (x, line[name]), (SPINE[name], line[name])], 0.6)
+        via_pair(3, SPINE[name], line[name])
+        path.cuts(3, 2)
+        spans[name].append(line[name])
+    for name in ("A", "B"):
+        wire(4, [(SPINE[name], min(spans[name])), (SPINE[name], max(spans[name]))], SPINE_WIDTH[name])
+        label(name, 4, SPINE[name], line[name])
 
     # TRIM ROWS
     # The low segments (22 a string) run right to left over the unit row, the
     # high segments (14) right to left on the row above, and the tap segments
     # (31) left to right on the top row, under the tap tree.
-    pitch = 5.0
     y_low = y_unit + 18.0
     y_high = y_low + 12.0
     y_taps = y_high + 12.0
+    trim = {"pad": 0.945, "outer": 2.35, "tie_offset": 3.2}
+    low = string_pair("trim", y_low, 0.0, 5.0, 22, reverse=True, **trim)
+    taps = string_pair("trim", y_taps, -2.5, 5.0, 31, **trim)
+    high = string_pair("trim", y_high, 165.0, 5.0, 14, reverse=True, first_top=False, **trim)
 
-    def trim_columns(count, x0, reverse):
-        roles = ["D"] + [None] * (2 * count) + ["D"]
-        for index in range(count):
-            a_column = 2 * count - 2 * index if reverse else 1 + 2 * index
-            b_column = a_column - 1 if reverse else a_column + 1
-            roles[a_column], roles[b_column] = ("A", index), ("B", index)
-        return [(x0 + pitch * column, role) for column, role in enumerate(roles)]
-
-    low = string_row("trim", y_low, trim_columns(22, 0.0, True), 0.945, 2.145, 3.2)
-    taps = string_row("trim", y_taps, trim_columns(31, 0.0, False), 0.945, 2.145, 3.2)
-    high = string_row("trim", y_high, trim_columns(14, 165.0, True), 0.945, 2.145, 3.2, start_top=True)
+    def joined(path, points, heads):
+        path.cuts(1, HEAD_CUTS[heads[0]])
+        jumper(path, points)
+        path.cuts(1, HEAD_CUTS[heads[1]])
 
     # unit row to low segments
-    (xa, ya), (xb, yb) = unit_ends["A"][1], unit_ends["B"][1]
-    (xa1, ya1), (xb1, yb1) = low["A"][0], low["B"][0]
-    jumper(4, [(xa, ya), (xa, y_low - 5.5), (xa1, y_low - 5.5), (xa1, ya1)])
-    jumper(5, [(xb, yb), (xb, y_low - 6.5), (xb1, y_low - 6.5), (xb1, yb1)])
+    for name, path, level in (("A", low_path, 8.0), ("B", b_path, 9.0)):
+        (x1, y1), (x2, y2) = units[name]["end"], low[name]["start"]
+        joined(path, [(x1, y1), (x1, y_unit + level), (x2, y_unit + level), (x2, y2)], ("unit", "trim"))
+    add_links(low_path, low["A"]["links"])
+    add_links(b_path, low["B"]["links"])
 
-    # low segments to the tap row: TAP0 rises on Metal4 at x = 0
-    (xa, ya), (xb, yb) = low["A"][1], low["B"][1]
-    (xa1, ya1), (xb1, yb1) = taps["A"][0], taps["B"][0]
-    jumper(4, [(xa, ya), (xa, y_low - 3.5), (0.0, y_low - 3.5), (0.0, ya1), (xa1, ya1)])
-    jumper(5, [(xb, yb), (xb, y_low - 4.5), (-3.0, y_low - 4.5), (-3.0, y_taps - 5.0), (xb1, y_taps - 5.0), (xb1, yb1)])
+    # low segments to the tap row, up the left side
+    for name, path, lane, drop in (("A", low_path, -3.0, 3.0), ("B", b_path, -5.0, 4.0)):
+        (x1, y1), (x2, y2) = low[name]["end"], taps[name]["start"]
+        joined(path, [(x1, y1), (x1, y_low - drop), (lane, y_low - drop), (lane, y_taps - drop), (x2, y_taps - drop),
+                      (x2, y2)], ("trim", "trim"))
 
-    # tap row to high segments: TAP31 rises at x = 310
-    (xa, ya), (xb, yb) = taps["A"][1], taps["B"][1]
-    (xa1, ya1), (xb1, yb1) = high["A"][0], high["B"][0]
-    jumper(4, [(xa, ya), (xa1, ya1)])
-    via(2, xb, yb)
-    wire(3, [(xb, yb), (xb + 10.0, yb)])
-    stack(3, 5, xb + 10.0, yb)
-    stack(2, 5, xb1, yb1)
-    wire(5, [(xb + 10.0, yb), (xb + 10.0, y_high + 3.2), (xb1, y_high + 3.2), (xb1, yb1)])
+    # tap 16 splits R4A
+    for index, (halves, _) in enumerate(taps["A"]["links"]):
+        low_path.add(halves[0]) if index <= 15 else high_path.add(halves[0])
+        low_path.add(halves[1]) if index < 15 else high_path.add(halves[1])
+    add_links(b_path, taps["B"]["links"])
 
-    # taps to the tree
-    y_tree = y_taps + 9.0
-    tap_inputs = [10.0 * k for k in range(32)]
-    wire(4, [(0.0, taps["A"][0][1]), (0.0, y_tree - 3.5)])
-    for k in range(1, 31):
-        side = 1 if k % 2 == 1 else -1
-        stack(2, 4, 10.0 * k, y_taps + side * 2.145)
-        wire(4, [(10.0 * k, y_taps + side * 2.145), (10.0 * k, y_tree - 3.5)])
-    wire(4, [(xa, ya), (310.0, ya), (310.0, y_tree - 3.5)])
+    # tap row to high segments, round the right end
+    x_a, x_b = taps["A"]["end"][0], taps["B"]["end"][0]
+    for name, path, outer, rise, fall in (("A", high_path, 316.0, 3.0, 3.0), ("B", b_path, 314.0, 2.0, 4.0)):
+        (x1, y1), (x2, y2) = taps[name]["end"], high[name]["start"]
+        joined(path, [(x1, y1), (x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall),
+                      (x2, y2)], ("trim", "trim"))
+    add_links(high_path, high["A"]["links"])
+    add_links(b_path, high["B"]["links"])
 
     # LANES
     lanes = {"T": -16.0, "VDD": -18.0, "VSS": -20.0, "SC": -24.0, "SB": -26.0, "S0": -44.0}
 
-    # high segments to T on Metal3, then up the T lane
-    y_t = y_taps - 4.0
-    for x, y in high["A"][1], high["B"][1]:
-        via(2, x, y)
-        wire(3, [(x, y), (x, y_t)])
-    wire(3, [(high["A"][1][0], y_t), (lanes["T"], y_t)])
-    via(3, lanes["T"], y_t)
+    # high segments to T, alike, joined halfway between the ends
+    y_join = y_high + 5.5
+    x_join = (high["A"]["end"][0] + high["B"]["end"][0]) / 2
+    for name, path in (("A", high_path), ("B", b_path)):
+        x, y = high[name]["end"]
+        path.cuts(1, HEAD_CUTS["trim"])
+        stack_pair(2, 4, x, y)
+        path.cuts(2, 2)
+        path.cuts(3, 2)
+        route(path, 4, [(x, y), (x, y_join)], 0.6)
+        via_pair(4, x, y_join)
+        path.cuts(4, 2)
+        route(path, 5, [(x, y_join), (x_join, y_join)], 0.6)
+    wire(5, [(x_join, y_join), (lanes["T"], y_join)], 0.6)
+    via_pair(4, lanes["T"], y_join)
 
-    # VSS spine to the VSS lane
-    wire(3, [(SPINE["VSS"], 80.0), (lanes["VSS"], 80.0)], 0.4)
-    via(3, SPINE["VSS"], 80.0)
-    via(3, lanes["VSS"], 80.0)
+    # taps to the tree
+    y_tree = y_taps + 9.0
+    tap_inputs = [10.0 * k for k in range(32)]
+    x0, y0 = taps["A"]["start"]
+    wire(4, [(x0, y0), (x0, y_taps + 3.0), (0.0, y_taps + 3.0), (0.0, y_tree - 3.5)])
+    for k in range(1, 31):
+        _, (x, y) = taps["A"]["links"][k - 1]
+        stack(2, 4, x, y)
+        wire(4, [(x, y), (10.0 * k, y_tree - 3.5)])
+    wire(4, [(x_a, y_taps + 3.0), (x_a, y_taps + 4.5), (310.0, y_taps + 4.5), (310.0, y_tree - 3.5)])
 
     # DEGENERATION RESISTORS
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
@@ -467,10 +726,11 @@ def main():
     via(2, xs[4], top)
     wire(3, [(xs[4], top), (lanes["VDD"], top)])
     via(3, lanes["VDD"], top)
-    jumper(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)], both=False)
-    jumper(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)], both=False)
-    jumper(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)], both=False)
-    lane_bottom = {"T": y_t, "VDD": top, "VSS": 80.0, "SC": top + 1.5, "SB": top + 2.5, "S0": -2.0}
+    riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)], both=False)
+    riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)], both=False)
+    riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)], both=False)
+    lane_bottom = {"T": y_join, "VDD": top, "VSS": y_pin, "SC": top + 1.5, "SB": top + 2.5, "S0": -2.0}
+    wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
 
     # TREE AND MOS ROW
     vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -12.0, lanes)
@@ -494,6 +754,47 @@ def main():
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=BUILD, check=True,
                        stdout=log, stderr=subprocess.STDOUT)
     add_extblock(os.path.join(BUILD, "core.gds"))
+    report_wiring()
+
+
+
+# WIRING REPORT
+# Segments whose heads each path passes. The kit's rppd card carries its own
+# end resistance (rzspec), so the head contacts are listed and not added.
+SEGMENTS = {
+    "R4A_low": {"unit": 15, "trim": 38},
+    "R4A_high": {"trim": 29},
+    "R4B": {"unit": 15, "trim": 67},
+    "R1": {"unit": 2},
+    "ground": {},
+}
+WIRING_JSON = os.path.join(BUILD, "core_wiring.json")
+
+
+def report_wiring():
+    table = {}
+    for name, path in PATHS.items():
+        entry = {}
+        for corner in ("typical", "high"):
+            entry[f"{corner}_ohm"] = round(path.ohms(corner), 3)
+            contacts = sum(count * 2 * CUT[corner][0] / HEAD_CONTS[key] for key, count in SEGMENTS[name].items())
+            entry[f"head_contacts_{corner}_ohm"] = round(contacts, 3)
+        table[name] = entry
+    distance = tie_distance()
+    offsets = centroids()
+
+    print(f"{'path':10} {'typical':>9} {'high':>9}   head contacts, typical and high (in the rppd card)")
+    for name, entry in table.items():
+        print(f"{name:10} {entry['typical_ohm']:9.2f} {entry['high_ohm']:9.2f}   "
+              f"{entry['head_contacts_typical_ohm']:.1f} {entry['head_contacts_high_ohm']:.1f}  Ohm")
+    print(f"largest distance from the npn array to a substrate tie: {distance:.1f} um")
+    for kind, (dx, dy) in offsets.items():
+        print(f"Nx={kind} centroid from the array centre: {dx:+.3f} {dy:+.3f} um")
+    with open(WIRING_JSON, "w") as handle:
+        json.dump({"paths": table, "tie_distance_um": round(distance, 2),
+                   "centroid_offset_um": {f"Nx{kind}": [round(dx, 4), round(dy, 4)] for kind, (dx, dy) in offsets.items()}},
+                  handle, indent=1)
+        handle.write("\n")
 
 
 def add_extblock(path):
