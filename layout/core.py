@@ -54,6 +54,20 @@ def stack_pair(low, high, x, y):
         via_pair(level, x, y)
 
 
+def via_quad(level, x, y):
+    """Four cuts in a square, with a pad on each metal."""
+    for dx in (-0.25, 0.25):
+        for dy in (-0.25, 0.25):
+            via(level, x + dx, y + dy)
+    for metal in (level, level + 1):
+        rect(f"metal{metal}", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+def stack_quad(low, high, x, y):
+    for level in range(low, high):
+        via_quad(level, x, y)
+
+
 def wire(level, points, width=0.4):
     """Manhattan path through `points`, each end held half a width past its point."""
     half = width / 2
@@ -151,22 +165,22 @@ def route(path, level, points, width=0.4):
         path.metal(level, length(points), width)
 
 
-def jumper(path, points, width=0.6):
-    """Verticals on Metal4 and horizontals on Metal5, two cuts at every via, Metal2 heads at both ends."""
+def jumper(path, points, width=1.0):
+    """Verticals on Metal4 (1 um) and horizontals on Metal5, four cuts at every via, Metal2 heads at both ends."""
     segments = list(zip(points, points[1:]))
     if segments[0][0][0] != segments[0][1][0] or segments[-1][0][0] != segments[-1][1][0]:
         raise ValueError("a jumper starts and ends with a vertical")
     for end in (points[0], points[-1]):
-        stack_pair(2, 4, *end)
-        path.cuts(2, 2)
-        path.cuts(3, 2)
+        stack_quad(2, 4, *end)
+        path.cuts(2, 4)
+        path.cuts(3, 4)
     levels = [4 if start[0] == end[0] else 5 for start, end in segments]
     for (start, end), level in zip(segments, levels):
-        route(path, level, [start, end], width)
+        route(path, level, [start, end], 1.0 if level == 4 else width)
     for corner, before, after in zip(points[1:], levels, levels[1:]):
         if before != after:
-            via_pair(4, *corner)
-            path.cuts(4, 2)
+            via_quad(4, *corner)
+            path.cuts(4, 4)
 
 
 # NPN ARRAY
@@ -315,7 +329,7 @@ def centroids():
 # spans two B segments, the B link between them runs at head level inside it,
 # and on the other side the strings swap roles. Both strings so have the same
 # links, all on Metal2, each through the heads' two or more Via1 cuts.
-LINK_WIDTH = {"unit": 0.6, "trim": 1.0}
+LINK_WIDTH = {"unit": 0.6, "trim": 2.0}
 HEAD_CUTS = {"unit": 2, "trim": 9}  # Via1 cuts the kit's rppd cell draws on a head
 HEAD_CONTS = {"unit": 3, "trim": 11}
 
@@ -331,6 +345,7 @@ def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=T
     start_side = -1 if first_top else 1
     end_side = start_side if count % 2 == 0 else -start_side
     width = LINK_WIDTH[key]
+    inner = pad + (width - 0.37) / 2  # an adjacent link keeps clear of the body, flush with the head's inner edge
     for name, cols in columns.items():
         for column in cols:
             place_device(key, column_x(column), y)
@@ -339,8 +354,8 @@ def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=T
             x1, x2 = column_x(cols[index]), column_x(cols[index + 1])
             side = 1 if (index % 2 == 0) == first_top else -1
             if abs(cols[index + 1] - cols[index]) == 1:
-                points = [(x1, y + side * pad), (x2, y + side * pad)]
-                middle = ((x1 + x2) / 2, y + side * pad)
+                points = [(x1, y + side * inner), (x2, y + side * inner)]
+                middle = ((x1 + x2) / 2, y + side * inner)
             else:
                 points = [(x1, y + side * pad), (x1, y + side * outer), (x2, y + side * outer), (x2, y + side * pad)]
                 middle = ((x1 + x2) / 2, y + side * outer)
@@ -613,15 +628,15 @@ def main():
     add_links(b_path, units["B"]["links"])
 
     # bottom heads out to the spines, alike for both strings
-    line = {"A": y_unit - 7.6, "B": y_unit - 8.8}
+    line = {"A": y_unit - 7.6, "B": y_unit - 9.2}
     for name, path in (("A", low_path), ("B", b_path)):
         x, y = units[name]["start"]
         path.cuts(1, HEAD_CUTS["unit"])
-        stack_pair(2, 3, x, y)
-        path.cuts(2, 2)
-        route(path, 3, [(x, y), (x, line[name]), (SPINE[name], line[name])], 0.6)
-        via_pair(3, SPINE[name], line[name])
-        path.cuts(3, 2)
+        stack_quad(2, 3, x, y)
+        path.cuts(2, 4)
+        route(path, 3, [(x, y), (x, line[name]), (SPINE[name], line[name])], 1.0)
+        via_quad(3, SPINE[name], line[name])
+        path.cuts(3, 4)
         spans[name].append(line[name])
     for name in ("A", "B"):
         wire(4, [(SPINE[name], min(spans[name])), (SPINE[name], max(spans[name]))], SPINE_WIDTH[name])
@@ -634,25 +649,25 @@ def main():
     y_low = y_unit + 18.0
     y_high = y_low + 12.0
     y_taps = y_high + 12.0
-    trim = {"pad": 0.945, "outer": 2.35, "tie_offset": 3.2}
+    trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
     low = string_pair("trim", y_low, 0.0, 5.0, 22, reverse=True, **trim)
     taps = string_pair("trim", y_taps, -2.5, 5.0, 31, **trim)
     high = string_pair("trim", y_high, 165.0, 5.0, 14, reverse=True, first_top=False, **trim)
 
-    def joined(path, points, heads):
+    def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
-        jumper(path, points)
+        jumper(path, points, width)
         path.cuts(1, HEAD_CUTS[heads[1]])
 
     # unit row to low segments
-    for name, path, level in (("A", low_path, 8.0), ("B", b_path, 9.0)):
+    for name, path, level in (("A", low_path, 8.0), ("B", b_path, 10.5)):
         (x1, y1), (x2, y2) = units[name]["end"], low[name]["start"]
-        joined(path, [(x1, y1), (x1, y_unit + level), (x2, y_unit + level), (x2, y2)], ("unit", "trim"))
+        joined(path, [(x1, y1), (x1, y_unit + level), (x2, y_unit + level), (x2, y2)], ("unit", "trim"), 2.0)
     add_links(low_path, low["A"]["links"])
     add_links(b_path, low["B"]["links"])
 
     # low segments to the tap row, up the left side
-    for name, path, lane, drop in (("A", low_path, -3.0, 3.0), ("B", b_path, -5.0, 4.0)):
+    for name, path, lane, drop in (("A", low_path, -3.0, 3.0), ("B", b_path, -5.5, 5.0)):
         (x1, y1), (x2, y2) = low[name]["end"], taps[name]["start"]
         joined(path, [(x1, y1), (x1, y_low - drop), (lane, y_low - drop), (lane, y_taps - drop), (x2, y_taps - drop),
                       (x2, y2)], ("trim", "trim"))
@@ -665,7 +680,7 @@ def main():
 
     # tap row to high segments, round the right end
     x_a, x_b = taps["A"]["end"][0], taps["B"]["end"][0]
-    for name, path, outer, rise, fall in (("A", high_path, 316.0, 3.0, 3.0), ("B", b_path, 314.0, 2.0, 4.0)):
+    for name, path, outer, rise, fall in (("A", high_path, 318.0, 3.5, 3.0), ("B", b_path, 315.5, 1.5, 5.0)):
         (x1, y1), (x2, y2) = taps[name]["end"], high[name]["start"]
         joined(path, [(x1, y1), (x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall),
                       (x2, y2)], ("trim", "trim"))
@@ -681,15 +696,15 @@ def main():
     for name, path in (("A", high_path), ("B", b_path)):
         x, y = high[name]["end"]
         path.cuts(1, HEAD_CUTS["trim"])
-        stack_pair(2, 4, x, y)
-        path.cuts(2, 2)
-        path.cuts(3, 2)
-        route(path, 4, [(x, y), (x, y_join)], 0.6)
-        via_pair(4, x, y_join)
-        path.cuts(4, 2)
-        route(path, 5, [(x, y_join), (x_join, y_join)], 0.6)
-    wire(5, [(x_join, y_join), (lanes["T"], y_join)], 0.6)
-    via_pair(4, lanes["T"], y_join)
+        stack_quad(2, 4, x, y)
+        path.cuts(2, 4)
+        path.cuts(3, 4)
+        route(path, 4, [(x, y), (x, y_join)], 1.0)
+        via_quad(4, x, y_join)
+        path.cuts(4, 4)
+        route(path, 5, [(x, y_join), (x_join, y_join)], 1.0)
+    wire(5, [(x_join, y_join), (lanes["T"], y_join)], 1.0)
+    via_quad(4, lanes["T"], y_join)
 
     # taps to the tree
     y_tree = y_taps + 9.0
@@ -700,7 +715,7 @@ def main():
         _, (x, y) = taps["A"]["links"][k - 1]
         stack(2, 4, x, y)
         wire(4, [(x, y), (10.0 * k, y_tree - 3.5)])
-    wire(4, [(x_a, y_taps + 3.0), (x_a, y_taps + 4.5), (310.0, y_taps + 4.5), (310.0, y_tree - 3.5)])
+    wire(4, [(x_a, y_taps + 3.5), (x_a, y_taps + 4.6), (310.0, y_taps + 4.6), (310.0, y_tree - 3.5)])
 
     # DEGENERATION RESISTORS
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
