@@ -330,8 +330,28 @@ def centroids():
 # and on the other side the strings swap roles. Both strings so have the same
 # links, all on Metal2, each through the heads' two or more Via1 cuts.
 LINK_WIDTH = {"unit": 0.6, "trim": 2.0}
-HEAD_CUTS = {"unit": 2, "trim": 9}  # Via1 cuts the kit's rppd cell draws on a head
 HEAD_CONTS = {"unit": 3, "trim": 11}
+
+# The kit's rppd cell puts one row of Via1 cuts on each head (two on a unit,
+# nine on a trim segment). A second row is added outside it, on Metal1 and
+# Metal2 grown outwards: head to head, the cuts are most of the strings' wiring.
+HEAD_CUTS = {"unit": 4, "trim": 18}
+HEAD_VIAS = {"unit": [-0.205, 0.205], "trim": [-1.64 + 0.41 * k for k in range(9)]}
+HEAD_HALF = {"unit": (0.48, 0.43), "trim": (1.98, 1.93)}  # half widths of the head's Metal1 and Metal2
+HEAD_ROW = {"unit": (5.86, 6.1, 6.05), "trim": (1.4, 1.6, 1.6)}  # second row, Metal1 and Metal2 outer edges
+HEAD_INNER = {"unit": (5.295, 5.255), "trim": (0.8, 0.76)}  # inner edges of the head's Metal1 and Metal2
+
+
+def head_vias(key, x, y):
+    """The second row of Via1 cuts on both heads of a segment centred at (x, y)."""
+    row, metal1, metal2 = HEAD_ROW[key]
+    half1, half2 = HEAD_HALF[key]
+    inner1, inner2 = HEAD_INNER[key]
+    for side in (1, -1):
+        rect("metal1", x - half1, y + side * inner1, x + half1, y + side * metal1)
+        rect("metal2", x - half2, y + side * inner2, x + half2, y + side * metal2)
+        for offset in HEAD_VIAS[key]:
+            via(1, x + offset, y + side * row)
 
 
 def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7):
@@ -349,6 +369,7 @@ def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=T
     for name, cols in columns.items():
         for column in cols:
             place_device(key, column_x(column), y)
+            head_vias(key, column_x(column), y)
         links = []
         for index in range(count - 1):
             x1, x2 = column_x(cols[index]), column_x(cols[index + 1])
@@ -590,6 +611,7 @@ def main():
     y_pin = head_top - 1.05
     for x in r1_x.values():
         place_device("unit", x, y_r1)
+        head_vias("unit", x, y_r1)
         rect("metal2", x - 1.0, head_top - 1.0, x + 1.0, head_top + 1.0)
         rect("metal3", x - 1.0, head_top - 1.0, x + 1.0, head_top + 1.0)
         for offset in (-0.35, 0.35):
@@ -623,7 +645,7 @@ def main():
 
     # UNIT ROW
     y_unit = array_top + 12.0
-    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.4)
+    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.7)
     add_links(low_path, units["A"]["links"])
     add_links(b_path, units["B"]["links"])
 
