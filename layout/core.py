@@ -806,6 +806,7 @@ SEGMENTS = {
     "ground": {},
 }
 WIRING_JSON = os.path.join(BUILD, "core_wiring.json")
+TIE_REACH = 25.0  # um from any point of the npn array to a substrate tie
 
 
 def report_wiring():
@@ -827,6 +828,10 @@ def report_wiring():
     print(f"largest distance from the npn array to a substrate tie: {distance:.1f} um")
     for kind, (dx, dy) in offsets.items():
         print(f"Nx={kind} centroid from the array centre: {dx:+.3f} {dy:+.3f} um")
+    if distance > TIE_REACH:
+        raise SystemExit(f"a point of the npn array lies {distance:.1f} um from a substrate tie, over {TIE_REACH} um")
+    if any(abs(offset) > 1e-6 for pair in offsets.values() for offset in pair):
+        raise SystemExit("the npn centroids are off the array centre")
     with open(WIRING_JSON, "w") as handle:
         json.dump({"paths": table, "tie_distance_um": round(distance, 2),
                    "centroid_offset_um": {f"Nx{kind}": [round(dx, 4), round(dy, 4)] for kind, (dx, dy) in offsets.items()}},
