@@ -368,3 +368,18 @@ Layout
   now loads the library through a temp folder of its own, and
   ``tests/test_layout.py`` checks that no module file is written to the
   shared one.
+- **Trim links shorted across the segment.** With the trim links widened
+  to 2 um and centred on the heads, the link on one head of a segment
+  reached over the 1.41 um body to the link on its other head, and LVS
+  found all 32 taps on one net. A link between neighbouring segments now
+  lies flush with the head's inner edge and grows outwards only.
+- **Matched strings still moved VREF by 1.2 mV.** With R4A and R4B wired
+  alike (links on Metal2, two cuts a via on the jumpers), the wiring bench
+  read +1.20 mV at tt with typical cuts and +1.94 mV with high ones
+  (``signoff sim signoff/core.toml wiring --corner tt``, extracted core with
+  the drawn path resistances in series). Matching the strings to each other
+  was not enough: their wiring was 1.07% of R4 against 0.55% of R1, and
+  VREF follows the ratio. Four cuts a via on jumpers and end routes, 2 um
+  trim links and a second row of Via1 cuts on every head brought R4B to
+  260 Ohm (0.55%), and the bench to +0.09 and -0.11 mV at tt and at most
+  0.15 mV over the three corners.
