@@ -378,8 +378,9 @@ Layout
   read +1.20 mV at tt with typical cuts and +1.94 mV with high ones
   (``signoff sim signoff/core.toml wiring --corner tt``, extracted core with
   the drawn path resistances in series). Matching the strings to each other
-  was not enough: their wiring was 1.07% of R4 against 0.55% of R1, and
-  VREF follows the ratio. Four cuts a via on jumpers and end routes, 2 um
-  trim links and a second row of Via1 cuts on every head brought R4B to
-  260 Ohm (0.55%), and the bench to +0.09 and -0.11 mV at tt and at most
+  was not enough: R4B's wiring was 504 Ohm, 1.04% of the string's
+  48.4 kOhm, against R1's 30 Ohm, 0.55% of 5.48 kOhm, and VREF follows
+  their ratio. Four cuts a via on jumpers and end routes, 2 um trim links
+  and a second row of Via1 cuts on every head brought R4B to 260 Ohm and
+  R1 to 21 Ohm, and the bench to +0.09 and -0.11 mV at tt and at most
   0.15 mV over the three corners.
