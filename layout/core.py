@@ -409,11 +409,9 @@ def add_links(path, links):
         path.add(halves[1])
 
 
-def riser(level, points, both=True):
-    """A path on `level`, with stacks down to the Metal2 heads at its start and (with both) its end."""
-    stack(2, level, *points[0])
-    if both:
-        stack(2, level, *points[-1])
+def riser(level, points):
+    """A path on `level`, with a stack of two cuts a via down to the Metal2 head at its start."""
+    stack_pair(2, level, *points[0])
     wire(level, points)
 
 
@@ -760,12 +758,12 @@ def main():
     wire(2, [(xs[0], long_bottom), (xs[1], long_bottom)])
     wire(2, [(xs[4], long_bottom), (xs[5], long_bottom)])
     wire(2, [(xs[2], lower - 38.74), (xs[3], lower - 38.74)])
-    via(2, xs[4], top)
+    via_pair(2, xs[4], top)
     wire(3, [(xs[4], top), (lanes["VDD"], top)])
-    via(3, lanes["VDD"], top)
-    riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)], both=False)
-    riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)], both=False)
-    riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)], both=False)
+    via_pair(3, lanes["VDD"], top)
+    riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)])
+    riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)])
+    riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
     lane_bottom = {"T": y_join, "VDD": top, "VSS": y_pin, "SC": top + 1.5, "SB": top + 2.5, "S0": -2.0}
     wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
 
