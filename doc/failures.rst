@@ -384,3 +384,16 @@ Layout
   and a second row of Via1 cuts on every head brought R4B to 260 Ohm and
   R1 to 21 Ohm, and the bench to +0.09 and -0.11 mV at tt and at most
   0.15 mV over the three corners.
+- **Magic's resistance extraction lumps the npn emitters.** Once, outside
+  sign-off, the core extracted with ``parasitics = "rc"`` (a scratch copy
+  of signoff/sumtra.toml) read VREF 1.19583 V in the vref bench at tt,
+  against 1.20072 V with the capacitance-only extraction. Magic ties all
+  160 Q2 emitters, which come from the kit's GDS cells, to one point of
+  E2, so a single 66 Ohm resistor between that point and R1 carries the
+  run along a whole row track and the spine, where the drawn emitters
+  share the tracks and the computed collection is 2.8 Ohm. With that
+  resistor set to the computed 14.55 Ohm (collection, R1's head vias and
+  its poly contacts) in the same deck, VREF read 1.20093 V. The path
+  resistances of the strings and R1 in the extraction otherwise match the
+  core script's figures plus the poly contacts of the heads. The wiring
+  bench therefore keeps the computed figures.
