@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import hashlib
 import json
 import pathlib
 import sys
@@ -9,6 +10,7 @@ from sumtra import decks, ngspice, wiring
 # resistance enters here alone: both runs take that same extracted core, one
 # plain and one with the layout's computed path resistances in series.
 WIRING = decks.ROOT / "build" / "layout" / "core_wiring.json"
+GDS = decks.ROOT / "build" / "layout" / "core.gds"
 BLOCKS = ["startup", "erramp", "buffer", "ptrt"]
 CORNERS = ("typical", "high")
 
@@ -48,7 +50,10 @@ def vref(folder, name, core):
 
 def main():
     folder = decks.run_folder()
-    paths = json.loads(WIRING.read_text())["paths"]
+    wiring_table = json.loads(WIRING.read_text())
+    if wiring_table["gds_sha256"] != hashlib.sha256(GDS.read_bytes()).hexdigest():
+        raise SystemExit(f"{WIRING} was written for another {GDS}: rebuild the core layout")
+    paths = wiring_table["paths"]
     netlist = pathlib.Path(decks.environment("SIGNOFF_NETLIST")).read_text()
 
     plain = folder / "core_plain.spice"

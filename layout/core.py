@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import hashlib
 import json
 import math
 import os
@@ -831,7 +832,9 @@ def report_wiring():
     if any(abs(offset) > 1e-6 for pair in offsets.values() for offset in pair):
         raise SystemExit("the npn centroids are off the array centre")
     with open(WIRING_JSON, "w") as handle:
-        json.dump({"paths": table, "tie_distance_um": round(distance, 2),
+        with open(os.path.join(BUILD, "core.gds"), "rb") as gds:
+            digest = hashlib.sha256(gds.read()).hexdigest()
+        json.dump({"gds_sha256": digest, "paths": table, "tie_distance_um": round(distance, 2),
                    "centroid_offset_um": {f"Nx{kind}": [round(dx, 4), round(dy, 4)] for kind, (dx, dy) in offsets.items()}},
                   handle, indent=1)
         handle.write("\n")
