@@ -693,18 +693,18 @@ def main():
         joined(path, [(x1, y1), (x1, y_low - drop), (lane, y_low - drop), (lane, y_taps - drop), (x2, y_taps - drop),
                       (x2, y2)], ("trim", "trim"))
 
-    # tap 16 splits R4A
+    # tap 16 splits R4A halfway along the link that carries it
     for index, (halves, _) in enumerate(taps["A"]["links"]):
-        low_path.add(halves[0]) if index <= 15 else high_path.add(halves[0])
-        low_path.add(halves[1]) if index < 15 else high_path.add(halves[1])
+        (low_path if index <= 15 else high_path).add(halves[0])
+        (low_path if index < 15 else high_path).add(halves[1])
     add_links(b_path, taps["B"]["links"])
 
     # tap row to high segments, round the right end
     x_a, x_b = taps["A"]["end"][0], taps["B"]["end"][0]
     for name, path, outer, rise, fall in (("A", high_path, 318.0, 3.5, 3.0), ("B", b_path, 315.5, 1.5, 5.0)):
         (x1, y1), (x2, y2) = taps[name]["end"], high[name]["start"]
-        joined(path, [(x1, y1), (x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall),
-                      (x2, y2)], ("trim", "trim"))
+        corners = [(x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall)]
+        joined(path, [(x1, y1)] + corners + [(x2, y2)], ("trim", "trim"))
     add_links(high_path, high["A"]["links"])
     add_links(b_path, high["B"]["links"])
 
@@ -834,9 +834,9 @@ def report_wiring():
     with open(WIRING_JSON, "w") as handle:
         with open(os.path.join(BUILD, "core.gds"), "rb") as gds:
             digest = hashlib.sha256(gds.read()).hexdigest()
+        centroids_um = {f"Nx{kind}": [round(dx, 4), round(dy, 4)] for kind, (dx, dy) in offsets.items()}
         json.dump({"gds_sha256": digest, "paths": table, "tie_distance_um": round(distance, 2),
-                   "centroid_offset_um": {f"Nx{kind}": [round(dx, 4), round(dy, 4)] for kind, (dx, dy) in offsets.items()}},
-                  handle, indent=1)
+                   "centroid_offset_um": centroids_um}, handle, indent=1)
         handle.write("\n")
 
 

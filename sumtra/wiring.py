@@ -66,7 +66,8 @@ def string_from_t(devices, kind):
 def pins(devices, path):
     """(device, node) pairs where `path` joins its node."""
     if path == "R4A_low":
-        trims = [device for device in resistors_at(devices, "xa") if any(token.lower() == "w=4u" for token in device.tokens)]
+        trims = [device for device in resistors_at(devices, "xa")
+                 if any(token.lower() == "w=4u" for token in device.tokens)]
         if len(trims) != 1:
             raise WiringError(f"R4A_low: {len(trims)} trim segments on XA")
         return "xa", [trims[0]]
