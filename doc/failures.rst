@@ -390,3 +390,32 @@ Layout
   passed it, but Magic's own rules flagged 2 places (MIM.i, Via4 at least
   0.81 um from a MIM). The PG track now runs below the plates and rises into
   them on Via4 and a Metal5 tab, 0.85 um from the MIM.
+- **Trim links shorted across the segment.** With the trim links widened
+  to 2 um and centred on the heads, the link on one head of a segment
+  reached over the 1.41 um body to the link on its other head, and LVS
+  found all 32 taps on one net. A link between neighbouring segments now
+  lies flush with the head's inner edge and grows outwards only.
+- **Matched strings still moved VREF by 1.2 mV.** With R4A and R4B wired
+  alike (links on Metal2, two cuts a via on the jumpers), the wiring bench
+  read +1.20 mV at tt with typical cuts and +1.94 mV with high ones
+  (``signoff sim signoff/core.toml wiring --corner tt``, extracted core with
+  the drawn path resistances in series). Matching the strings to each other
+  was not enough: R4B's wiring was 504 Ohm, 1.04% of the string's
+  48.4 kOhm, against R1's 30 Ohm, 0.55% of 5.48 kOhm, and VREF follows
+  their ratio. Four cuts a via on jumpers and end routes, 2 um trim links
+  and a second row of Via1 cuts on every head brought R4B to 260 Ohm and
+  R1 to 21 Ohm, and the bench to +0.09 and -0.11 mV at tt and at most
+  0.15 mV over the three corners.
+- **Magic's resistance extraction lumps the npn emitters.** Once, outside
+  sign-off, the core extracted with ``parasitics = "rc"`` (a scratch copy
+  of signoff/sumtra.toml) read VREF 1.19583 V in the vref bench at tt,
+  against 1.20072 V with the capacitance-only extraction. Magic ties all
+  160 Q2 emitters, which come from the kit's GDS cells, to one point of
+  E2, so a single 66 Ohm resistor between that point and R1 carries the
+  run along a whole row track and the spine, where the drawn emitters
+  share the tracks and the computed collection is 2.8 Ohm. With that
+  resistor set to the computed 14.55 Ohm (collection, R1's head vias and
+  its poly contacts) in the same deck, VREF read 1.20093 V. The path
+  resistances of the strings and R1 in the extraction otherwise match the
+  core script's figures plus the poly contacts of the heads. The wiring
+  bench therefore keeps the computed figures.
