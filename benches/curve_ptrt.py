@@ -8,7 +8,7 @@ PINS = ("iptrt_mid", "iptat_mid")
 
 
 def main():
-    status = ptrt.main()
+    status = ptrt.main(levels=("low", "mid", "high"))
     if status:
         return status
 

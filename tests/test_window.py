@@ -14,7 +14,8 @@ WINDOWED = {
     "settle": ["t_us"],
     "shdn": ["idd_na"],
     "trim": ["drift_ppm", "error_pct", "code0_pct", "code31_pct"],
-    "ptrt": ["temp_error_c", "iptat_dev_pct"],
+    "ptrt": ["temp_error_c"],
+    "compliance": ["iptat_dev_pct"],
     "amp": ["sat_margin_mv", "gain_db"],
 }
 
