@@ -11,6 +11,15 @@ ZERO_CELSIUS = 273.15
 TEMPS = list(range(-40, 126, 15))
 
 
+def curve_at(temps, values, temp):
+    """A curve against temperature read at temp; a one-point curve holds at its own temperature only."""
+    if len(temps) == 1:
+        if abs(temp - temps[0]) > 1e-9:
+            raise ValueError(f"a curve at {temps[0]} C alone read at {temp} C")
+        return values[0]
+    return interpolate(temps, values, temp)
+
+
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + ZERO_CELSIUS) / CHARGE
 
@@ -85,6 +94,8 @@ class Resistor:
 
     @classmethod
     def fit(cls, temps, values):
+        if len(temps) == 1:
+            return cls(values[0], 0.0, 0.0)
         a0, a1, a2 = fit_quadratic([temp - 27.0 for temp in temps], values)
         return cls(a0, a1 / a0, a2 / a0)
 
@@ -118,19 +129,19 @@ class Array:
         unit = emitter_current / self.units
         if unit <= 0:
             raise ValueError(f"emitter current {emitter_current:g} A at {temp} C")
-        reference = interpolate(self.temps, self.current, temp)
-        return (interpolate(self.temps, self.vbe_ref, temp)
-                + interpolate(self.temps, self.slope, temp) * math.log(unit / reference))
+        reference = curve_at(self.temps, self.current, temp)
+        return (curve_at(self.temps, self.vbe_ref, temp)
+                + curve_at(self.temps, self.slope, temp) * math.log(unit / reference))
 
     def beta(self, temp):
-        return interpolate(self.temps, self.beta_ref, temp)
+        return curve_at(self.temps, self.beta_ref, temp)
 
     def leak(self, temp):
         """The leakage rises about tenfold every 20 C when hot, so it is interpolated
         on a log scale where the bench points allow."""
         if all(value > 0 for value in self.leak_ref):
-            return self.units * math.exp(interpolate(self.temps, [math.log(value) for value in self.leak_ref], temp))
-        return self.units * interpolate(self.temps, self.leak_ref, temp)
+            return self.units * math.exp(curve_at(self.temps, [math.log(value) for value in self.leak_ref], temp))
+        return self.units * curve_at(self.temps, self.leak_ref, temp)
 
 
 @dataclass
@@ -186,7 +197,7 @@ def core(p, temp, vos=None, code=None, dvbe=0.0, r4_ratio=0.0, rx_ratio=0.0):
     dvbe adds to the pair's delta-Vbe, r4_ratio to R4B / R4A - 1 and rx_ratio
     to Rx / R1, as a mismatch sample would."""
     design = p.design
-    vos = interpolate(p.temps, p.erramp_vos, temp) if vos is None else vos
+    vos = curve_at(p.temps, p.erramp_vos, temp) if vos is None else vos
     code = design.code if code is None else code
     unit, segment = p.unit.at(temp), p.segment.at(temp)
     r4 = design.r4_units * unit + design.r4_segments * segment
@@ -217,7 +228,7 @@ def vtap(p, temp, **kwargs):
 
 
 def vref(p, temp, **kwargs):
-    return interpolate(p.temps, p.buffer_ratio, temp) * vtap(p, temp, **kwargs)
+    return curve_at(p.temps, p.buffer_ratio, temp) * vtap(p, temp, **kwargs)
 
 
 def preamp_gain(p, temp):
@@ -228,7 +239,7 @@ def preamp_gain(p, temp):
 
 def offset_weight(p, temp, step=1e-4):
     """dVREF / dVos of the error amplifier."""
-    vos = interpolate(p.temps, p.erramp_vos, temp)
+    vos = curve_at(p.temps, p.erramp_vos, temp)
     return (vref(p, temp, vos=vos + step) - vref(p, temp, vos=vos - step)) / (2 * step)
 
 
@@ -268,32 +279,30 @@ def noise_density(terms, frequency):
     return math.sqrt(sum(term.flicker / frequency + term.white for term in terms))
 
 
-def noise_terms(groups, erramp_weight, buffer_weight):
-    """Model terms from .noise integrals grouped by (block, part, kind).
-
-    The amplifiers' terms carry their weights to VREF, so their flicker
-    coefficients are read at their inputs. Everything else is kept at VREF.
-    """
+def noise_terms(groups, amplifiers):
+    """Model terms at VREF. The core's and the other blocks' generators come from
+    .noise of the whole reference, grouped by (block, part, kind), and each
+    amplifier's from its own bench: amplifiers maps "erramp" and "buffer" to
+    (K of K/f, white V^2/Hz, weight), read at the amplifier's input."""
     sums = {}
     for (block, part, kind), power in groups.items():
-        if block == "xerramp":
-            name, weight = "erramp", erramp_weight
-        elif block == "xbuffer":
-            name, weight = "buffer", buffer_weight
-        elif block == "xcore":
-            name, weight = f"core {part}", 1.0
-        else:
-            name, weight = "other", 1.0
-        flicker, white, _ = sums.get(name, (0.0, 0.0, weight))
+        if block in ("xerramp", "xbuffer"):
+            continue
+        name = f"core {part}" if block == "xcore" else "other"
+        flicker, white = sums.get(name, (0.0, 0.0))
         if kind == "flicker":
             flicker += power
         else:
             white += power
-        sums[name] = (flicker, white, weight)
+        sums[name] = (flicker, white)
     terms = []
-    for name, (flicker, white, weight) in sorted(sums.items()):
-        terms.append(NoiseTerm.from_band(f"{name} flicker", flicker, 0.0, weight))
-        terms.append(NoiseTerm.from_band(f"{name} white", 0.0, white, weight))
+    for name, (flicker, white) in sorted(sums.items()):
+        terms.append(NoiseTerm.from_band(f"{name} flicker", flicker, 0.0))
+        terms.append(NoiseTerm.from_band(f"{name} white", 0.0, white))
+    for name in ("erramp", "buffer"):
+        flicker, white, weight = amplifiers[name]
+        terms.append(NoiseTerm(f"{name} flicker", flicker * weight ** 2, 0.0, weight))
+        terms.append(NoiseTerm(f"{name} white", 0.0, white * weight ** 2, weight))
     return terms
 
 
@@ -330,7 +339,7 @@ def sensitivities(p, temp, step=1e-4):
     return {
         "dvbe": slope(dvbe=step),
         "erramp_vos": offset_weight(p, temp, step),
-        "buffer_vos": interpolate(p.temps, p.buffer_ratio, temp),
+        "buffer_vos": curve_at(p.temps, p.buffer_ratio, temp),
         "r4_ratio": slope(r4_ratio=step),
         "rx_ratio": slope(rx_ratio=step),
     }
@@ -348,6 +357,81 @@ def sample_sigma(values):
     return statistics.stdev(values)
 
 
+def covariance(columns):
+    """Sample covariance matrix of equally long columns."""
+    count = len(columns[0])
+    means = [sum(column) / count for column in columns]
+    return [[sum((a - mean_a) * (b - mean_b) for a, b in zip(column_a, column_b)) / (count - 1)
+             for column_b, mean_b in zip(columns, means)] for column_a, mean_a in zip(columns, means)]
+
+
+def cholesky(matrix):
+    """Lower factor L with L L^T = matrix. A pivot that rounding leaves at zero
+    or below is taken as zero, since the pair's three readings can be almost
+    exactly proportional."""
+    size = len(matrix)
+    lower = [[0.0] * size for _ in range(size)]
+    for row in range(size):
+        for column in range(row + 1):
+            known = sum(lower[row][k] * lower[column][k] for k in range(column))
+            if row == column:
+                lower[row][row] = math.sqrt(max(matrix[row][row] - known, 0.0))
+            elif lower[column][column] > 0:
+                lower[row][column] = (matrix[row][column] - known) / lower[column][column]
+    return lower
+
+
+@dataclass
+class Mismatch:
+    """Mismatch statistics of the sources of VREF error. The pair's delta-Vbe is
+    read at pair_temps and drawn with its covariance there, so its temperature
+    law is the measured one. The two resistor ratios share R4A and are drawn
+    with their covariance, and the amplifiers' offsets on their own."""
+    pair_temps: list
+    pair: list          # covariance of delta-Vbe at pair_temps, V^2
+    resistors: list     # covariance of r4_ratio and rx_ratio
+    erramp_vos: float   # sigma, V
+    buffer_vos: float
+
+    @classmethod
+    def from_samples(cls, pair_temps, pair_columns, r4_ratio, rx_ratio, erramp_vos, buffer_vos):
+        return cls(list(pair_temps), covariance(pair_columns), covariance([r4_ratio, rx_ratio]),
+                   sample_sigma(erramp_vos), sample_sigma(buffer_vos))
+
+    def sigmas(self, temp=27.0):
+        """Each source's sigma at temp, in the model's units."""
+        pair = [math.sqrt(self.pair[index][index]) for index in range(len(self.pair_temps))]
+        return {"dvbe": curve_at(self.pair_temps, pair, temp), "erramp_vos": self.erramp_vos,
+                "buffer_vos": self.buffer_vos, "r4_ratio": math.sqrt(self.resistors[0][0]),
+                "rx_ratio": math.sqrt(self.resistors[1][1])}
+
+    def law(self):
+        """delta-Vbe at each of pair_temps per volt at 27 C, by regression over the samples."""
+        middle = self.pair_temps.index(27)
+        return [row[middle] / self.pair[middle][middle] for row in self.pair]
+
+    def correlation(self):
+        """Correlation of R4B / R4A and Rx / R1."""
+        return self.resistors[0][1] / math.sqrt(self.resistors[0][0] * self.resistors[1][1])
+
+    def draw(self, generator):
+        """One part: a function of temperature giving each term."""
+        def correlated(matrix):
+            factor = cholesky(matrix)
+            normal = [generator.gauss(0.0, 1.0) for _ in matrix]
+            return [sum(factor[row][k] * normal[k] for k in range(row + 1)) for row in range(len(matrix))]
+
+        pair = correlated(self.pair)
+        r4_ratio, rx_ratio = correlated(self.resistors)
+        fixed = {"erramp_vos": generator.gauss(0.0, self.erramp_vos), "buffer_vos": generator.gauss(0.0, self.buffer_vos),
+                 "r4_ratio": r4_ratio, "rx_ratio": rx_ratio}
+
+        def terms(temp):
+            return dict(fixed, dvbe=curve_at(self.pair_temps, pair, temp))
+
+        return terms
+
+
 # TRIMMED MONTE CARLO
 TARGET = 1.200
 
@@ -361,10 +445,10 @@ class Trimmed:
     drift_ppm: float
 
 
-def trimmed_monte_carlo(p, sigmas, count, seed, temps=None):
-    """Samples drawn from the mismatch sigmas around the nominal part, each trimmed
-    at 27 C to the code closest to TARGET. VREF is the nominal curve at that code
-    plus each term times its sensitivity at that temperature."""
+def trimmed_monte_carlo(p, mismatch, count, seed, temps=None):
+    """Parts drawn from the mismatch statistics around the nominal part, each
+    trimmed at 27 C to the code closest to TARGET. VREF is the nominal curve at
+    that code plus each term times its sensitivity at that temperature."""
     temps = list(p.temps if temps is None else temps)
     if 27.0 not in temps:
         temps.append(27.0)
@@ -376,8 +460,11 @@ def trimmed_monte_carlo(p, sigmas, count, seed, temps=None):
     generator = random.Random(seed)
     results = []
     for _ in range(count):
-        draw = {name: generator.gauss(0.0, sigmas[name]) for name in MISMATCH}
-        shift = [sum(weight[name] * draw[name] for name in MISMATCH) for weight in weights]
+        terms = mismatch.draw(generator)
+        shift = []
+        for temp, weight in zip(temps, weights):
+            draw = terms(temp)
+            shift.append(sum(weight[name] * draw[name] for name in MISMATCH))
         code = min(codes, key=lambda code: (abs(table[code][middle] + shift[middle] - TARGET), code))
         curve = [value + delta for value, delta in zip(table[code], shift)]
         untrimmed = table[p.design.code][middle] + shift[middle]
@@ -387,6 +474,16 @@ def trimmed_monte_carlo(p, sigmas, count, seed, temps=None):
                                100 * max(abs(value - TARGET) for value in curve) / TARGET,
                                1e6 * (max(curve) - min(curve)) / (curve[middle] * span)))
     return results
+
+
+def set_ranges(results, size=30):
+    """Lowest and highest drift and error at 27 C of each set of size parts, in draw order."""
+    ranges = []
+    for start in range(0, len(results) - size + 1, size):
+        part = results[start:start + size]
+        ranges.append({"drift": (min(r.drift_ppm for r in part), max(r.drift_ppm for r in part)),
+                       "error": (min(r.error_27_pct for r in part), max(r.error_27_pct for r in part))})
+    return ranges
 
 
 def chance_sigma_above(sigma_pct, limit_pct, samples, sets, seed):

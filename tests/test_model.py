@@ -15,13 +15,16 @@ UNIT_R = 2750.0
 # IDEAL PAIR
 # Vbe falls on a straight line that reaches GAP at 0 K, beta and leakage are
 # out of the way, and the Q2 unit sits VT ln 8 lower at the same current.
-def ideal_parameters(weight_scale=1.0, segment_scale=1.0, erramp_vos=0.0, ratio=1.0):
+# current_scale puts the units' bench current that many times the current
+# they run at in the core, with Vbe given there, so the answer is the same.
+def ideal_parameters(weight_scale=1.0, segment_scale=1.0, erramp_vos=0.0, ratio=1.0, current_scale=1.0):
     design = model.Design()
     weight = (GAP - VBE_27) / (KELVIN_27 * K_OVER_Q * math.log(8))
     segment = (2 * weight * weight_scale - design.r4_units) * UNIT_R / (design.below + design.code)
-    current = [K_OVER_Q * (temp + model.ZERO_CELSIUS) * math.log(8) / (2 * UNIT_R) for temp in TEMPS]
-    vbe1 = [GAP - (GAP - VBE_27) * (temp + model.ZERO_CELSIUS) / KELVIN_27 for temp in TEMPS]
     vt = [model.thermal_voltage(temp) for temp in TEMPS]
+    current = [current_scale * K_OVER_Q * (temp + model.ZERO_CELSIUS) * math.log(8) / (2 * UNIT_R) for temp in TEMPS]
+    vbe1 = [GAP - (GAP - VBE_27) * (temp + model.ZERO_CELSIUS) / KELVIN_27 + v * math.log(current_scale)
+            for temp, v in zip(TEMPS, vt)]
 
     def array(vbe, units):
         unit = [value / units for value in current]
@@ -40,6 +43,14 @@ def slope(parameters):
 
 def test_ideal_vbe_and_the_right_ptat_weight_sum_flat_at_the_gap():
     parameters = ideal_parameters()
+    values = [model.vref(parameters, temp) for temp in TEMPS]
+    assert max(values) - min(values) < 1e-6
+    assert values[0] == pytest.approx(GAP, abs=1e-6)
+
+
+@pytest.mark.parametrize("current_scale", [0.4, 2.5])
+def test_the_known_answer_holds_away_from_the_bench_current(current_scale):
+    parameters = ideal_parameters(current_scale=current_scale)
     values = [model.vref(parameters, temp) for temp in TEMPS]
     assert max(values) - min(values) < 1e-6
     assert values[0] == pytest.approx(GAP, abs=1e-6)
@@ -81,17 +92,75 @@ def test_preamp_gain_is_i_r4_over_vt():
     assert point.i1 == pytest.approx(model.thermal_voltage(27.0) * math.log(8) / (2 * UNIT_R), rel=1e-6)
 
 
-# SECOND-ORDER CURRENTS
-def test_q2_leakage_lifts_vtap_by_its_current_in_r4():
+# TERMS ONE BY ONE
+# Each term against a hand formula on the ideal pair, where Vbe1 - Vbe2 is
+# VT ln(8 Ie1 / Ie2) and R4A = R4B, so I1 = I2 = I.
+def rx_of(parameters, code=16):
+    design = parameters.design
+    return design.r4_units * UNIT_R + (design.below + code) * parameters.segment.r27
+
+
+def test_vbe_follows_ln_ie_with_the_bench_slope():
     parameters = ideal_parameters()
-    plain = model.vtap(parameters, 125.0)
-    leak = 60e-9 / parameters.design.q2_units
-    parameters.q2.leak_ref = [leak] * len(TEMPS)
-    lifted = model.vtap(parameters, 125.0)
-    # B loses the leakage, the loop restores I2 from T, so I1 and Q2's emitter
-    # rise together and VTAP rises by about the leakage times R4 over R1 share.
-    assert lifted > plain
-    assert 0.5e-3 < lifted - plain < 10e-3
+    array = parameters.q1
+    current = array.units * array.current[4]
+    base = array.vbe(current, TEMPS[4])
+    assert array.vbe(2 * current, TEMPS[4]) - base == pytest.approx(array.slope[4] * math.log(2), rel=1e-9)
+    assert array.vbe(0.5 * current, TEMPS[4]) < base < array.vbe(2 * current, TEMPS[4])
+
+
+def test_q2_base_current_leaves_a_and_lowers_vtap_as_the_formula():
+    # ib2 = Ie2 / (beta + 1) is drawn from A, so Ie1 = I (1 - 1/beta) and
+    # Ie2 = I (1 + 1/beta); then I (1 + 1/beta) R1 = VT ln(8 (beta - 1) / (beta + 1)).
+    beta = 50.0
+    plain = ideal_parameters()
+    parameters = ideal_parameters()
+    parameters.q2.beta_ref = [beta] * len(TEMPS)
+    vt, r1 = model.thermal_voltage(27.0), 2 * UNIT_R
+    i0 = vt * math.log(8) / r1
+    current = vt * math.log(8 * (beta - 1) / (beta + 1)) / (r1 * (1 + 1 / beta))
+    expected = vt * math.log(current * (1 - 1 / beta) / i0) + (current - i0) * rx_of(parameters)
+    shift = model.vtap(parameters, 27.0) - model.vtap(plain, 27.0)
+    assert shift == pytest.approx(expected, rel=1e-4)
+    assert shift < -5e-3
+
+
+def test_q1_base_current_stays_inside_its_vbe():
+    # Q1 is a diode, so its base current leaves through its own emitter and
+    # the bench's Vbe against Ie already holds it.
+    plain = ideal_parameters()
+    parameters = ideal_parameters()
+    parameters.q1.beta_ref = [50.0] * len(TEMPS)
+    assert model.vtap(parameters, 27.0) == pytest.approx(model.vtap(plain, 27.0), abs=1e-12)
+
+
+def leakage_shift(side, leak):
+    """VTAP with one array's substrate leakage against none, and the first-order
+    formula: dI = L2 + (L2 - L1) / ln 8, dVTAP = VT (dI - L1) / I + dI Rx."""
+    plain = ideal_parameters()
+    parameters = ideal_parameters()
+    array = parameters.q1 if side == 1 else parameters.q2
+    array.leak_ref = [leak / array.units] * len(TEMPS)
+    vt = model.thermal_voltage(27.0)
+    current = vt * math.log(8) / (2 * UNIT_R)
+    leak1, leak2 = (leak, 0.0) if side == 1 else (0.0, leak)
+    delta = leak2 + (leak2 - leak1) / math.log(8)
+    expected = vt * (delta - leak1) / current + delta * rx_of(parameters)
+    return model.vtap(parameters, 27.0) - model.vtap(plain, 27.0), expected, current
+
+
+def test_q1_leakage_leaves_a_and_lowers_vtap_as_the_formula():
+    _, _, current = leakage_shift(1, 0.0)
+    shift, expected, _ = leakage_shift(1, 1e-3 * current)
+    assert shift == pytest.approx(expected, rel=5e-3)
+    assert shift < 0
+
+
+def test_q2_leakage_leaves_b_and_lifts_vtap_as_the_formula():
+    _, _, current = leakage_shift(2, 0.0)
+    shift, expected, _ = leakage_shift(2, 1e-3 * current)
+    assert shift == pytest.approx(expected, rel=5e-3)
+    assert shift > 0
 
 
 def test_finite_beta_moves_vtap_down_and_less_for_higher_beta():
