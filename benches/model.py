@@ -109,7 +109,7 @@ def reference_control(temps):
 
 
 def decibels(gain):
-    return f"{20 * math.log10(gain):.1f} dB" if gain > 0 else f"unreadable ({gain:.3g})"
+    return f"{20 * math.log10(gain):.1f} dB" if gain > 0 else "unreadable, output conductance within the reading's resolution"
 
 
 def curve(figures, label, count):

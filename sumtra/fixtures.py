@@ -53,9 +53,9 @@ cvref VREF 0 {{cload}}
 
 def fixture_deck(title, body, control):
     """The amplifier's deck. Its output current at zero input is a few pA, so
-    the current tolerance is set far below the default 1 pA."""
+    the current and voltage tolerances are set far below their defaults."""
     lines = [title, f".include {decks.environment('SIGNOFF_HEADER')}",
-             f".include {decks.environment('SIGNOFF_NETLIST')}", body, ".option abstol=1e-16",
+             f".include {decks.environment('SIGNOFF_NETLIST')}", body, ".option abstol=1e-16 vntol=1e-10",
              ".control", "set num_threads=1", "set numdgt=8", decks.NO_TRANSIENT_OP, control, ".endc", ".end", ""]
     return "\n".join(lines)
 
