@@ -181,6 +181,7 @@ def main():
         "devices": devices,
         "erramp_vos": erramp["vos"],
         "erramp_gain": erramp["gain"],
+        "erramp_gm": erramp["gm"],
         "buffer_ratio": buffer["ratio"],
         "situ_erramp_vos": reference["erramp_vos"],
         "situ_buffer_ratio": situ_ratio,
