@@ -117,6 +117,28 @@ Top level and benches
   tap 17 (``tests/faults/core_tap_slip.patch``), changes only wiring: a
   hand run of the model bench on a patched copy at tt read a 1.65 mV gap
   in 2.5 minutes.
+- **Amplifier bench railed with a closed servo.** The error amplifier's
+  own bench first closed a loop from PG back to INP, so that PG would rest
+  at its level in the reference. As an integrator (a transconductance into
+  a large capacitor) it settled with PG 1.5 V low, held there by the
+  1e12 Ohm rshunt on the integrator's node. As a gain of 1e4 through a
+  long RC it found PG at 0.19 V and INP kilovolts away, a solution in
+  which the servo and the railed amplifier agree (tt, scratch runs). The
+  bench now holds PG at its level with a source and reads the output
+  current at an input of 0 and +-1 mV, and the offset is where that
+  current is zero (the current is straight to 0.1% over +-2 mV).
+- **Amplifier bench read as a failed run.** The runner treats any output
+  line with the word "error" as a failure, and ngspice echoes the deck's
+  title. A bench titled after the error amplifier failed at once, so the
+  amplifier decks are titled by cell name.
+- **Q2 cell slip caught by a short bench.** The model_point bench runs the
+  parameter benches and the reference at 27 C alone and skips the noise
+  run. On patched copies at tt it read 1.40 mV in 58 s for the Q2 cell
+  slip and 1.22 mV in 36 s for the tap slip, against 0.029 mV in 32 s on
+  the clean core (1.43 mV for the Q2 cell slip at ss_cold). The
+  reference sweep of the model bench also lost its two extra runs a half
+  (it ran one ``.dc`` per probe), and the full bench at tt took 1.5
+  minutes instead of 2.9.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.

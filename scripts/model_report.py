@@ -75,7 +75,7 @@ def percentile(values, share):
     return ordered[min(len(ordered) - 1, int(share * len(ordered)))]
 
 
-def plots(records, parameters, trimmed, terms):
+def plots(records, parameters, trimmed, held_drifts, bench_errors, bench_drifts, terms):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -88,22 +88,32 @@ def plots(records, parameters, trimmed, terms):
                   label=f"{corner}, model")
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("VREF (V), code 16")
-    axis.set_title("VREF against temperature: model and extracted core (make model-record)", fontsize=9)
+    axis.set_title("VREF against temperature: model (amplifiers on their own benches) and extracted core\n"
+                   "(make model-record)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "vref_model.png")
     pyplot.close(figure)
 
-    figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
-    axis.hist([sample.worst_pct for sample in trimmed], bins=60, label="largest error, -40 to 125 C")
-    axis.hist([sample.error_27_pct for sample in trimmed], bins=60, alpha=0.6, label="error at 27 C")
-    axis.axvline(TRIM_LIMIT_PCT, color="k", linestyle="--", linewidth=1)
-    axis.axvline(-TRIM_LIMIT_PCT, color="k", linestyle="--", linewidth=1)
-    axis.set_xlabel("VREF error after the 27 C trim (%)")
-    axis.set_ylabel("Samples")
-    axis.set_title(f"Trimmed Monte Carlo, model at tt, {len(trimmed)} samples (make model-record)", fontsize=9)
-    axis.legend(fontsize=7)
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(9, 4), dpi=100)
+    left.hist([sample.worst_pct for sample in trimmed], bins=60, label="largest error, -40 to 125 C")
+    left.hist([sample.error_27_pct for sample in trimmed], bins=60, alpha=0.6, label="error at 27 C")
+    left.plot(bench_errors, [0] * len(bench_errors), "|", color="k", markersize=14,
+              label=f"trim bench at 27 C, {len(bench_errors)} samples")
+    left.axvline(TRIM_LIMIT_PCT, color="k", linestyle="--", linewidth=1)
+    left.axvline(-TRIM_LIMIT_PCT, color="k", linestyle="--", linewidth=1)
+    left.set_xlabel("VREF error after the 27 C trim (%)")
+    left.set_ylabel("Parts")
+    left.legend(fontsize=7)
+    right.hist([sample.drift_ppm for sample in trimmed], bins=60, label="pair's mismatch by its law")
+    right.hist(held_drifts, bins=60, histtype="step", color="C3", label="pair's mismatch held at 27 C")
+    right.plot(bench_drifts, [0] * len(bench_drifts), "|", color="k", markersize=14,
+               label=f"trim bench, {len(bench_drifts)} samples")
+    right.set_xlabel("Box drift after the 27 C trim (ppm/C)")
+    right.legend(fontsize=7)
+    figure.suptitle(f"Trimmed Monte Carlo, model at tt, {len(trimmed)} parts, against the trim bench "
+                    "(make model-record)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trimmed_mc.png")
     pyplot.close(figure)
@@ -113,7 +123,8 @@ def plots(records, parameters, trimmed, terms):
     axis.loglog(frequencies, [1e9 * model.noise_density(terms, frequency) for frequency in frequencies])
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("VREF noise density (nV/rtHz)")
-    axis.set_title("VREF noise density, model from .noise at ss_cold, 125 C (make model-record)", fontsize=9)
+    axis.set_title("VREF noise density, model at ss_cold, 125 C: core from .noise of the reference,\n"
+                   "amplifiers from their own benches (make model-record)", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "noise_density.png")
@@ -138,7 +149,7 @@ def main():
              "VREF error has a weight that can be checked by hand. ``scripts/model_report.py`` types this",
              "record out from the runs of ``make model-record``: ``signoff sim signoff/sumtra.toml model`` at",
              f"tt, ss_cold and ff_hot, ``signoff sim signoff/sumtra.toml mismatch`` at tt over {len(samples)}",
-             "mismatch samples and the trim bench over the same samples. The transistor figures come from the",
+             "mismatch samples, and the trim bench over as many samples at tt. The transistor figures come from the",
              "whole reference with the core and the error amplifier extracted from their layouts and the other",
              "blocks on the schematic, or from a fixture of one block, as named.", ""]
     lines += [f"The runs were made on commit {RUN_COMMIT}.", ""] if RUN_COMMIT else []
@@ -196,11 +207,12 @@ def main():
              f"{model.preamp_gain(parameters[corner], 27.0):.1f}"] for corner in records]
     lines += ["Weight of the error amplifier's offset", "--------------------------------------", "",
               f"The model gives the error amplifier's offset a weight of {weights['erramp_vos']:.2f} V/V at VREF (tt, 27 C),",
-              f"against {weights['dvbe']:.1f} V/V for the pair's delta-Vbe. The offset is therefore about",
-              f"{weights['dvbe'] / weights['erramp_vos']:.0f} times less harmful than an error of the same size in delta-Vbe,",
-              "not G times. The pre-amplification divides the offset's share of delta-Vbe by G, but the offset",
-              "also unbalances I1 against I2 by Vos / R4, and that current reaches VTAP through Rx and Q1's Vbe.",
-              "The same weight applies to the amplifier's flicker noise.", ""]
+              f"against {weights['dvbe']:.1f} V/V for the pair's delta-Vbe, so the offset counts about",
+              f"{weights['dvbe'] / weights['erramp_vos']:.1f} times less than an error of the same size in delta-Vbe, not G times",
+              "less. The offset sets I2 below I1 by Vos / R4, while the pair holds I2 R1 at VT ln(8 I1 / I2).",
+              "I1 therefore rises by (Vos / R4)(1 + 1 / ln 8) and reaches VTAP through Rx, as a delta-Vbe error",
+              "does through R1. The ratio of the two weights is about R4 / (R1 (1 + 1 / ln 8)) = G / (1 + ln 8).",
+              "The same weight carries the amplifier's flicker noise to VREF.", ""]
     lines += table(["Corner", "Offset weight", "Pair's delta-Vbe weight", "Ratio", "G"], rows)
 
     # SIGMA BUDGET
@@ -256,23 +268,31 @@ def main():
          f"{percentile(drifts, 0.5):.1f} and {percentile(drifts, 0.9987):.1f} ppm/C"],
         ["Trim codes used", f"{min(sample.code for sample in trimmed)} to {max(sample.code for sample in trimmed)}"]])
 
+    held = model.Mismatch(mismatch.pair_temps, [[mismatch.pair[1][1]] * 3 for _ in range(3)], mismatch.resistors,
+                          mismatch.erramp_vos, mismatch.buffer_vos)
+    held_drifts = [sample.drift_ppm for sample in model.trimmed_monte_carlo(typical, held, SAMPLES, SEED)]
+    lines += ["Drawn the same way but with the pair's mismatch held at its 27 C value at every temperature,",
+              f"the parts read a box drift after trim of {percentile(held_drifts, 0.5):.1f} ppm/C (median) and",
+              f"{percentile(held_drifts, 0.9987):.1f} ppm/C (99.87th percentile).", ""]
+
     transistors = run_figures(TRIM_RUNS, ["error_pct", "drift_ppm", "code"])
     errors = [sample["error_pct"] for sample in transistors]
     drift = [sample["drift_ppm"] for sample in transistors]
     sets = model.set_ranges(trimmed, SET_SIZE)
 
-    def cell(values, unit, digits):
+    def cell(values, unit, digits, sign=""):
         middle, low, high = spread(values)
-        return f"{middle:.{digits}f} ({low:.{digits}f} to {high:.{digits}f}) {unit}"
+        form = f"{sign}.{digits}f"
+        return f"{middle:{form}}{unit} ({low:{form}} to {high:{form}}{unit})"
 
     lines += [f"The model's parts taken {SET_SIZE} at a time ({len(sets)} sets) give the spread of a set's lowest and",
               f"highest figure below (median, and 5th to 95th percentile), beside the trim bench over the",
               f"{len(transistors)} mismatch samples of the whole reference.", ""]
     lines += table(["Figure", f"Model, sets of {SET_SIZE}", f"Trim bench, {len(transistors)} samples"], [
-        ["Lowest box drift after trim", cell([s["drift"][0] for s in sets], "ppm/C", 1), f"{min(drift):.1f} ppm/C"],
-        ["Highest box drift after trim", cell([s["drift"][1] for s in sets], "ppm/C", 1), f"{max(drift):.1f} ppm/C"],
-        ["Lowest error at 27 C after trim", cell([s["error"][0] for s in sets], "%", 4), f"{min(errors):+.4f}%"],
-        ["Highest error at 27 C after trim", cell([s["error"][1] for s in sets], "%", 4), f"{max(errors):+.4f}%"]])
+        ["Lowest box drift after trim", cell([s["drift"][0] for s in sets], " ppm/C", 1), f"{min(drift):.1f} ppm/C"],
+        ["Highest box drift after trim", cell([s["drift"][1] for s in sets], " ppm/C", 1), f"{max(drift):.1f} ppm/C"],
+        ["Lowest error at 27 C after trim", cell([s["error"][0] for s in sets], "%", 4, "+"), f"{min(errors):+.4f}%"],
+        ["Highest error at 27 C after trim", cell([s["error"][1] for s in sets], "%", 4, "+"), f"{max(errors):+.4f}%"]])
 
     # DRIFT
     rows = [[case, f"{value:.1f} ppm/C"] for case, value in model.drift_shares(typical).items()]
@@ -318,7 +338,7 @@ def main():
     lines += table(["Term", "At VREF", "Weight", "At its input"], rows)
     lines += [f"``.noise`` of the whole reference reads {record['noise_circuit_uv']:.3f} uV over the same band.", ""]
 
-    plots(records, parameters, trimmed, terms)
+    plots(records, parameters, trimmed, held_drifts, errors, drift, terms)
     (ROOT / "doc" / "model.rst").write_text("\n".join(lines))
     print("\n".join(lines))
     return 0
