@@ -7,6 +7,7 @@ from sumtra import decks, fixtures, model, ngspice, noise
 
 TEMPS = model.TEMPS
 NOISE_TEMP = 125    # the hot end, where the noise row is held
+NODE_LIMIT_PCT = 3.0
 
 # NPN UNITS
 # One unit of each array at the core's unit current (10 uA / 160 at 27 C,
@@ -154,6 +155,13 @@ def main():
                                              fixtures.ERRAMP_NODES)
     buffer_match = fixtures.largest_node_gap(buffer, {node: reference[f"buffer_{node}"] for node in fixtures.BUFFER_NODES},
                                              fixtures.BUFFER_NODES)
+
+    # An amplifier bench away from the block's operating point would give the
+    # model another amplifier, so no figure is printed then.
+    for name, (gap, node) in (("erramp", erramp_match), ("buffer", buffer_match)):
+        if gap > NODE_LIMIT_PCT:
+            print(f"{name} bench: node {node} lies {gap:.2f}% from the reference, past {NODE_LIMIT_PCT}%, so no figure is printed")
+            return 1
 
     # MODEL AGAINST THE REFERENCE
     situ_ratio = [vref / vtap for vref, vtap in zip(reference["vref"], reference["vtap"])]
