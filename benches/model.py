@@ -109,10 +109,6 @@ def reference_control(temps):
     return "\n".join(lines), cold, hot
 
 
-def decibels(gain):
-    return f"{20 * math.log10(gain):.1f} dB" if gain > 0 else "unreadable, output conductance within the reading's resolution"
-
-
 def curve(figures, label, count):
     values = figures[label]
     if len(values) != count:
@@ -172,7 +168,8 @@ def main():
               f"  gap {1e3 * (predicted[index] - reference['vref'][index]):+.3f} mV"
               f"  vtap circuit {reference['vtap'][index]:.6f} V model {model.vtap(parameters, temp):.6f} V")
         print(f"{temp:5.0f} C  erramp offset alone {1e6 * erramp['vos'][index]:+.2f} uV, in the reference"
-              f" {1e6 * reference['erramp_vos'][index]:+.2f} uV, gain alone {decibels(erramp['gain'][index])};"
+              f" {1e6 * reference['erramp_vos'][index]:+.2f} uV, gm {1e6 * erramp['gm'][index]:.2f} uS,"
+              f" output current against PG {1e12 * erramp['output_slope'][index]:+.1f} pA/V;"
               f"  buffer ratio alone {buffer['ratio'][index]:.6f}, in the reference {situ_ratio[index]:.6f}")
     print(f"erramp_node_gap_pct = {erramp_match[0]:.3f}")
     print(f"buffer_node_gap_pct = {buffer_match[0]:.3f}")
@@ -188,7 +185,7 @@ def main():
         "circuit_vtap": reference["vtap"],
         "devices": devices,
         "erramp_vos": erramp["vos"],
-        "erramp_gain": erramp["gain"],
+        "erramp_output_slope": erramp["output_slope"],
         "erramp_gm": erramp["gm"],
         "buffer_ratio": buffer["ratio"],
         "situ_erramp_vos": reference["erramp_vos"],

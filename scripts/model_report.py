@@ -182,7 +182,9 @@ def main():
               "INM sits at A and PG is held at its level, and the offset is the input at which the amplifier's",
               "output current is zero, as in the loop. The buffer runs with its own loop closed and VTAP at its",
               "level. The model takes the offset and the ratio from these benches. The reference's own",
-              "VB - VA and VREF / VTAP are kept as a check only.", ""]
+              "VB - VA and VREF / VTAP are kept as a check only. PG is also the gate of the error amplifier's",
+              "own tail and bias sources, so its output current moves with PG by tens of pA/V at most, of",
+              "either sign, and its bench gives no open-loop gain. The loop's gain is read by the amp bench.", ""]
     lines += table(["Corner", "Offset alone, 27 C", "VB - VA in the reference, 27 C", "Largest difference, -40 to 125 C",
                     "Buffer ratio alone, 27 C", "VREF / VTAP in the reference", "Node voltages against the reference"],
                    rows)

@@ -127,9 +127,9 @@ def _noise(figures):
 
 
 def erramp(folder, name, temps, levels, noise_temp=None, step=1e-3, pg_step=0.1):
-    """Offset VINP - VINM at zero output current, DC gain and node voltages of the
-    error amplifier alone, at the levels (a, pg, pc against temps) that the
-    reference gives it."""
+    """Offset VINP - VINM at zero output current, transconductance, output current
+    against PG and node voltages of the error amplifier alone, at the levels
+    (a, pg, pc against temps) that the reference gives it."""
     body = ERRAMP.format(a=level(temps, levels["a"]), pg=level(temps, levels["pg"]), pc=level(temps, levels["pc"]))
     control = sweep(temps, {f"node_{node}": f"v(xamp.{node})" for node in ERRAMP_NODES})
     readings = {"zero": (0.0, 0.0), "low": (-step, 0.0), "high": (step, 0.0), "pg_high": (0.0, pg_step)}
@@ -150,7 +150,12 @@ def erramp(folder, name, temps, levels, noise_temp=None, step=1e-3, pg_step=0.1)
     conductance = [(shifted - centre) / pg_step for shifted, centre in zip(result["current_pg_high"], zero)]
     result["gm"] = transconductance
     result["vos"] = [-current / gm for current, gm in zip(zero, transconductance)]
-    result["gain"] = [-gm / go for gm, go in zip(transconductance, conductance)]
+
+    # PG also biases the amplifier's own tail and sinks, so its output current
+    # against PG is a net of those paths and the cascodes, tens of pA/V at most, of
+    # either sign, and gm over it is no open-loop gain. The loop's gain is the
+    # amp bench's.
+    result["output_slope"] = conductance
     if noise_temp is not None:
         result["noise"] = _noise(figures)
     return result
