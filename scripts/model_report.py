@@ -18,7 +18,8 @@ PAIR_FIGURES = ["dvbe_mv_m40", "dvbe_mv_27", "dvbe_mv_125"]
 MISMATCH_FIGURES = PAIR_FIGURES + ["r4_ratio_ppm", "rx_r1", "erramp_vos_uv", "buffer_vos_uv",
                                    "erramp_vos_situ_uv", "buffer_vos_situ_uv", "vref_v"]
 SET_SIZE = 30
-RUN_COMMIT = " ".join(sys.argv[1:])
+# The commit of the model and mismatch runs, and of the trim run where it differs
+RUN_COMMITS = sys.argv[1:3]
 SAMPLES = 10000
 SEED = 1
 SETS = 20000
@@ -152,7 +153,11 @@ def main():
              "mismatch samples, and the trim bench over as many samples at tt. The transistor figures come from the",
              "whole reference with the core and the error amplifier extracted from their layouts and the other",
              "blocks on the schematic, or from a fixture of one block, as named.", ""]
-    lines += [f"The runs were made on commit {RUN_COMMIT}.", ""] if RUN_COMMIT else []
+    if len(RUN_COMMITS) == 1:
+        lines += [f"The runs were made on commit {RUN_COMMITS[0]}.", ""]
+    elif len(RUN_COMMITS) == 2:
+        lines += [f"The model and mismatch runs were made on commit {RUN_COMMITS[0]} and the trim run on",
+                  f"{RUN_COMMITS[1]}, whose trim bench and the code that it uses are the same.", ""]
 
     # AGREEMENT
     rows = []
