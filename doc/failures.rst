@@ -133,12 +133,13 @@ Top level and benches
   amplifier decks are titled by cell name.
 - **Q2 cell slip caught by a short bench.** The model_point bench runs the
   parameter benches and the reference at 27 C alone and skips the noise
-  run. On patched copies at tt it read 1.40 mV in 58 s for the Q2 cell
-  slip and 1.22 mV in 36 s for the tap slip, against 0.029 mV in 32 s on
-  the clean core (1.43 mV for the Q2 cell slip at ss_cold). The
-  reference sweep of the model bench also lost its two extra runs a half
-  (it ran one ``.dc`` per probe), and the full bench at tt took 1.5
-  minutes instead of 2.9.
+  run. On patched copies it read 1.40, 1.43 and 1.39 mV for the Q2 cell
+  slip (tt, ss_cold and ff_hot, each run about a minute) and 1.22, 1.16
+  and 1.27 mV for the tap slip (36 s at tt), against 0.029, 0.070 and
+  0.004 mV on the clean core (61 s for the three corners). The reference
+  sweep of the model bench also lost its two extra runs a half (it ran one
+  ``.dc`` per probe), and the full bench at tt took 1.5 minutes instead of
+  2.9.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.

@@ -1,47 +1,137 @@
 Model record
 ============
 
-Typed out by ``scripts/model_report.py`` from the runs of ``make model-record``:
-``signoff sim signoff/sumtra.toml model`` at tt, ss_cold and ff_hot, and
-``signoff sim signoff/sumtra.toml mismatch`` at tt over 30 mismatch samples.
-The transistor figures come from the whole reference with the core and the error amplifier
-extracted from their layouts and the other blocks on the schematic.
+We keep a model of the core's equations beside the transistor benches, so that each source of
+VREF error has a weight that can be checked by hand. ``scripts/model_report.py`` types this
+record out from the runs of ``make model-record``: ``signoff sim signoff/sumtra.toml model`` at
+tt, ss_cold and ff_hot, ``signoff sim signoff/sumtra.toml mismatch`` at tt over 30
+mismatch samples, and the trim bench over as many samples at tt. The transistor figures come from the
+whole reference with the core and the error amplifier extracted from their layouts and the other
+blocks on the schematic, or from a fixture of one block, as named.
+
+The model and mismatch runs were made on commit 0b38a46 and the trim run on
+2432124, whose trim bench and the code that it uses are the same.
 
 Agreement
 ---------
 
-VREF at code 16 against temperature, 12 points from -40 to 125 C.
+VREF at code 16 against temperature, 12 points from -40 to 125 C, model
+against the extracted reference. The model's npn and resistor parameters come from unit devices
+of the kit, and its amplifier parameters from each amplifier on a bench of its own.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest gap, model against transistors
+     - Largest gap
      - G = I R4 / VT at 27 C
      - VTAP at 27 C (model)
-     - Offset weight at VREF
    * - tt
-     - 0.050 mV
+     - 0.037 mV
      - 18.71
      - 1.0443 V
-     - 1.687
    * - ss_cold
-     - 0.100 mV
+     - 0.102 mV
      - 18.63
      - 1.0479 V
-     - 1.691
    * - ff_hot
-     - 0.042 mV
+     - 0.023 mV
      - 18.79
      - 1.0423 V
-     - 1.685
+
+Amplifiers on their own benches
+-------------------------------
+
+Each amplifier is simulated alone (``sumtra/fixtures.py``), the error amplifier as extracted, at
+the levels that the core gives it in the reference at each temperature. The error amplifier's
+INM sits at A and PG is held at its level, and the offset is the input at which the amplifier's
+output current is zero, as in the loop. The buffer runs with its own loop closed and VTAP at its
+level. The model takes the offset and the ratio from these benches. The reference's own
+VB - VA and VREF / VTAP are kept as a check only. PG is also the gate of the error amplifier's
+own tail and bias sources, so its output current moves with PG by tens of pA/V at most, of
+either sign, and its bench gives no open-loop gain. The loop's gain is read by the amp bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset alone, 27 C
+     - VB - VA in the reference, 27 C
+     - Largest difference, -40 to 125 C
+     - Buffer ratio alone, 27 C
+     - VREF / VTAP in the reference
+     - Node voltages against the reference
+   * - tt
+     - -0.35 uV
+     - +7.20 uV
+     - 8.2 uV
+     - 1.149803
+     - 1.149803
+     - 0.002% / 0.001%
+   * - ss_cold
+     - -0.39 uV
+     - +6.13 uV
+     - 7.2 uV
+     - 1.149814
+     - 1.149814
+     - 0.002% / 0.001%
+   * - ff_hot
+     - -0.39 uV
+     - +7.95 uV
+     - 18.9 uV
+     - 1.149789
+     - 1.149789
+     - 0.004% / 0.001%
+
+At tt the error amplifier's offset alone lies between -0.84 and -0.30 uV
+from -40 to 125 C, while VB - VA in the reference moves from +7.93 to -7.30 uV.
+The difference is a current on PG that the amplifier supplies in the loop and not on its bench.
+At its transconductance (17.3 uS at 27 C) that is
++131 pA at 27 C and -108 pA at 125 C, drawn by the
+blocks that PG drives, which the model does not hold. Through the offset weight below it moves
+VREF by at most 0.014 mV, inside the agreement above.
+
+Weight of the error amplifier's offset
+--------------------------------------
+
+The model gives the error amplifier's offset a weight of 1.69 V/V at VREF (tt, 27 C),
+against 10.0 V/V for the pair's delta-Vbe, so the offset counts about
+5.9 times less than an error of the same size in delta-Vbe, not G times
+less. The offset sets I2 below I1 by Vos / R4, while the pair holds I2 R1 at VT ln(8 I1 / I2).
+I1 therefore rises by (Vos / R4)(1 + 1 / ln 8) and reaches VTAP through Rx, as a delta-Vbe error
+does through R1. The ratio of the two weights is about R4 / (R1 (1 + 1 / ln 8)) = G / (1 + ln 8).
+The same weight carries the amplifier's flicker noise to VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset weight
+     - Pair's delta-Vbe weight
+     - Ratio
+     - G
+   * - tt
+     - 1.687 V/V
+     - 10.02 V/V
+     - 5.9
+     - 18.7
+   * - ss_cold
+     - 1.691 V/V
+     - 10.00 V/V
+     - 5.9
+     - 18.6
+   * - ff_hot
+     - 1.685 V/V
+     - 10.05 V/V
+     - 6.0
+     - 18.8
 
 VREF sigma before trim, tt, 27 C
 --------------------------------
 
-Each source's sigma is read over the mismatch samples from its own fixture (the pair and
-strings instance by instance) or, for the two amplifiers, in the reference's operating point.
-Its weight at VREF is the model's.
+Each source's sigma is read over the mismatch samples from a fixture of its own: the pair and
+the strings instance by instance, and each amplifier alone at the reference's levels. Its
+weight at VREF is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -55,15 +145,15 @@ Its weight at VREF is the model's.
      - 10.024 V/V
      - 0.265%
    * - error amplifier
-     - 310.6 uV
+     - 351.1 uV
      - 1.687 V/V
-     - 0.044%
+     - 0.049%
    * - buffer
-     - 433.1 uV
+     - 485.1 uV
      - 1.150 V/V
-     - 0.041%
+     - 0.046%
    * - R4A against R4B
-     - 1780.4 ppm
+     - 1780.2 ppm
      - 8.17 mV/%
      - 0.121%
    * - Rx against R1
@@ -73,16 +163,26 @@ Its weight at VREF is the model's.
    * - root sum of squares
      - 
      - 
-     - 0.346%
+     - 0.347%
 
-The same 30 samples of the whole reference read a VREF sigma of 0.315%.
+The same 30 samples of the whole reference read a VREF sigma of 0.317%. In the
+reference's own operating point the offsets read sigmas of 310.5 uV (error amplifier)
+and 419.9 uV (buffer), each sample drawing other mismatch there than on the bench.
+
+The pair is read at -40, 27 and 125 C. Its delta-Vbe mismatch regressed on the 27 C value is
+0.768 and 1.354 per volt at -40 and 125 C, against 0.777 and 1.327 for a
+mismatch that is PTAT, as a spread of Is makes it. The tap trim therefore takes most of it out of
+the drift as well. The two resistor ratios share R4A (Rx is its lower part), and their sample
+correlation is -0.16.
 
 Trimmed Monte Carlo, tt
 -----------------------
 
-10000 samples drawn from the sigmas above (seed 1), each trimmed at 27 C to the code
-closest to 1.200 V. The figures are the model's, from the nominal curve at each code plus each
-term times its sensitivity at each temperature.
+10000 parts drawn from the statistics above (seed 1), each trimmed at 27 C to the code
+closest to 1.200 V. The pair's delta-Vbe is drawn at -40, 27 and 125 C with its sample
+covariance and read between them along temperature, the two resistor ratios with theirs, and
+the amplifiers' offsets on their own. VREF is the model's nominal curve at the chosen code plus
+each term times its sensitivity at each temperature.
 
 .. list-table::
    :header-rows: 1
@@ -90,21 +190,44 @@ term times its sensitivity at each temperature.
    * - Figure
      - Model
    * - Error at 27 C after trim, mean and 3 sigma
-     - -0.0002% and 0.0907%
+     - -0.0002% and 0.0903%
    * - Yield within 0.15% at 27 C
      - 100.00%
    * - Largest error over -40 to 125 C, median and 99.87th percentile
-     - 0.1917% and 0.4419%
+     - 0.1783% and 0.2826%
    * - Yield within 0.15% over -40 to 125 C
-     - 23.61%
+     - 28.23%
    * - Box drift after trim, median and 99.87th percentile
-     - 14.0 and 34.9 ppm/C
+     - 12.5 and 17.1 ppm/C
    * - Trim codes used
-     - 2 to 28
+     - 4 to 27
 
-The trim bench over the same corner's 30 mismatch samples of the whole reference
-read errors of -0.0500% to +0.0408% at 27 C after trim and box drifts of
-12.5 to 15.1 ppm/C.
+Drawn the same way but with the pair's mismatch held at its 27 C value at every temperature,
+the parts read a box drift after trim of 14.0 ppm/C (median) and
+35.4 ppm/C (99.87th percentile).
+
+The model's parts taken 30 at a time (333 sets) give the spread of a set's lowest and
+highest figure below (median, and 5th to 95th percentile), beside the trim bench over the
+30 mismatch samples of the whole reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, sets of 30
+     - Trim bench, 30 samples
+   * - Lowest box drift after trim
+     - 11.9 ppm/C (11.8 to 12.0 ppm/C)
+     - 12.5 ppm/C
+   * - Highest box drift after trim
+     - 15.1 ppm/C (14.0 to 16.8 ppm/C)
+     - 15.9 ppm/C
+   * - Lowest error at 27 C after trim
+     - -0.0499% (-0.0520 to -0.0418%)
+     - -0.0508%
+   * - Highest error at 27 C after trim
+     - +0.0496% (+0.0427 to +0.0519%)
+     - +0.0517%
 
 Drift at code 16, tt
 --------------------
@@ -119,15 +242,15 @@ downward bend of Vbe there, so taking either out raises the drift.
    * - Case
      - Box drift
    * - as simulated
-     - 12.3 ppm/C
+     - 12.4 ppm/C
    * - without substrate leakage
-     - 21.3 ppm/C
+     - 21.1 ppm/C
    * - without Q2 base current
-     - 23.3 ppm/C
+     - 23.4 ppm/C
    * - without the error amplifier's offset
      - 12.4 ppm/C
    * - buffer at its ideal ratio
-     - 12.9 ppm/C
+     - 13.1 ppm/C
 
 Chance that 30 samples read a sigma above 0.4%
 -----------------------------------------------
@@ -142,29 +265,31 @@ halved, which for the npn pair means four times the units.
      - Sigma
      - Chance above 0.4%
    * - as designed
-     - 0.346%
-     - 10.32%
+     - 0.347%
+     - 10.99%
    * - npn pair halved
-     - 0.258%
+     - 0.260%
      - 0.00%
    * - error amplifier halved
      - 0.344%
-     - 9.47%
+     - 9.82%
    * - buffer halved
-     - 0.344%
-     - 9.54%
+     - 0.345%
+     - 9.95%
    * - R4A against R4B halved
-     - 0.329%
-     - 4.75%
+     - 0.331%
+     - 5.13%
    * - Rx against R1 halved
-     - 0.310%
-     - 1.37%
+     - 0.312%
+     - 1.51%
 
 Noise, 0.1 to 10 Hz, ss_cold at 125 C
 -------------------------------------
 
-Each block's generators from ``.noise`` of the whole reference, split into K/f and white parts.
-The amplifiers' terms are also given at their own inputs through the model's weights.
+The core's and the other blocks' generators come from ``.noise`` of the whole reference, split
+into K/f and white parts. Each amplifier's noise comes from ``.noise`` of its own bench, read at
+its input (K from the 0.1 to 10 Hz integral, the white floor from the top decade up to 100 kHz),
+and reaches VREF through the model's weight.
 
 .. list-table::
    :header-rows: 1
@@ -173,46 +298,30 @@ The amplifiers' terms are also given at their own inputs through the model's wei
      - At VREF
      - Weight
      - At its input
-   * - buffer flicker
-     - 4.551 uV
-     - 1.150
-     - 3.959 uV
-   * - buffer white
-     - 0.182 uV
-     - 1.150
-     - 0.159 uV
    * - core mos flicker
-     - 0.014 uV
+     - 0.030 uV
      - 1.000
-     - 0.014 uV
+     - 0.030 uV
    * - core mos white
      - 0.078 uV
      - 1.000
      - 0.078 uV
    * - core npn flicker
-     - 0.634 uV
+     - 0.632 uV
      - 1.000
-     - 0.634 uV
+     - 0.632 uV
    * - core npn white
-     - 0.279 uV
+     - 0.278 uV
      - 1.000
-     - 0.279 uV
+     - 0.278 uV
    * - core resistor flicker
-     - 4.879 uV
+     - 4.868 uV
      - 1.000
-     - 4.879 uV
+     - 4.868 uV
    * - core resistor white
-     - 0.414 uV
+     - 0.413 uV
      - 1.000
-     - 0.414 uV
-   * - erramp flicker
-     - 6.927 uV
-     - 1.689
-     - 4.101 uV
-   * - erramp white
-     - 0.351 uV
-     - 1.689
-     - 0.208 uV
+     - 0.413 uV
    * - other flicker
      - 0.004 uV
      - 1.000
@@ -221,7 +330,25 @@ The amplifiers' terms are also given at their own inputs through the model's wei
      - 0.002 uV
      - 1.000
      - 0.002 uV
+   * - erramp flicker
+     - 6.896 uV
+     - 1.689
+     - 4.083 uV
+   * - erramp white
+     - 0.353 uV
+     - 1.689
+     - 0.209 uV
+   * - buffer flicker
+     - 4.547 uV
+     - 1.150
+     - 3.956 uV
+   * - buffer white
+     - 0.184 uV
+     - 1.150
+     - 0.160 uV
    * - total
-     - 9.660 uV
+     - 9.630 uV
      - 
      - 
+
+``.noise`` of the whole reference reads 9.641 uV over the same band.

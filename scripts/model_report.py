@@ -89,8 +89,8 @@ def plots(records, parameters, trimmed, held_drifts, bench_errors, bench_drifts,
                   label=f"{corner}, model")
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("VREF (V), code 16")
-    axis.set_title("VREF against temperature: model (amplifiers on their own benches) and extracted core\n"
-                   "(make model-record)", fontsize=9)
+    axis.set_title("VREF against temperature: model (amplifiers on their own benches)\n"
+                   "and extracted core (make model-record)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
