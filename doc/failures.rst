@@ -139,7 +139,10 @@ Top level and benches
   0.004 mV on the clean core (61 s for the three corners). The reference
   sweep of the model bench also lost its two extra runs a half (it ran one
   ``.dc`` per probe), and the full bench at tt took 1.5 minutes instead of
-  2.9.
+  2.9. On the Q2 cell slip the full bench then read 2.07 mV at tt in 5.6
+  minutes, but at ff_hot its ``.noise`` run of the whole reference, which
+  started 3 minutes in, had not ended when signoff stopped the bench at 30
+  minutes. The noise run is what the short bench leaves out.
 - **Core loop read 22 dB.** The first loop_core bench opened only the +
   input. The - input, on A, closed a positive path around the amplifier.
   Both inputs are now opened.
