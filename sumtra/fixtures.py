@@ -20,10 +20,10 @@ def level(temps, values):
 # ERROR AMPLIFIER
 # INM sits at A, and PG and PC at the reference's levels. PG is held there by
 # vpg, so the amplifier's output current is read at vin = 0 and +-1 mV and its
-# offset is the input at which that current is zero, as PG sees it in the loop
-# with nothing but gates on it. A closed servo of this gain found a railed
-# operating point, so the two-point reading replaces it. hout turns the output
-# current into the voltage that .noise needs.
+# offset is the input at which that current is zero, the loop's condition when
+# PG drives gates alone. A servo closed from PG to INP found railed operating
+# points, so the readings replace it. hout turns the output current into the
+# voltage that .noise needs.
 ERRAMP = """
 vdd VDD 0 {{vdd}}
 bpc PC 0 v={pc}
