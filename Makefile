@@ -60,7 +60,7 @@ model-record: netlist layout packages
 	signoff sim signoff/sumtra.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model
 	signoff sim signoff/sumtra.toml mismatch --corner tt --samples 30 -j 3 --out build/mismatch
 	signoff sim signoff/sumtra.toml trim --corner tt --samples 30 -j 3 --out build/trim30
-	$(PYTHON) scripts/model_report.py
+	$(PYTHON) scripts/model_report.py $$(git rev-parse --short HEAD)
 
 # SLOW RAMPS AND CROSSINGS
 # Too long for CI. Each writes its signoff sim output to build/ for doc/crossings.rst.
