@@ -62,17 +62,13 @@ def fixture_deck(title, body, control):
 
 def sweep(temps, probes, suffix=""):
     """One .dc temperature sweep (or one operating point) that echoes each probe a point."""
+    labelled = {f"{label}{suffix}": probe for label, probe in probes.items()}
     if len(temps) == 1:
         lines = [f"option temp={temps[0]}", "op"]
-        for label, probe in probes.items():
-            lines += [f"let value = {probe}", f'echo "{label}{suffix} = $&value"']
+        for label, probe in labelled.items():
+            lines += [f"let value = {probe}", f'echo "{label} = $&value"']
         return lines
-    step = temps[1] - temps[0]
-    lines = [f"dc temp {temps[0]} {temps[-1]} {step}"]
-    for label, probe in probes.items():
-        lines += [f"let curve = {probe}", "let index = 0", "while index < length(curve)",
-                  "  let value = curve[index]", f'  echo "{label}{suffix} = $&value"', "  let index = index + 1", "end"]
-    return lines
+    return decks.temperature_sweeps(f"{temps[0]} {temps[-1]} {temps[1] - temps[0]}", labelled)
 
 
 def noise_lines(temp, output):
