@@ -428,6 +428,9 @@ PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
 LEVEL_PITCH = 9.5
+TREE_LEFT = -4.25  # first input, 1.25 um off the 2.5 um grid of the taps
+TREE_PITCH = 7.5
+TRACK_PITCH = 1.0
 
 
 def switch(x, y, nmos_gate, pmos_gate, in_end, out_end):
@@ -497,7 +500,7 @@ def tap_tree(y0, inputs, inverter_x, lanes):
             if level == 0:
                 via(3, x_in, in_end)
         inverter(inverter_x, y)
-        right = xs[-1] - SWITCH_IN_X + 3.8
+        right = max(xs) - SWITCH_IN_X + 3.8
         wire(4, [(inverter_x, y + GATE_LINE["bit"]), (right, y + GATE_LINE["bit"])])
         wire(4, [(inverter_x + 1.8, y + GATE_LINE["inverse"]), (right, y + GATE_LINE["inverse"])])
         label(f"TRIM{level}", 4, inverter_x, y + GATE_LINE["bit"])
@@ -513,6 +516,27 @@ def tap_tree(y0, inputs, inverter_x, lanes):
             wire(3, [(left, y + JOIN), (right_x, y + JOIN)], 0.3)
         xs = [(left + right_x) / 2 for left, right_x in pairs]
     return xs[0], y0 + LEVEL_PITCH * 4 + JOIN
+
+
+def tap_routes(taps, inputs, tracks, top, heads=()):
+    """Each tap rises on Metal4 to a Metal5 track, runs along it and rises to its input at `top`."""
+    order = sorted(range(len(taps)), key=lambda k: min(taps[k][0], inputs[k]))
+    used = {track: [] for track in tracks}
+    for k in order:
+        (x, y), x_in = taps[k], inputs[k]
+        low, high = min(x, x_in) - 0.7, max(x, x_in) + 0.7
+        free = [track for track in tracks if all(high < start or low > end for start, end in used[track])]
+        if not free:
+            raise SystemExit(f"tap {k} finds no free Metal5 track")
+        track = free[0]
+        used[track].append((low, high))
+        if k not in heads:
+            stack(2, 4, x, y)
+        wire(4, [(x, y), (x, track)])
+        wire(5, [(x, track), (x_in, track)])
+        via(4, x, track)
+        via(4, x_in, track)
+        wire(4, [(x_in, track), (x_in, top)])
 
 
 # BIAS AND MIRROR ROW
@@ -643,13 +667,15 @@ def main():
     label("VSS", 4, SPINE["VSS"], y_pin)
 
     # UNIT ROW
-    y_unit = array_top + 12.0
-    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.7)
+    # The unit row lies under the array beside R1. Its first heads run out to
+    # the A and B spines on Metal3, and its last heads rise over the array.
+    y_unit = y_r1
+    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.7, first_top=False)
     add_links(low_path, units["A"]["links"])
     add_links(b_path, units["B"]["links"])
 
-    # bottom heads out to the spines, alike for both strings
-    line = {"A": y_unit - 7.6, "B": y_unit - 9.2}
+    # first heads out to the spines, alike for both strings
+    line = {"A": y_unit + 6.1, "B": y_unit + 7.4}
     for name, path in (("A", low_path), ("B", b_path)):
         x, y = units[name]["start"]
         path.cuts(1, HEAD_CUTS["unit"])
@@ -664,58 +690,53 @@ def main():
         label(name, 4, SPINE[name], line[name])
 
     # TRIM ROWS
-    # The low segments (22 a string) run right to left over the unit row, the
-    # high segments (14) right to left on the row above, and the tap segments
-    # (31) left to right on the top row, under the tap tree.
-    y_low = y_unit + 18.0
-    y_high = y_low + 12.0
-    y_taps = y_high + 12.0
+    # Three rows over the array hold the 67 trim segments of each string in
+    # one serpentine: 22 low segments left to right, the taps right to left,
+    # then the last taps and the high segments left to right. Rows join
+    # head over head at their ends.
+    rows_y = [array_top + 7.3 + 12.0 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
-    low = string_pair("trim", y_low, 0.0, 5.0, 22, reverse=True, **trim)
-    taps = string_pair("trim", y_taps, -2.5, 5.0, 31, **trim)
-    high = string_pair("trim", y_high, 165.0, 5.0, 14, reverse=True, first_top=False, **trim)
+    first = string_pair("trim", rows_y[0], 2.0, 5.0, 22, first_top=False, **trim)
+    second = string_pair("trim", rows_y[1], -8.0, 5.0, 23, reverse=True, **trim)
+    third = string_pair("trim", rows_y[2], -3.0, 5.0, 22, **trim)
 
     def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
         jumper(path, points, width)
         path.cuts(1, HEAD_CUTS[heads[1]])
 
-    # unit row to low segments
-    for name, path, level in (("A", low_path, 8.0), ("B", b_path, 10.5)):
-        (x1, y1), (x2, y2) = units[name]["end"], low[name]["start"]
-        joined(path, [(x1, y1), (x1, y_unit + level), (x2, y_unit + level), (x2, y2)], ("unit", "trim"), 2.0)
-    add_links(low_path, low["A"]["links"])
-    add_links(b_path, low["B"]["links"])
+    # unit row to the first row, over the array
+    for name, path, level in (("A", low_path, -6.0), ("B", b_path, -3.5)):
+        (x1, y1), (x2, y2) = units[name]["end"], first[name]["start"]
+        joined(path, [(x1, y1), (x1, rows_y[0] + level), (x2, rows_y[0] + level), (x2, y2)], ("unit", "trim"), 2.0)
+    add_links(low_path, first["A"]["links"])
+    add_links(b_path, first["B"]["links"])
 
-    # low segments to the tap row, up the left side
-    for name, path, lane, drop in (("A", low_path, -3.0, 3.0), ("B", b_path, -5.5, 5.0)):
-        (x1, y1), (x2, y2) = low[name]["end"], taps[name]["start"]
-        joined(path, [(x1, y1), (x1, y_low - drop), (lane, y_low - drop), (lane, y_taps - drop), (x2, y_taps - drop),
-                      (x2, y2)], ("trim", "trim"))
+    # first row to the second, head over head at the right end
+    for name, path in (("A", low_path), ("B", b_path)):
+        joined(path, [first[name]["end"], second[name]["start"]], ("trim", "trim"))
 
     # tap 16 splits R4A halfway along the link that carries it
-    for index, (halves, _) in enumerate(taps["A"]["links"]):
+    for index, (halves, _) in enumerate(second["A"]["links"]):
         (low_path if index <= 15 else high_path).add(halves[0])
         (low_path if index < 15 else high_path).add(halves[1])
-    add_links(b_path, taps["B"]["links"])
+    add_links(b_path, second["B"]["links"])
 
-    # tap row to high segments, round the right end
-    x_a, x_b = taps["A"]["end"][0], taps["B"]["end"][0]
-    for name, path, outer, rise, fall in (("A", high_path, 318.0, 3.5, 3.0), ("B", b_path, 315.5, 1.5, 5.0)):
-        (x1, y1), (x2, y2) = taps[name]["end"], high[name]["start"]
-        corners = [(x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall)]
-        joined(path, [(x1, y1)] + corners + [(x2, y2)], ("trim", "trim"))
-    add_links(high_path, high["A"]["links"])
-    add_links(b_path, high["B"]["links"])
+    # second row to the third at the left end
+    joined(high_path, [second["A"]["end"], third["A"]["start"]], ("trim", "trim"))
+    (x1, y1), (x2, y2) = second["B"]["end"], third["B"]["start"]
+    joined(b_path, [(x1, y1), (x1, rows_y[2] - 6.0), (x2, rows_y[2] - 6.0), (x2, y2)], ("trim", "trim"))
+    add_links(high_path, third["A"]["links"])
+    add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"T": -16.0, "VDD": -18.0, "VSS": -20.0, "SC": -24.0, "SB": -26.0, "S0": -44.0}
+    lanes = {"T": -16.0, "VDD": -18.0, "VSS": -20.0, "SC": -24.0, "SB": -26.0, "S0": -42.0}
 
-    # high segments to T, alike, joined halfway between the ends
-    y_join = y_high + 5.5
-    x_join = (high["A"]["end"][0] + high["B"]["end"][0]) / 2
+    # last segments to T, alike, joined halfway between the ends
+    y_join = rows_y[2] + 6.5
+    x_join = (third["A"]["end"][0] + third["B"]["end"][0]) / 2
     for name, path in (("A", high_path), ("B", b_path)):
-        x, y = high[name]["end"]
+        x, y = third[name]["end"]
         path.cuts(1, HEAD_CUTS["trim"])
         stack_quad(2, 4, x, y)
         path.cuts(2, 4)
@@ -728,15 +749,16 @@ def main():
     via_quad(4, lanes["T"], y_join)
 
     # taps to the tree
-    y_tree = y_taps + 9.0
-    tap_inputs = [10.0 * k for k in range(32)]
-    x0, y0 = taps["A"]["start"]
-    wire(4, [(x0, y0), (x0, y_taps + 3.0), (0.0, y_taps + 3.0), (0.0, y_tree - 3.5)])
-    for k in range(1, 31):
-        _, (x, y) = taps["A"]["links"][k - 1]
-        stack(2, 4, x, y)
-        wire(4, [(x, y), (10.0 * k, y_tree - 3.5)])
-    wire(4, [(x_a, y_taps + 3.5), (x_a, y_taps + 4.6), (310.0, y_taps + 4.6), (310.0, y_tree - 3.5)])
+    # Tap k sits on R4A's node 22 + k: taps 0 to 23 in the second row, from
+    # its right end, and taps 23 to 31 in the third, from its left end. The
+    # tree's inputs are ordered to match, with the 0 and 10 halves mirrored.
+    taps = [second["A"]["start"]] + [middle for _, middle in second["A"]["links"]] + [third["A"]["start"]]
+    taps += [middle for _, middle in third["A"]["links"][:8]]
+    position = [31 - k if k < 24 else k - 24 for k in range(32)]
+    tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
+    y_tree = rows_y[2] + 11.0
+    tracks = [rows_y[2] - 4.0 + TRACK_PITCH * index for index in range(10)]
+    tap_routes(taps, tap_inputs, tracks, y_tree - 3.5, heads=(0, 23))
 
     # DEGENERATION RESISTORS
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
@@ -769,7 +791,7 @@ def main():
     wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
 
     # TREE AND MOS ROW
-    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -12.0, lanes)
+    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -13.5, lanes)
     label("VTAP", 3, vtap_x, vtap_y)
     y_mos = y_tree + 4 * LEVEL_PITCH + 16.0
     bus_y = mos_row(-8.0, y_mos, lanes)
