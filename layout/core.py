@@ -559,11 +559,22 @@ MOS_ROW = [  # key, drain, gate, source, body
     ("sink", "NB", "NB", "VSS", "VSS"),
     ("sink", "PC", "NB", "VSS", "VSS"),
 ]
-BUS_ORDER = ["NB", "PC", "PG", "D0", "T", "VDD", "VSS", "SC", "SB", "S0"]
+# Buses from the top down. A lane further left has its bus lower, so no
+# lane crosses another net's bus.
+BUS_ORDER = ["NB", "PC", "PG", "D0", "VSS", "T", "VDD", "SB", "SC", "S0"]
 
 
-def mos_row(x, y, lanes):
-    bus_y = {net: y + 6.5 + index for index, net in enumerate(BUS_ORDER)}
+def stub(x, pin_low, pin_high, bus):
+    """A Metal3 stub from a pin's via to its bus, up or down."""
+    if bus > pin_high:
+        rect("metal3", x - 0.15, pin_low, x + 0.15, bus + 0.15)
+    else:
+        rect("metal3", x - 0.15, bus - 0.15, x + 0.15, pin_high)
+
+
+def mos_row(x, y, lanes, top):
+    """Devices from `x` along `y`, their buses on Metal4 over them from `top` down."""
+    bus_y = {net: top - index for index, net in enumerate(BUS_ORDER)}
     reach = {net: [lanes[net]] if net in lanes else [] for net in BUS_ORDER}
     for key, drain, gate, source, body in MOS_ROW:
         pins = PINS[key]
@@ -572,18 +583,18 @@ def mos_row(x, y, lanes):
         for net, offsets in ((drain, pins["D"]), (source, pins["S"])):
             for offset in offsets:
                 via(2, x + offset, y + pins["strip"] - 0.15)
-                rect("metal3", x + offset - 0.15, y + pins["strip"] - 0.25, x + offset + 0.15, bus_y[net] + 0.15)
+                stub(x + offset, y + pins["strip"] - 0.25, y + pins["strip"] - 0.05, bus_y[net])
                 via(3, x + offset, bus_y[net])
                 reach[net].append(x + offset)
         gate_x, gate_y = pins["G"]
         via(2, x + gate_x, y + gate_y)
-        rect("metal3", x + gate_x - 0.15, y + gate_y - 0.1, x + gate_x + 0.15, bus_y[gate] + 0.15)
+        stub(x + gate_x, y + gate_y - 0.1, y + gate_y + 0.1, bus_y[gate])
         via(3, x + gate_x, bus_y[gate])
         reach[gate].append(x + gate_x)
         body_x, ring = pins["B"]
         rect("metal1", x + body_x - 0.2, y + ring, x + body_x + 0.2, y + ring + 0.6)
         stack(1, 3, x + body_x, y + ring + 0.4)
-        rect("metal3", x + body_x - 0.15, y + ring + 0.25, x + body_x + 0.15, bus_y[body] + 0.15)
+        stub(x + body_x, y + ring + 0.25, y + ring + 0.6, bus_y[body])
         via(3, x + body_x, bus_y[body])
         reach[body].append(x + body_x)
         x += pins["half"] + 2.5
@@ -592,8 +603,6 @@ def mos_row(x, y, lanes):
     for net in ("VDD", "PG", "PC", "T"):
         label(net, 4, max(reach[net]), bus_y[net])
     return bus_y
-
-
 
 
 def main():
@@ -667,10 +676,11 @@ def main():
     label("VSS", 4, SPINE["VSS"], y_pin)
 
     # UNIT ROW
-    # The unit row lies under the array beside R1. Its first heads run out to
-    # the A and B spines on Metal3, and its last heads rise over the array.
+    # The unit row lies under the right end of the array, the MOS row under
+    # its left end. The unit row's first heads run out to the A and B spines
+    # on Metal3 over the MOS row, and its last heads rise over the array.
     y_unit = y_r1
-    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.7, first_top=False)
+    units = string_pair("unit", y_unit, 160.0, 2.0, 15, 5.44, 6.7, first_top=False)
     add_links(low_path, units["A"]["links"])
     add_links(b_path, units["B"]["links"])
 
@@ -730,7 +740,7 @@ def main():
     add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"T": -16.0, "VDD": -18.0, "VSS": -20.0, "SC": -24.0, "SB": -26.0, "S0": -42.0}
+    lanes = {"VSS": -16.0, "T": -18.0, "VDD": -20.0, "SB": -24.0, "SC": -26.0, "S0": -42.0}
 
     # last segments to T, alike, joined halfway between the ends
     y_join = rows_y[2] + 6.5
@@ -787,16 +797,17 @@ def main():
     riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)])
     riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)])
     riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
-    lane_bottom = {"T": y_join, "VDD": top, "VSS": y_pin, "SC": top + 1.5, "SB": top + 2.5, "S0": -2.0}
     wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
 
     # TREE AND MOS ROW
     vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -13.5, lanes)
     label("VTAP", 3, vtap_x, vtap_y)
-    y_mos = y_tree + 4 * LEVEL_PITCH + 16.0
-    bus_y = mos_row(-8.0, y_mos, lanes)
+    bus_y = mos_row(1.0, y_r1 - 0.3, lanes, -7.2)
+    tree_top = y_tree + 4 * LEVEL_PITCH
+    lane_top = {"VSS": tree_top - 2.45, "T": y_join, "VDD": tree_top + 2.65, "SC": top + 1.5, "SB": top + 2.5,
+                "S0": -2.0}
     for net, x in lanes.items():
-        wire(4, [(x, lane_bottom[net]), (x, bus_y[net])])
+        wire(4, [(x, bus_y[net]), (x, lane_top[net])])
 
     tcl.append(f"cd {BUILD}")
     tcl.append("save core")
