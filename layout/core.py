@@ -427,7 +427,7 @@ PMOS_GATE = PMOS_WIDTH / 2 + 0.22  # gate contact centre above the device centre
 PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
-LEVEL_PITCH = 9.5
+LEVEL_PITCH = 6.5
 TREE_LEFT = -4.25  # first input, 1.25 um off the 2.5 um grid of the taps
 TREE_PITCH = 7.5
 TRACK_PITCH = 1.0
@@ -704,7 +704,7 @@ def main():
     # one serpentine: 22 low segments left to right, the taps right to left,
     # then the last taps and the high segments left to right. Rows join
     # head over head at their ends.
-    rows_y = [array_top + 7.3 + 12.0 * index for index in range(3)]
+    rows_y = [array_top + 7.3 + 10.6 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
     first = string_pair("trim", rows_y[0], 2.0, 5.0, 22, first_top=False, **trim)
     second = string_pair("trim", rows_y[1], -8.0, 5.0, 23, reverse=True, **trim)
@@ -766,7 +766,7 @@ def main():
     taps += [middle for _, middle in third["A"]["links"][:8]]
     position = [31 - k if k < 24 else k - 24 for k in range(32)]
     tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
-    y_tree = rows_y[2] + 11.0
+    y_tree = rows_y[2] + 8.5
     tracks = [rows_y[2] - 4.0 + TRACK_PITCH * index for index in range(10)]
     tap_routes(taps, tap_inputs, tracks, y_tree - 3.5, heads=(0, 23))
 
