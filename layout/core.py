@@ -740,7 +740,7 @@ def main():
     add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"VSS": -16.0, "T": -18.0, "VDD": -20.0, "SB": -24.0, "SC": -26.0, "S0": -42.0}
+    lanes = {"VSS": -14.4, "T": -15.6, "VDD": -16.8, "SB": -18.0, "SC": -19.2, "S0": -20.4}
 
     # last segments to T, alike, joined halfway between the ends
     y_join = rows_y[2] + 6.5
@@ -774,7 +774,7 @@ def main():
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
     # RSCA, RSCB. Supply ends on top.
     centre = array_top / 2
-    xs = [-40.0 + 2.0 * column for column in range(6)]
+    xs = [-31.5 + 2.0 * column for column in range(6)]
     for x in (xs[0], xs[1], xs[4], xs[5]):
         place_device("long", x, centre)
     upper, lower = centre + 39.61, centre - 39.61
