@@ -78,3 +78,47 @@ def test_path_resistance_and_distributed_collection():
     assert figures["single"][0] == pytest.approx(10.0)
     # equal sources along a line into one end: a third of its length
     assert figures["uniform"][0] == pytest.approx(1000 / 3, rel=0.01)
+
+
+# TAP ROUTES
+TAP_PROBE = """
+import sys
+sys.path.insert(0, {layout!r})
+import core
+taps = [(10.0 * k, 0.0) for k in range(6)]
+inputs = [1.25 + 7.5 * k for k in range(6)]
+core.tap_routes(taps, inputs, {tracks!r}, 20.0)
+for command, paint in zip(core.tcl, core.tcl[1:]):
+    if command.startswith("box ") and paint in ("paint metal4", "paint metal5"):
+        print(paint.split()[1], *[float(value[:-2]) for value in command.split()[1:]])
+"""
+
+
+def tap_probe(tracks):
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set: the core script cannot be loaded")
+    probe = TAP_PROBE.format(layout=str(ROOT / "layout"), tracks=tracks)
+    return subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, timeout=300)
+
+
+def test_tap_routes_keep_their_metal5_runs_apart_and_reach_every_input():
+    result = tap_probe([5.0, 6.0, 7.0])
+    assert result.returncode == 0, result.stdout + result.stderr
+    boxes = {"metal4": [], "metal5": []}
+    for line in result.stdout.splitlines():
+        layer, *corners = line.split()
+        boxes[layer].append([float(value) for value in corners])
+    runs = boxes["metal5"]
+    assert len(runs) == 6
+    for index, (x1, y1, x2, y2) in enumerate(runs):
+        for u1, v1, u2, v2 in runs[index + 1:]:
+            apart = x2 + 0.21 <= u1 or u2 + 0.21 <= x1 or y2 + 0.21 <= v1 or v2 + 0.21 <= y1
+            assert apart, f"Metal5 runs touch: {(x1, y1, x2, y2)} {(u1, v1, u2, v2)}"
+    for x_in in (1.25 + 7.5 * k for k in range(6)):
+        assert any(x1 < x_in < x2 and y2 >= 20.0 for x1, _, x2, y2 in boxes["metal4"]), f"input at {x_in} not reached"
+
+
+def test_tap_routes_stop_when_the_tracks_run_out():
+    result = tap_probe([5.0])
+    assert result.returncode != 0
+    assert "finds no free Metal5 track" in result.stderr
