@@ -355,13 +355,15 @@ def head_vias(key, x, y):
             via(1, x + offset, y + side * row)
 
 
-def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7):
+def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7, swap=False):
     last = 2 * count + 1
 
     def column_x(column):
         return x0 + pitch * ((last - column) if reverse else column)
 
     columns = {"A": [1 + 2 * i + i % 2 for i in range(count)], "B": [2 + 2 * i - i % 2 for i in range(count)]}
+    if swap:
+        columns = {"A": columns["B"], "B": columns["A"]}
     result = {}
     start_side = -1 if first_top else 1
     end_side = start_side if count % 2 == 0 else -start_side
@@ -676,11 +678,11 @@ def main():
     label("VSS", 4, SPINE["VSS"], y_pin)
 
     # UNIT ROW
-    # The unit row lies under the right end of the array, the MOS row under
-    # its left end. The unit row's first heads run out to the A and B spines
-    # on Metal3 over the MOS row, and its last heads rise over the array.
+    # The unit row lies under the array beside the MOS row. Its first heads
+    # run out to the A and B spines on Metal3 over the MOS row, and its last
+    # heads rise over the array.
     y_unit = y_r1
-    units = string_pair("unit", y_unit, 160.0, 2.0, 15, 5.44, 6.7, first_top=False)
+    units = string_pair("unit", y_unit, 75.0, 2.0, 15, 5.44, 6.7, first_top=False)
     add_links(low_path, units["A"]["links"])
     add_links(b_path, units["B"]["links"])
 
@@ -702,13 +704,14 @@ def main():
     # TRIM ROWS
     # Three rows over the array hold the 67 trim segments of each string in
     # one serpentine: 22 low segments left to right, the taps right to left,
-    # then the last taps and the high segments left to right. Rows join
-    # head over head at their ends.
+    # then the last taps and the high segments left to right. The first two
+    # rows start with B, so every row ends head over the next row's start
+    # and both strings join rows on a plain Metal4 riser.
     rows_y = [array_top + 7.3 + 10.6 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
-    first = string_pair("trim", rows_y[0], 2.0, 5.0, 22, first_top=False, **trim)
-    second = string_pair("trim", rows_y[1], -8.0, 5.0, 23, reverse=True, **trim)
-    third = string_pair("trim", rows_y[2], -3.0, 5.0, 22, **trim)
+    first = string_pair("trim", rows_y[0], 2.0, 5.0, 22, first_top=False, swap=True, **trim)
+    second = string_pair("trim", rows_y[1], -8.0, 5.0, 23, reverse=True, swap=True, **trim)
+    third = string_pair("trim", rows_y[2], -8.0, 5.0, 22, **trim)
 
     def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
@@ -733,9 +736,8 @@ def main():
     add_links(b_path, second["B"]["links"])
 
     # second row to the third at the left end
-    joined(high_path, [second["A"]["end"], third["A"]["start"]], ("trim", "trim"))
-    (x1, y1), (x2, y2) = second["B"]["end"], third["B"]["start"]
-    joined(b_path, [(x1, y1), (x1, rows_y[2] - 6.0), (x2, rows_y[2] - 6.0), (x2, y2)], ("trim", "trim"))
+    for name, path in (("A", high_path), ("B", b_path)):
+        joined(path, [second[name]["end"], third[name]["start"]], ("trim", "trim"))
     add_links(high_path, third["A"]["links"])
     add_links(b_path, third["B"]["links"])
 
@@ -762,8 +764,10 @@ def main():
     # Tap k sits on R4A's node 22 + k: taps 0 to 23 in the second row, from
     # its right end, and taps 23 to 31 in the third, from its left end. The
     # tree's inputs are ordered to match, with the 0 and 10 halves mirrored.
+    # The third row's drops sit 2.5 um along their links, off the grid of the
+    # second row's drops that rise past them.
     taps = [second["A"]["start"]] + [middle for _, middle in second["A"]["links"]] + [third["A"]["start"]]
-    taps += [middle for _, middle in third["A"]["links"][:8]]
+    taps += [(x + 2.5, y) for _, (x, y) in third["A"]["links"][:8]]
     position = [31 - k if k < 24 else k - 24 for k in range(32)]
     tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
     y_tree = rows_y[2] + 8.5
