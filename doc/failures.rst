@@ -419,3 +419,22 @@ Layout
   resistances of the strings and R1 in the extraction otherwise match the
   core script's figures plus the poly contacts of the heads. The wiring
   bench therefore keeps the computed figures.
+- **Degeneration risers shorted after the MOS row moved under the array.**
+  When the core was folded, the MOS row went under the array and its lanes
+  began at their buses below it instead of above the degeneration
+  resistors. The SB lane then crossed the SC riser, and LVS found 39
+  resistors against 40 with SB and SC on one net
+  (``signoff run signoff/core.toml --only drc,lvs``). The SC lane now lies
+  left of the SB lane, and the bus order follows the lane order, so no lane
+  crosses another net's riser or bus.
+- **Tree levels too close for the inverter column.** With the tap tree's
+  levels 5.9 um apart, the kit's deck found 4 M3.b errors in the inverter
+  column, where an inverter's source strap came within 0.12 um of the gate
+  stub of the inverter below. The levels stay 6.5 um apart, the least at
+  which that strap clears the stub.
+- **Row jumpers not alike.** In the first fold, R4A ran from the second trim
+  row to the third on a straight Metal4 riser while R4B needed a Metal5 jog
+  with two more four-cut vias. The first two rows now start with a B
+  segment, so both strings end each row head over the next row's start and
+  join on the same plain riser. The third row's tap drops sit 2.5 um along
+  their links, which keeps them off the grid of the second row's drops.

@@ -430,7 +430,7 @@ PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
 LEVEL_PITCH = 6.5
-TREE_LEFT = -4.25  # first input, 1.25 um off the 2.5 um grid of the taps
+TREE_LEFT = -9.25  # first input, 1.25 um off the 2.5 um grid of the taps
 TREE_PITCH = 7.5
 TRACK_PITCH = 1.0
 
@@ -563,7 +563,7 @@ MOS_ROW = [  # key, drain, gate, source, body
 ]
 # Buses from the top down. A lane further left has its bus lower, so no
 # lane crosses another net's bus.
-BUS_ORDER = ["NB", "PC", "PG", "D0", "VSS", "T", "VDD", "SB", "SC", "S0"]
+BUS_ORDER = ["NB", "PC", "PG", "D0", "T", "SB", "SC", "S0", "VDD", "VSS"]
 
 
 def stub(x, pin_low, pin_high, bus):
@@ -707,11 +707,11 @@ def main():
     # then the last taps and the high segments left to right. The first two
     # rows start with B, so every row ends head over the next row's start
     # and both strings join rows on a plain Metal4 riser.
-    rows_y = [array_top + 7.3 + 10.6 * index for index in range(3)]
+    rows_y = [array_top + 6.8 + 10.45 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
-    first = string_pair("trim", rows_y[0], 2.0, 5.0, 22, first_top=False, swap=True, **trim)
-    second = string_pair("trim", rows_y[1], -8.0, 5.0, 23, reverse=True, swap=True, **trim)
-    third = string_pair("trim", rows_y[2], -8.0, 5.0, 22, **trim)
+    first = string_pair("trim", rows_y[0], -3.0, 5.0, 22, first_top=False, swap=True, **trim)
+    second = string_pair("trim", rows_y[1], -13.0, 5.0, 23, reverse=True, swap=True, **trim)
+    third = string_pair("trim", rows_y[2], -13.0, 5.0, 22, **trim)
 
     def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
@@ -742,7 +742,7 @@ def main():
     add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"VSS": -14.4, "T": -15.6, "VDD": -16.8, "SB": -18.0, "SC": -19.2, "S0": -20.4}
+    lanes = {"VSS": -20.4, "VDD": -19.2, "S0": -18.0, "SC": -16.8, "SB": -15.6, "T": -14.4}
 
     # last segments to T, alike, joined halfway between the ends
     y_join = rows_y[2] + 6.5
@@ -770,7 +770,7 @@ def main():
     taps += [(x + 2.5, y) for _, (x, y) in third["A"]["links"][:8]]
     position = [31 - k if k < 24 else k - 24 for k in range(32)]
     tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
-    y_tree = rows_y[2] + 8.5
+    y_tree = rows_y[2] + 8.0
     tracks = [rows_y[2] - 4.0 + TRACK_PITCH * index for index in range(10)]
     tap_routes(taps, tap_inputs, tracks, y_tree - 3.5, heads=(0, 23))
 
@@ -798,13 +798,18 @@ def main():
     via_pair(2, xs[4], top)
     wire(3, [(xs[4], top), (lanes["VDD"], top)])
     via_pair(3, lanes["VDD"], top)
-    riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)])
-    riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)])
-    riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
-    wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
+    # Supply lanes run on the left, past the tree, so the risers cross them on Metal5.
+    for net, column, y in (("SC", xs[5], top + 1.5), ("SB", xs[0], top + 2.5)):
+        riser(5, [(column, long_top), (column, y), (lanes[net], y)])
+        via_pair(4, lanes[net], y)
+    riser(5, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
+    via_pair(4, lanes["S0"], -2.0)
+    wire(3, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
+    via_quad(3, lanes["VSS"], y_pin)
+    via_quad(3, SPINE["VSS"] - 1.0, y_pin)
 
     # TREE AND MOS ROW
-    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -13.5, lanes)
+    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -18.5, lanes)
     label("VTAP", 3, vtap_x, vtap_y)
     bus_y = mos_row(1.0, y_r1 - 0.3, lanes, -7.2)
     tree_top = y_tree + 4 * LEVEL_PITCH
