@@ -430,7 +430,7 @@ PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
 LEVEL_PITCH = 6.5
-TREE_LEFT = -9.25  # first input, 1.25 um off the 2.5 um grid of the taps
+TREE_LEFT = -11.75  # first input, 1.25 um off the 2.5 um grid of the taps
 TREE_PITCH = 7.5
 TRACK_PITCH = 1.0
 
@@ -709,9 +709,9 @@ def main():
     # and both strings join rows on a plain Metal4 riser.
     rows_y = [array_top + 6.8 + 10.45 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
-    first = string_pair("trim", rows_y[0], -3.0, 5.0, 22, first_top=False, swap=True, **trim)
-    second = string_pair("trim", rows_y[1], -13.0, 5.0, 23, reverse=True, swap=True, **trim)
-    third = string_pair("trim", rows_y[2], -13.0, 5.0, 22, **trim)
+    first = string_pair("trim", rows_y[0], -5.5, 5.0, 22, first_top=False, swap=True, **trim)
+    second = string_pair("trim", rows_y[1], -15.5, 5.0, 23, reverse=True, swap=True, **trim)
+    third = string_pair("trim", rows_y[2], -15.5, 5.0, 22, **trim)
 
     def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
@@ -742,7 +742,9 @@ def main():
     add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"VSS": -20.4, "VDD": -19.2, "S0": -18.0, "SC": -16.8, "SB": -15.6, "T": -14.4}
+    # Lanes run on Metal4 over the degeneration resistors, clear of the
+    # Metal4 pads of the risers on the first, third and last columns.
+    lanes = {"VSS": -22.5, "VDD": -21.5, "S0": -20.5, "SC": -18.5, "SB": -17.5, "T": -16.5}
 
     # last segments to T, alike, joined halfway between the ends
     y_join = rows_y[2] + 6.5
@@ -778,7 +780,7 @@ def main():
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
     # RSCA, RSCB. Supply ends on top.
     centre = array_top / 2
-    xs = [-31.5 + 2.0 * column for column in range(6)]
+    xs = [-23.5 + 2.0 * column for column in range(6)]
     for x in (xs[0], xs[1], xs[4], xs[5]):
         place_device("long", x, centre)
     upper, lower = centre + 39.61, centre - 39.61
@@ -809,7 +811,7 @@ def main():
     via_quad(3, SPINE["VSS"] - 1.0, y_pin)
 
     # TREE AND MOS ROW
-    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -18.5, lanes)
+    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -20.8, lanes)
     label("VTAP", 3, vtap_x, vtap_y)
     bus_y = mos_row(1.0, y_r1 - 0.3, lanes, -7.2)
     tree_top = y_tree + 4 * LEVEL_PITCH
