@@ -429,8 +429,10 @@ PMOS_GATE = PMOS_WIDTH / 2 + 0.22  # gate contact centre above the device centre
 PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
-LEVEL_PITCH = 6.5
-TREE_LEFT = -11.75  # first input, 1.25 um off the 2.5 um grid of the taps
+LAST_JOIN = 4.9  # VTAP, with no gate line of a level above to clear
+LEVEL_PITCH = 5.9
+INVERTER_STEP = 0.1
+TREE_LEFT = -11.6  # first input, 1.1 um off the 2.5 um grid of the taps
 TREE_PITCH = 7.5
 TRACK_PITCH = 1.0
 
@@ -496,16 +498,21 @@ def tap_tree(y0, inputs, inverter_x, lanes):
     for level in range(5):
         y = y0 + LEVEL_PITCH * level
         in_end = y - 3.5 if level == 0 else y - LEVEL_PITCH + JOIN
+        join = JOIN if level < 4 else LAST_JOIN
         for index, x_in in enumerate(xs):
             low = index % 2 == 0
-            switch(x_in - SWITCH_IN_X, y, "inverse" if low else "bit", "bit" if low else "inverse", in_end, y + JOIN)
+            switch(x_in - SWITCH_IN_X, y, "inverse" if low else "bit", "bit" if low else "inverse", in_end, y + join)
             if level == 0:
                 via(3, x_in, in_end)
-        inverter(inverter_x, y)
+
+        # Each level's inverter sits 0.1 um right of the one below, which keeps
+        # its source strap clear of the gate stub under it.
+        column = inverter_x + INVERTER_STEP * level
+        inverter(column, y)
         right = max(xs) - SWITCH_IN_X + 3.8
-        wire(4, [(inverter_x, y + GATE_LINE["bit"]), (right, y + GATE_LINE["bit"])])
-        wire(4, [(inverter_x + 1.8, y + GATE_LINE["inverse"]), (right, y + GATE_LINE["inverse"])])
-        label(f"TRIM{level}", 4, inverter_x, y + GATE_LINE["bit"])
+        wire(4, [(column, y + GATE_LINE["bit"]), (right, y + GATE_LINE["bit"])])
+        wire(4, [(column + 1.8, y + GATE_LINE["inverse"]), (right, y + GATE_LINE["inverse"])])
+        label(f"TRIM{level}", 4, column, y + GATE_LINE["bit"])
 
         # supply rails on Metal2 out to the lanes
         wire(2, [(lanes["VSS"], y - 2.45), (right + 1.0, y - 2.45)], 0.3)
@@ -515,9 +522,9 @@ def tap_tree(y0, inputs, inverter_x, lanes):
 
         pairs = list(zip(xs[0::2], xs[1::2]))
         for left, right_x in pairs:
-            wire(3, [(left, y + JOIN), (right_x, y + JOIN)], 0.3)
+            wire(3, [(left, y + join), (right_x, y + join)], 0.3)
         xs = [(left + right_x) / 2 for left, right_x in pairs]
-    return xs[0], y0 + LEVEL_PITCH * 4 + JOIN
+    return xs[0], y0 + LEVEL_PITCH * 4 + LAST_JOIN
 
 
 def tap_routes(taps, inputs, tracks, top, heads=()):
@@ -567,16 +574,16 @@ BUS_ORDER = ["NB", "PC", "PG", "D0", "T", "SB", "SC", "S0", "VDD", "VSS"]
 
 
 def stub(x, pin_low, pin_high, bus):
-    """A Metal3 stub from a pin's via to its bus, up or down."""
+    """A Metal3 stub from a pin's via to its bus, up or down, at least 0.5 um long (M3.d)."""
     if bus > pin_high:
-        rect("metal3", x - 0.15, pin_low, x + 0.15, bus + 0.15)
+        rect("metal3", x - 0.15, pin_low, x + 0.15, max(bus + 0.15, pin_low + 0.5))
     else:
-        rect("metal3", x - 0.15, bus - 0.15, x + 0.15, pin_high)
+        rect("metal3", x - 0.15, min(bus - 0.15, pin_high - 0.5), x + 0.15, pin_high)
 
 
 def mos_row(x, y, lanes, top):
     """Devices from `x` along `y`, their buses on Metal4 over them from `top` down."""
-    bus_y = {net: top - index for index, net in enumerate(BUS_ORDER)}
+    bus_y = {net: top - 0.9 * index for index, net in enumerate(BUS_ORDER)}
     reach = {net: [lanes[net]] if net in lanes else [] for net in BUS_ORDER}
     for key, drain, gate, source, body in MOS_ROW:
         pins = PINS[key]
@@ -639,7 +646,7 @@ def main():
     # R1's units stand side by side under the E2 and VSS spines, on 2 um
     # straps. The VSS spine ends in the VSS pin below the array, where the MOS
     # row's lane joins it, so no other current shares the array's return.
-    y_r1 = -9.0
+    y_r1 = -8.5
     r1_x = {"E2": -6.5, "VSS": -9.0}
     head_top, head_bottom = y_r1 + 5.44, y_r1 - 5.44
     y_pin = head_top - 1.05
@@ -707,7 +714,7 @@ def main():
     # then the last taps and the high segments left to right. The first two
     # rows start with B, so every row ends head over the next row's start
     # and both strings join rows on a plain Metal4 riser.
-    rows_y = [array_top + 6.8 + 10.45 * index for index in range(3)]
+    rows_y = [array_top + 5.6 + 10.45 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
     first = string_pair("trim", rows_y[0], -5.5, 5.0, 22, first_top=False, swap=True, **trim)
     second = string_pair("trim", rows_y[1], -15.5, 5.0, 23, reverse=True, swap=True, **trim)
