@@ -424,14 +424,22 @@ Layout
   began at their buses below it instead of above the degeneration
   resistors. The SB lane then crossed the SC riser, and LVS found 39
   resistors against 40 with SB and SC on one net
-  (``signoff run signoff/core.toml --only drc,lvs``). The SC lane now lies
-  left of the SB lane, and the bus order follows the lane order, so no lane
-  crosses another net's riser or bus.
+  (``signoff run signoff/core.toml --only drc,lvs``). The risers now cross
+  the lanes on Metal5, and the bus order follows the lane order (a lane
+  further left has a lower bus), so no lane crosses another net's riser or
+  bus.
 - **Tree levels too close for the inverter column.** With the tap tree's
-  levels 5.9 um apart, the kit's deck found 4 M3.b errors in the inverter
-  column, where an inverter's source strap came within 0.12 um of the gate
-  stub of the inverter below. The levels stay 6.5 um apart, the least at
-  which that strap clears the stub.
+  levels 5.9 um apart instead of 6.5, the kit's deck found 4 M3.b errors in
+  the inverter column, where an inverter's source strap came within 0.12 um
+  of the gate stub of the inverter below. Shifting every other inverter
+  0.15 um right cleared the space above it but put the strap of the next
+  one onto the shifted stub, and LVS found TRIM1 and TRIM3 shorted to VSS.
+  Each inverter now sits 0.1 um right of the one below, which clears every
+  pair. The same run found 2 MOS-row stubs under the Metal3 minimum area
+  (M3.d) once the buses were 0.9 um apart, and the stubs are now at least
+  0.5 um long. Moving the tree's first input to 0.85 um off the taps' grid
+  brought two tap risers within 0.15 um of the 1 um row and T risers
+  (M4.b), so the inputs sit 1.1 um off that grid.
 - **Row jumpers not alike.** In the first fold, R4A ran from the second trim
   row to the third on a straight Metal4 riser while R4B needed a Metal5 jog
   with two more four-cut vias. The first two rows now start with a B

@@ -772,7 +772,7 @@ def main():
     # taps to the tree
     # Tap k sits on R4A's node 22 + k: taps 0 to 23 in the second row, from
     # its right end, and taps 23 to 31 in the third, from its left end. The
-    # tree's inputs are ordered to match, with the 0 and 10 halves mirrored.
+    # tree's inputs take taps 24 to 31, then 23 down to 0, from the left.
     # The third row's drops sit 2.5 um along their links, off the grid of the
     # second row's drops that rise past them.
     taps = [second["A"]["start"]] + [middle for _, middle in second["A"]["links"]] + [third["A"]["start"]]
@@ -780,7 +780,9 @@ def main():
     position = [31 - k if k < 24 else k - 24 for k in range(32)]
     tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
     y_tree = rows_y[2] + 8.0
+    # Spare tracks below the third row are taken only when those over it are full.
     tracks = [rows_y[2] - 4.0 + TRACK_PITCH * index for index in range(10)]
+    tracks += [rows_y[2] - 4.0 - TRACK_PITCH * index for index in range(1, 4)]
     tap_routes(taps, tap_inputs, tracks, y_tree - 3.5, heads=(0, 23))
 
     # DEGENERATION RESISTORS
@@ -807,7 +809,7 @@ def main():
     via_pair(2, xs[4], top)
     wire(3, [(xs[4], top), (lanes["VDD"], top)])
     via_pair(3, lanes["VDD"], top)
-    # Supply lanes run on the left, past the tree, so the risers cross them on Metal5.
+    # The lanes run over the columns, so the risers cross them on Metal5.
     for net, column, y in (("SC", xs[5], top + 1.5), ("SB", xs[0], top + 2.5)):
         riser(5, [(column, long_top), (column, y), (lanes[net], y)])
         via_pair(4, lanes[net], y)
