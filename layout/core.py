@@ -355,13 +355,15 @@ def head_vias(key, x, y):
             via(1, x + offset, y + side * row)
 
 
-def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7):
+def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=True, tie_offset=1.7, swap=False):
     last = 2 * count + 1
 
     def column_x(column):
         return x0 + pitch * ((last - column) if reverse else column)
 
     columns = {"A": [1 + 2 * i + i % 2 for i in range(count)], "B": [2 + 2 * i - i % 2 for i in range(count)]}
+    if swap:
+        columns = {"A": columns["B"], "B": columns["A"]}
     result = {}
     start_side = -1 if first_top else 1
     end_side = start_side if count % 2 == 0 else -start_side
@@ -427,7 +429,12 @@ PMOS_GATE = PMOS_WIDTH / 2 + 0.22  # gate contact centre above the device centre
 PMOS_RING = PMOS_WIDTH / 2 + 0.51  # inner edge of the guard ring
 GATE_LINE = {"bit": 3.5, "inverse": 4.3}
 JOIN = 5.5
-LEVEL_PITCH = 9.5
+LAST_JOIN = 4.9  # VTAP, with no gate line of a level above to clear
+LEVEL_PITCH = 5.9
+INVERTER_STEP = 0.1
+TREE_LEFT = -11.6  # first input, 1.1 um off the 2.5 um grid of the taps
+TREE_PITCH = 7.5
+TRACK_PITCH = 1.0
 
 
 def switch(x, y, nmos_gate, pmos_gate, in_end, out_end):
@@ -491,16 +498,21 @@ def tap_tree(y0, inputs, inverter_x, lanes):
     for level in range(5):
         y = y0 + LEVEL_PITCH * level
         in_end = y - 3.5 if level == 0 else y - LEVEL_PITCH + JOIN
+        join = JOIN if level < 4 else LAST_JOIN
         for index, x_in in enumerate(xs):
             low = index % 2 == 0
-            switch(x_in - SWITCH_IN_X, y, "inverse" if low else "bit", "bit" if low else "inverse", in_end, y + JOIN)
+            switch(x_in - SWITCH_IN_X, y, "inverse" if low else "bit", "bit" if low else "inverse", in_end, y + join)
             if level == 0:
                 via(3, x_in, in_end)
-        inverter(inverter_x, y)
-        right = xs[-1] - SWITCH_IN_X + 3.8
-        wire(4, [(inverter_x, y + GATE_LINE["bit"]), (right, y + GATE_LINE["bit"])])
-        wire(4, [(inverter_x + 1.8, y + GATE_LINE["inverse"]), (right, y + GATE_LINE["inverse"])])
-        label(f"TRIM{level}", 4, inverter_x, y + GATE_LINE["bit"])
+
+        # Each level's inverter sits 0.1 um right of the one below, which keeps
+        # its source strap clear of the gate stub under it.
+        column = inverter_x + INVERTER_STEP * level
+        inverter(column, y)
+        right = max(xs) - SWITCH_IN_X + 3.8
+        wire(4, [(column, y + GATE_LINE["bit"]), (right, y + GATE_LINE["bit"])])
+        wire(4, [(column + 1.8, y + GATE_LINE["inverse"]), (right, y + GATE_LINE["inverse"])])
+        label(f"TRIM{level}", 4, column, y + GATE_LINE["bit"])
 
         # supply rails on Metal2 out to the lanes
         wire(2, [(lanes["VSS"], y - 2.45), (right + 1.0, y - 2.45)], 0.3)
@@ -510,9 +522,30 @@ def tap_tree(y0, inputs, inverter_x, lanes):
 
         pairs = list(zip(xs[0::2], xs[1::2]))
         for left, right_x in pairs:
-            wire(3, [(left, y + JOIN), (right_x, y + JOIN)], 0.3)
+            wire(3, [(left, y + join), (right_x, y + join)], 0.3)
         xs = [(left + right_x) / 2 for left, right_x in pairs]
-    return xs[0], y0 + LEVEL_PITCH * 4 + JOIN
+    return xs[0], y0 + LEVEL_PITCH * 4 + LAST_JOIN
+
+
+def tap_routes(taps, inputs, tracks, top, heads=()):
+    """Each tap rises on Metal4 to a Metal5 track, runs along it and rises to its input at `top`."""
+    order = sorted(range(len(taps)), key=lambda k: min(taps[k][0], inputs[k]))
+    used = {track: [] for track in tracks}
+    for k in order:
+        (x, y), x_in = taps[k], inputs[k]
+        low, high = min(x, x_in) - 0.7, max(x, x_in) + 0.7
+        free = [track for track in tracks if all(high < start or low > end for start, end in used[track])]
+        if not free:
+            raise SystemExit(f"tap {k} finds no free Metal5 track")
+        track = free[0]
+        used[track].append((low, high))
+        if k not in heads:
+            stack(2, 4, x, y)
+        wire(4, [(x, y), (x, track)])
+        wire(5, [(x, track), (x_in, track)])
+        via(4, x, track)
+        via(4, x_in, track)
+        wire(4, [(x_in, track), (x_in, top)])
 
 
 # BIAS AND MIRROR ROW
@@ -535,11 +568,22 @@ MOS_ROW = [  # key, drain, gate, source, body
     ("sink", "NB", "NB", "VSS", "VSS"),
     ("sink", "PC", "NB", "VSS", "VSS"),
 ]
-BUS_ORDER = ["NB", "PC", "PG", "D0", "T", "VDD", "VSS", "SC", "SB", "S0"]
+# Buses from the top down. A lane further left has its bus lower, so no
+# lane crosses another net's bus.
+BUS_ORDER = ["NB", "PC", "PG", "D0", "T", "SB", "SC", "S0", "VDD", "VSS"]
 
 
-def mos_row(x, y, lanes):
-    bus_y = {net: y + 6.5 + index for index, net in enumerate(BUS_ORDER)}
+def stub(x, pin_low, pin_high, bus):
+    """A Metal3 stub from a pin's via to its bus, up or down, at least 0.5 um long (M3.d)."""
+    if bus > pin_high:
+        rect("metal3", x - 0.15, pin_low, x + 0.15, max(bus + 0.15, pin_low + 0.5))
+    else:
+        rect("metal3", x - 0.15, min(bus - 0.15, pin_high - 0.5), x + 0.15, pin_high)
+
+
+def mos_row(x, y, lanes, top):
+    """Devices from `x` along `y`, their buses on Metal4 over them from `top` down."""
+    bus_y = {net: top - 0.9 * index for index, net in enumerate(BUS_ORDER)}
     reach = {net: [lanes[net]] if net in lanes else [] for net in BUS_ORDER}
     for key, drain, gate, source, body in MOS_ROW:
         pins = PINS[key]
@@ -548,18 +592,18 @@ def mos_row(x, y, lanes):
         for net, offsets in ((drain, pins["D"]), (source, pins["S"])):
             for offset in offsets:
                 via(2, x + offset, y + pins["strip"] - 0.15)
-                rect("metal3", x + offset - 0.15, y + pins["strip"] - 0.25, x + offset + 0.15, bus_y[net] + 0.15)
+                stub(x + offset, y + pins["strip"] - 0.25, y + pins["strip"] - 0.05, bus_y[net])
                 via(3, x + offset, bus_y[net])
                 reach[net].append(x + offset)
         gate_x, gate_y = pins["G"]
         via(2, x + gate_x, y + gate_y)
-        rect("metal3", x + gate_x - 0.15, y + gate_y - 0.1, x + gate_x + 0.15, bus_y[gate] + 0.15)
+        stub(x + gate_x, y + gate_y - 0.1, y + gate_y + 0.1, bus_y[gate])
         via(3, x + gate_x, bus_y[gate])
         reach[gate].append(x + gate_x)
         body_x, ring = pins["B"]
         rect("metal1", x + body_x - 0.2, y + ring, x + body_x + 0.2, y + ring + 0.6)
         stack(1, 3, x + body_x, y + ring + 0.4)
-        rect("metal3", x + body_x - 0.15, y + ring + 0.25, x + body_x + 0.15, bus_y[body] + 0.15)
+        stub(x + body_x, y + ring + 0.25, y + ring + 0.6, bus_y[body])
         via(3, x + body_x, bus_y[body])
         reach[body].append(x + body_x)
         x += pins["half"] + 2.5
@@ -568,8 +612,6 @@ def mos_row(x, y, lanes):
     for net in ("VDD", "PG", "PC", "T"):
         label(net, 4, max(reach[net]), bus_y[net])
     return bus_y
-
-
 
 
 def main():
@@ -604,7 +646,7 @@ def main():
     # R1's units stand side by side under the E2 and VSS spines, on 2 um
     # straps. The VSS spine ends in the VSS pin below the array, where the MOS
     # row's lane joins it, so no other current shares the array's return.
-    y_r1 = -9.0
+    y_r1 = -8.5
     r1_x = {"E2": -6.5, "VSS": -9.0}
     head_top, head_bottom = y_r1 + 5.44, y_r1 - 5.44
     y_pin = head_top - 1.05
@@ -643,13 +685,16 @@ def main():
     label("VSS", 4, SPINE["VSS"], y_pin)
 
     # UNIT ROW
-    y_unit = array_top + 12.0
-    units = string_pair("unit", y_unit, 1.0, 2.0, 15, 5.44, 6.7)
+    # The unit row lies under the array beside the MOS row. Its first heads
+    # run out to the A and B spines on Metal3 over the MOS row, and its last
+    # heads rise over the array.
+    y_unit = y_r1
+    units = string_pair("unit", y_unit, 75.0, 2.0, 15, 5.44, 6.7, first_top=False)
     add_links(low_path, units["A"]["links"])
     add_links(b_path, units["B"]["links"])
 
-    # bottom heads out to the spines, alike for both strings
-    line = {"A": y_unit - 7.6, "B": y_unit - 9.2}
+    # first heads out to the spines, alike for both strings
+    line = {"A": y_unit + 6.1, "B": y_unit + 7.4}
     for name, path in (("A", low_path), ("B", b_path)):
         x, y = units[name]["start"]
         path.cuts(1, HEAD_CUTS["unit"])
@@ -664,58 +709,55 @@ def main():
         label(name, 4, SPINE[name], line[name])
 
     # TRIM ROWS
-    # The low segments (22 a string) run right to left over the unit row, the
-    # high segments (14) right to left on the row above, and the tap segments
-    # (31) left to right on the top row, under the tap tree.
-    y_low = y_unit + 18.0
-    y_high = y_low + 12.0
-    y_taps = y_high + 12.0
+    # Three rows over the array hold the 67 trim segments of each string in
+    # one serpentine: 22 low segments left to right, the taps right to left,
+    # then the last taps and the high segments left to right. The first two
+    # rows start with B, so every row ends head over the next row's start
+    # and both strings join rows on a plain Metal4 riser.
+    rows_y = [array_top + 5.6 + 10.45 * index for index in range(3)]
     trim = {"pad": 0.945, "outer": 4.1, "tie_offset": 3.2}
-    low = string_pair("trim", y_low, 0.0, 5.0, 22, reverse=True, **trim)
-    taps = string_pair("trim", y_taps, -2.5, 5.0, 31, **trim)
-    high = string_pair("trim", y_high, 165.0, 5.0, 14, reverse=True, first_top=False, **trim)
+    first = string_pair("trim", rows_y[0], -5.5, 5.0, 22, first_top=False, swap=True, **trim)
+    second = string_pair("trim", rows_y[1], -15.5, 5.0, 23, reverse=True, swap=True, **trim)
+    third = string_pair("trim", rows_y[2], -15.5, 5.0, 22, **trim)
 
     def joined(path, points, heads, width=1.0):
         path.cuts(1, HEAD_CUTS[heads[0]])
         jumper(path, points, width)
         path.cuts(1, HEAD_CUTS[heads[1]])
 
-    # unit row to low segments
-    for name, path, level in (("A", low_path, 8.0), ("B", b_path, 10.5)):
-        (x1, y1), (x2, y2) = units[name]["end"], low[name]["start"]
-        joined(path, [(x1, y1), (x1, y_unit + level), (x2, y_unit + level), (x2, y2)], ("unit", "trim"), 2.0)
-    add_links(low_path, low["A"]["links"])
-    add_links(b_path, low["B"]["links"])
+    # unit row to the first row, over the array
+    for name, path, level in (("A", low_path, -6.0), ("B", b_path, -3.5)):
+        (x1, y1), (x2, y2) = units[name]["end"], first[name]["start"]
+        joined(path, [(x1, y1), (x1, rows_y[0] + level), (x2, rows_y[0] + level), (x2, y2)], ("unit", "trim"), 2.0)
+    add_links(low_path, first["A"]["links"])
+    add_links(b_path, first["B"]["links"])
 
-    # low segments to the tap row, up the left side
-    for name, path, lane, drop in (("A", low_path, -3.0, 3.0), ("B", b_path, -5.5, 5.0)):
-        (x1, y1), (x2, y2) = low[name]["end"], taps[name]["start"]
-        joined(path, [(x1, y1), (x1, y_low - drop), (lane, y_low - drop), (lane, y_taps - drop), (x2, y_taps - drop),
-                      (x2, y2)], ("trim", "trim"))
+    # first row to the second, head over head at the right end
+    for name, path in (("A", low_path), ("B", b_path)):
+        joined(path, [first[name]["end"], second[name]["start"]], ("trim", "trim"))
 
     # tap 16 splits R4A halfway along the link that carries it
-    for index, (halves, _) in enumerate(taps["A"]["links"]):
+    for index, (halves, _) in enumerate(second["A"]["links"]):
         (low_path if index <= 15 else high_path).add(halves[0])
         (low_path if index < 15 else high_path).add(halves[1])
-    add_links(b_path, taps["B"]["links"])
+    add_links(b_path, second["B"]["links"])
 
-    # tap row to high segments, round the right end
-    x_a, x_b = taps["A"]["end"][0], taps["B"]["end"][0]
-    for name, path, outer, rise, fall in (("A", high_path, 318.0, 3.5, 3.0), ("B", b_path, 315.5, 1.5, 5.0)):
-        (x1, y1), (x2, y2) = taps[name]["end"], high[name]["start"]
-        corners = [(x1, y_taps + rise), (outer, y_taps + rise), (outer, y_high + fall), (x2, y_high + fall)]
-        joined(path, [(x1, y1)] + corners + [(x2, y2)], ("trim", "trim"))
-    add_links(high_path, high["A"]["links"])
-    add_links(b_path, high["B"]["links"])
+    # second row to the third at the left end
+    for name, path in (("A", high_path), ("B", b_path)):
+        joined(path, [second[name]["end"], third[name]["start"]], ("trim", "trim"))
+    add_links(high_path, third["A"]["links"])
+    add_links(b_path, third["B"]["links"])
 
     # LANES
-    lanes = {"T": -16.0, "VDD": -18.0, "VSS": -20.0, "SC": -24.0, "SB": -26.0, "S0": -44.0}
+    # Lanes run on Metal4 over the degeneration resistors, clear of the
+    # Metal4 pads of the risers on the first, third and last columns.
+    lanes = {"VSS": -22.5, "VDD": -21.5, "S0": -20.5, "SC": -18.5, "SB": -17.5, "T": -16.5}
 
-    # high segments to T, alike, joined halfway between the ends
-    y_join = y_high + 5.5
-    x_join = (high["A"]["end"][0] + high["B"]["end"][0]) / 2
+    # last segments to T, alike, joined halfway between the ends
+    y_join = rows_y[2] + 6.5
+    x_join = (third["A"]["end"][0] + third["B"]["end"][0]) / 2
     for name, path in (("A", high_path), ("B", b_path)):
-        x, y = high[name]["end"]
+        x, y = third[name]["end"]
         path.cuts(1, HEAD_CUTS["trim"])
         stack_quad(2, 4, x, y)
         path.cuts(2, 4)
@@ -728,21 +770,26 @@ def main():
     via_quad(4, lanes["T"], y_join)
 
     # taps to the tree
-    y_tree = y_taps + 9.0
-    tap_inputs = [10.0 * k for k in range(32)]
-    x0, y0 = taps["A"]["start"]
-    wire(4, [(x0, y0), (x0, y_taps + 3.0), (0.0, y_taps + 3.0), (0.0, y_tree - 3.5)])
-    for k in range(1, 31):
-        _, (x, y) = taps["A"]["links"][k - 1]
-        stack(2, 4, x, y)
-        wire(4, [(x, y), (10.0 * k, y_tree - 3.5)])
-    wire(4, [(x_a, y_taps + 3.5), (x_a, y_taps + 4.6), (310.0, y_taps + 4.6), (310.0, y_tree - 3.5)])
+    # Tap k sits on R4A's node 22 + k: taps 0 to 23 in the second row, from
+    # its right end, and taps 23 to 31 in the third, from its left end. The
+    # tree's inputs take taps 24 to 31, then 23 down to 0, from the left.
+    # The third row's drops sit 2.5 um along their links, off the grid of the
+    # second row's drops that rise past them.
+    taps = [second["A"]["start"]] + [middle for _, middle in second["A"]["links"]] + [third["A"]["start"]]
+    taps += [(x + 2.5, y) for _, (x, y) in third["A"]["links"][:8]]
+    position = [31 - k if k < 24 else k - 24 for k in range(32)]
+    tap_inputs = [TREE_LEFT + TREE_PITCH * position[k] for k in range(32)]
+    y_tree = rows_y[2] + 8.0
+    # Spare tracks below the third row are taken only when those over it are full.
+    tracks = [rows_y[2] - 4.0 + TRACK_PITCH * index for index in range(10)]
+    tracks += [rows_y[2] - 4.0 - TRACK_PITCH * index for index in range(1, 4)]
+    tap_routes(taps, tap_inputs, tracks, y_tree - 3.5, heads=(0, 23))
 
     # DEGENERATION RESISTORS
     # Six columns left of the array: RSBB, RSBA, RS0 (two stacked halves) twice,
     # RSCA, RSCB. Supply ends on top.
     centre = array_top / 2
-    xs = [-40.0 + 2.0 * column for column in range(6)]
+    xs = [-23.5 + 2.0 * column for column in range(6)]
     for x in (xs[0], xs[1], xs[4], xs[5]):
         place_device("long", x, centre)
     upper, lower = centre + 39.61, centre - 39.61
@@ -762,19 +809,25 @@ def main():
     via_pair(2, xs[4], top)
     wire(3, [(xs[4], top), (lanes["VDD"], top)])
     via_pair(3, lanes["VDD"], top)
-    riser(4, [(xs[5], long_top), (xs[5], top + 1.5), (lanes["SC"], top + 1.5)])
-    riser(4, [(xs[0], long_top), (xs[0], top + 2.5), (lanes["SB"], top + 2.5)])
-    riser(4, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
-    lane_bottom = {"T": y_join, "VDD": top, "VSS": y_pin, "SC": top + 1.5, "SB": top + 2.5, "S0": -2.0}
-    wire(4, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
+    # The lanes run over the columns, so the risers cross them on Metal5.
+    for net, column, y in (("SC", xs[5], top + 1.5), ("SB", xs[0], top + 2.5)):
+        riser(5, [(column, long_top), (column, y), (lanes[net], y)])
+        via_pair(4, lanes[net], y)
+    riser(5, [(xs[2], lower - 38.74), (xs[2], -2.0), (lanes["S0"], -2.0)])
+    via_pair(4, lanes["S0"], -2.0)
+    wire(3, [(lanes["VSS"], y_pin), (SPINE["VSS"], y_pin)], 1.0)
+    via_quad(3, lanes["VSS"], y_pin)
+    via_quad(3, SPINE["VSS"] - 1.0, y_pin)
 
     # TREE AND MOS ROW
-    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -12.0, lanes)
+    vtap_x, vtap_y = tap_tree(y_tree, tap_inputs, -20.8, lanes)
     label("VTAP", 3, vtap_x, vtap_y)
-    y_mos = y_tree + 4 * LEVEL_PITCH + 16.0
-    bus_y = mos_row(-8.0, y_mos, lanes)
+    bus_y = mos_row(1.0, y_r1 - 0.3, lanes, -7.2)
+    tree_top = y_tree + 4 * LEVEL_PITCH
+    lane_top = {"VSS": tree_top - 2.45, "T": y_join, "VDD": tree_top + 2.65, "SC": top + 1.5, "SB": top + 2.5,
+                "S0": -2.0}
     for net, x in lanes.items():
-        wire(4, [(x, lane_bottom[net]), (x, bus_y[net])])
+        wire(4, [(x, bus_y[net]), (x, lane_top[net])])
 
     tcl.append(f"cd {BUILD}")
     tcl.append("save core")
