@@ -74,7 +74,7 @@ CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt
 ramps: netlist layout
 	@mkdir -p build/ramps
 	signoff sim signoff/sumtra.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	  --at ramp=100m --at vdd=3.0,3.6 -j $(JOBS) --out build/ramps/startup > build/ramps/startup.log 2>&1; \
+	  --at ramp=10m,100m --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup > build/ramps/startup.log 2>&1; \
 	  grep '^startup' build/ramps/startup.log
 	! grep -l 'gave no value' build/ramps/startup.log
 

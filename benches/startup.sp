@@ -8,24 +8,22 @@ SUMTRA start-up on a supply ramp from 0 V
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
-* The largest step is a ten-thousandth of the ramp, kept within 0.1 to 1 us.
-* With larger steps the npn card stopped the solver with "timestep too small"
-* as the core woke (1 us on a 1 ms ramp at ss_cold and 3.6 V, 10 us on a
-* 100 ms ramp at tt and 3.0 V). Gear integration stopped the same way at
-* 8 us on the 10 us ramp to 3.6 V at tt, on a Q2 unit whose self-heating the
-* extraction keeps on, so the trapezoidal rule is used.
-.option method=trap reltol=1e-4
+* Every source is zero at t = 0, so the all-zero state is the operating point
+* and the run starts from it (uic). Solving it instead seeds each npn junction
+* at its critical voltage, and every extracted unit's self-heating node then
+* reads NaN. From the solved start the 10 us ramp to 3.0 V at tt and the
+* 100 ms ramp to 3.0 V at ff_hot stopped with "timestep too small" on Q2 unit
+* X328. The time step follows the waveform (trtol=1), so the largest step
+* only bounds the flat stretches at a thousandth of the ramp, and at least 1 us.
+.option method=trap reltol=1e-4 trtol=1
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m
-let step = ramp / 10000
-if step gt 1u
+let step = ramp / 1000
+if step lt 1u
   let step = 1u
 end
-if step lt 0.1u
-  let step = 0.1u
-end
-tran $&step $&stop 0 $&step
+tran $&step $&stop 0 $&step uic
 let final = v(vref)[length(v(vref)) - 1]
 let outside = abs(v(vref) - final) gt (5e-3 * final)
 let settle_ms = vecmax(time * outside) * 1e3

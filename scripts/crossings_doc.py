@@ -32,8 +32,8 @@ takes about 47 minutes. The logs recorded here are dated {dates}.
 
 The crossing runs were made before the buffer's gate clamp (review finding
 L5) went in and before the start-up bench moved from gear to trapezoidal
-integration, and were not run again after them. The 100 ms ramps below
-were run again after both.
+integration and then to a start from the zero state, and were not run again
+after them. The slow ramps below were run with the current bench.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -118,26 +118,36 @@ def main():
             " A row missed at several crossings is printed once.", ""]
     out += missed or ["None."]
 
-    out += ["", "Supply ramps of 100 ms", "----------------------", "",
-            "The 100 ms ramp runs at the three corners by ``make ramps``, for example::", "",
-            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=100m --at vdd=3.0,3.6", "",
-            "settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself; late_ms,"
-            " the time VREF takes to settle after the ramp ends, is the start-up figure here. The rows"
-            " startup_level, startup_time and startup_vce are held on a 1 ms ramp to 3.0 V, and signoff sim"
-            " prints them against the 100 ms ramp as well.", "",
+    out += ["", "Slow supply ramps", "-----------------", "",
+            "The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps``"
+            " on the same extracted blocks, as one ``signoff sim``::", "",
+            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m,100m --at vdd=3.0,3.3,3.6 -j 2", "",
+            "The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the"
+            " time step follow the waveform, with the largest step at a thousandth of the ramp (10 us on"
+            " 10 ms, 100 us on 100 ms). settle_ms counts from the start of the ramp, so on a slow ramp it"
+            " lies inside the ramp itself. late_ms, the time VREF takes to settle after the ramp ends, is"
+            " the start-up figure here. The rows held on a 1 ms ramp (startup_level, startup_time,"
+            " startup_vce and the startup_ramp rows) are printed by signoff sim against the slow ramps as"
+            " well, where startup_time, which counts from the start of the ramp, cannot be met.", "",
             ".. list-table::", "   :header-rows: 1", "   :widths: 12 25 63", "",
             "   * - Corner", "     - Condition", "     - Figures"]
     path = ROOT / "build" / "ramps" / "startup.log"
     if not path.exists():
         raise SystemExit(f"missing log {path}: run make ramps first")
     text = path.read_text()
+    stops = []
     for corner in CORNERS:
-        for condition, values in figures(text, "startup", corner).items():
+        runs = figures(text, "startup", corner)
+        if not runs:
+            raise SystemExit(f"{path}: no figure line at {corner}")
+        for condition, values in runs.items():
             out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
-    out += ["", "Rows not met on the 100 ms ramps, as printed:", ""]
+            if "=" not in values.split(",")[0]:
+                stops.append(f"- {corner} {condition}: {values}")
+    out += ["", "Runs that stopped:", ""]
+    out += stops or ["None."]
+    out += ["", "Rows not met on the slow ramps, as printed:", ""]
     out += [f"- {line}" for line in misses(text)] or ["None."]
-    out += ["", "A stop at ff_hot stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``,"
-            " with its cause and the figure of the 3.6 V ramp on the schematic core."]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
     return 0
 
