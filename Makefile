@@ -71,12 +71,16 @@ comma := ,
 space := $(empty) $(empty)
 CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt settle psrr
 
-ramps: netlist layout
+# One log per ramp time, each over the three corners and supplies.
+RAMP_LOGS := build/ramps/startup_10m.log build/ramps/startup_100m.log
+ramps: $(RAMP_LOGS)
+	grep -h '^startup' $(RAMP_LOGS)
+	! grep -l 'gave no value' $(RAMP_LOGS)
+
+build/ramps/startup_%.log: netlist layout
 	@mkdir -p build/ramps
 	signoff sim signoff/sumtra.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	  --at ramp=10m,100m --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup > build/ramps/startup.log 2>&1; \
-	  grep '^startup' build/ramps/startup.log
-	! grep -l 'gave no value' build/ramps/startup.log
+	  --at ramp=$* --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup_$* > $@ 2>&1
 
 # One log per bench, so that make -j runs benches side by side (each with -j $(JOBS)).
 CROSSING_LOGS := $(CROSSING_BENCHES:%=build/crossings/%.log)

@@ -10,20 +10,17 @@ vshdn SHDN 0 0
 
 * Every source is zero at t = 0, so the all-zero state is the operating point
 * and the run starts from it (uic). Solving it instead seeds each npn junction
-* at its critical voltage, and every extracted unit's self-heating node then
-* reads NaN. From the solved start the 10 us ramp to 3.0 V at tt and the
-* 100 ms ramp to 3.0 V at ff_hot stopped with "timestep too small" on Q2 unit
-* X328. The time step follows the waveform (trtol=1), so the largest step
-* only bounds the flat stretches at a thousandth of the ramp, and at least 1 us.
+* at its critical voltage, and from that start the 10 us ramp to 3.0 V at tt
+* and the 100 ms ramp to 3.0 V at ff_hot stopped with "timestep too small" on
+* Q2 unit X328, whose self-heating the extraction keeps on.
+* The step follows the waveform (trtol=1) up to 1 us. With 3 us and more, the
+* self-heating node of an extracted npn unit read NaN where the start-up
+* releases on a slow ramp (VDD 1.47 V at tt), and the run stopped there.
 .option method=trap reltol=1e-4 trtol=1
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m
-let step = ramp / 1000
-if step lt 1u
-  let step = 1u
-end
-tran $&step $&stop 0 $&step uic
+tran 1u $&stop 0 1u uic
 let final = v(vref)[length(v(vref)) - 1]
 let outside = abs(v(vref) - final) gt (5e-3 * final)
 let settle_ms = vecmax(time * outside) * 1e3

@@ -82,6 +82,34 @@ Core and start-up
   ran the 3.6 V ramp at ff_hot through (1.1982 V) and stopped instead on
   the 3.0 V one, at 14.7 ms (VDD 0.44 V), on the same unit X328. The
   other four 100 ms ramps settle at 1.2007 V (tt) and 1.2038 V (ss_cold).
+- **Solved start stopped the ramps on the extracted core (review finding
+  E10).** On commit f6d1295 the start-up bench stopped with "timestep too
+  small" on Q2 unit X328 on the 10 us ramp to 3.0 V at tt (15.2 us), a run
+  of the CI set, as it did on the 100 ms ramp to 3.0 V at ff_hot (14.67 ms,
+  VDD 0.44 V). In scratch copies of the tt run, selft=0 on all 508 extracted
+  npn units ran it to 1.2007 V, but so did selft=0 on the 160 Q2 units, the
+  160 Q1 units or the 188 dummies alone, and so did gear integration, KLU or
+  a 20 ns step. The stop needs the self-heating, yet no one device or
+  setting. The run solved the operating point at VDD = 0 V first, which
+  seeds every npn junction at its critical voltage, and an operating point
+  with the self-heating on in any one group alone made ngspice report a NaN
+  in its temperature limiting. Every source of the bench is zero at t = 0,
+  so the all-zero state is that operating point exactly, and the bench now
+  starts from it (``uic``). Both stopped cases then ran through (the ff_hot
+  one past 16 ms, where the start-up had not yet released). A run that
+  solved the operating point and then started from zero took the same time
+  points as the start from zero, so the NaN itself is not carried into the
+  transient. The start changes the path from the first step on.
+- **Long steps stopped the slow ramps where the start-up releases.** With
+  the start from zero and the largest step at a thousandth of the ramp
+  (10 us on 10 ms, 100 us on 100 ms), every 10 ms and 100 ms ramp at tt
+  stopped with "timestep too small" at VDD 1.45 to 1.47 V, the supply of the
+  review's stop, each after ngspice reported a NaN in an npn unit's
+  temperature limiting (``make ramps``, the six tt runs). A 3 us step
+  stopped at the same time on the 10 ms ramp to 3.0 V, and a 1 us step ran
+  through it. The 10 ms ramps to 3.0 and 3.3 V at ss_cold ran with 10 us.
+  The bench now lets the step follow the waveform (``trtol=1``) up to 1 us
+  on every ramp.
 
 Top level and benches
 ---------------------

@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "tt_wcs", "tt_bcs", "ss_cold_bcs", "ff_hot_wcs"]
 BENCHES = ["vref", "startup", "wake", "seeded", "amp", "loop_core", "loop_buffer", "loop_ptrt", "settle", "psrr"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+RAMPS = {"10m": "10 ms", "100m": "100 ms"}
+SUPPLIES = ["3.0", "3.3", "3.6"]
 
 HEADER = """Crossings and slow ramps
 ========================
@@ -104,51 +106,70 @@ def crossing_table(folder, corners):
 def main():
     corners_toml = (ROOT / "crossings" / "crossings.toml").read_text()
     blocks = re.findall(r'name = "(\w+)"\nprocess = "(\w+)"\nvdd = ([\d.]+)\ntemp = (-?\d+)\nres = "(\w+)"', corners_toml)
-    logs = sorted((ROOT / "build" / "crossings").glob("*.log")) + [ROOT / "build" / "ramps" / "startup.log"]
-    dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in logs if path.exists()})
+    doc = ROOT / "doc" / "crossings.rst"
+    keep = "--keep-crossings" in sys.argv[1:]
+    if keep:
+        # The crossing tables are copied from the committed file, with the
+        # date of their logs, when only the ramps were run again.
+        old = doc.read_text()
+        dates = [re.search(r"The logs recorded here are dated ([\d-]+(?: to [\d-]+)?)\.", old.replace("\n", " ")).group(1)]
+        crossing_part = old[old.index("\nFigures\n-------\n"):re.search(r"\n(Slow supply ramps|Supply ramps of 100 ms)\n", old).start()]
+    else:
+        logs = sorted((ROOT / "build" / "crossings").glob("*.log"))
+        dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in logs if path.exists()})
     out = [HEADER.format(dates=" to ".join([dates[0], dates[-1]] if len(dates) > 1 else dates)).rstrip("\n")]
     for name, process, vdd, temp, passive in blocks:
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C", f"     - {passive}"]
-    out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
-            "   * - Corner", "     - Bench", "     - Condition", "     - Figures"]
-    table, missed = crossing_table(ROOT / "build" / "crossings", CROSSINGS)
-    out += table
-    out += ["", "Rows not met at the crossings", "-----------------------------", "",
-            "Each line is the row as ``signoff sim`` printed it, with the worst case named."
-            " A row missed at several crossings is printed once.", ""]
-    out += missed or ["None."]
+    if keep:
+        out += crossing_part.rstrip("\n").split("\n")
+    else:
+        out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
+                "   * - Corner", "     - Bench", "     - Condition", "     - Figures"]
+        table, missed = crossing_table(ROOT / "build" / "crossings", CROSSINGS)
+        out += table
+        out += ["", "Rows not met at the crossings", "-----------------------------", "",
+                "Each line is the row as ``signoff sim`` printed it, with the worst case named."
+                " A row missed at several crossings is printed once.", ""]
+        out += missed or ["None."]
 
     out += ["", "Slow supply ramps", "-----------------", "",
             "The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps``"
-            " on the same extracted blocks, as one ``signoff sim``::", "",
-            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m,100m --at vdd=3.0,3.3,3.6 -j 2", "",
+            " on the same extracted blocks, one ``signoff sim`` a ramp time, for example::", "",
+            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2", "",
             "The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the"
-            " time step follow the waveform, with the largest step at a thousandth of the ramp (10 us on"
-            " 10 ms, 100 us on 100 ms). settle_ms counts from the start of the ramp, so on a slow ramp it"
-            " lies inside the ramp itself. late_ms, the time VREF takes to settle after the ramp ends, is"
-            " the start-up figure here. The rows held on a 1 ms ramp (startup_level, startup_time,"
-            " startup_vce and the startup_ramp rows) are printed by signoff sim against the slow ramps as"
-            " well, where startup_time, which counts from the start of the ramp, cannot be met.", "",
-            ".. list-table::", "   :header-rows: 1", "   :widths: 12 25 63", "",
-            "   * - Corner", "     - Condition", "     - Figures"]
-    path = ROOT / "build" / "ramps" / "startup.log"
-    if not path.exists():
-        raise SystemExit(f"missing log {path}: run make ramps first")
-    text = path.read_text()
-    stops = []
-    for corner in CORNERS:
-        runs = figures(text, "startup", corner)
-        if not runs:
-            raise SystemExit(f"{path}: no figure line at {corner}")
-        for condition, values in runs.items():
-            out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
-            if "=" not in values.split(",")[0]:
-                stops.append(f"- {corner} {condition}: {values}")
-    out += ["", "Runs that stopped:", ""]
+            " time step follow the waveform up to 1 us, as on the ramps of CI. settle_ms counts from the"
+            " start of the ramp, so on a slow ramp it lies inside the ramp itself. late_ms, the time VREF"
+            " takes to settle after the ramp ends, is the start-up figure here. signoff sim also prints"
+            " the rows held on a 1 ms ramp against the slow ramps, where startup_time, which counts from"
+            " the start of the ramp, cannot be met.", ""]
+    stops, missed, absent = [], [], []
+    for ramp, length in RAMPS.items():
+        path = ROOT / "build" / "ramps" / f"startup_{ramp}.log"
+        text = path.read_text() if path.exists() else ""
+        dates = time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) if path.exists() else ""
+        out += [f".. list-table:: Ramps of {length}" + (f", log dated {dates}" if dates else ""),
+                "   :header-rows: 1", "   :widths: 12 25 63", "",
+                "   * - Corner", "     - Condition", "     - Figures"]
+        for corner in CORNERS:
+            runs = figures(text, "startup", corner)
+            for vdd in SUPPLIES:
+                condition = f"ramp={ramp} vdd={vdd}"
+                if condition not in runs:
+                    absent.append(f"- {corner} {condition}")
+                    continue
+                values = runs[condition]
+                out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
+                if not re.match(r"^\w+=", values):
+                    stops.append(f"- {corner} {condition}: {values}")
+        out += [""]
+        missed += [f"- {line}" for line in misses(text)]
+    out += ["Runs that stopped:", ""]
     out += stops or ["None."]
+    out += ["", "Runs not made with the current bench:", ""]
+    out += absent or ["None."]
     out += ["", "Rows not met on the slow ramps, as printed:", ""]
-    out += [f"- {line}" for line in misses(text)] or ["None."]
-    (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
+    out += missed or ["None."]
+    doc.write_text("\n".join(out) + "\n")
     return 0
 
 
