@@ -71,7 +71,9 @@ comma := ,
 space := $(empty) $(empty)
 CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt settle psrr
 
-# One log per ramp time, each over the three corners and supplies.
+# One log per ramp time, each over the three corners and supplies. startup_time counts from
+# the start of the ramp and is missed on every slow ramp, so signoff's exit status is not
+# used; a run that stopped gives no value and fails the ramps target.
 RAMP_LOGS := build/ramps/startup_10m.log build/ramps/startup_100m.log
 ramps: $(RAMP_LOGS)
 	grep -h '^startup' $(RAMP_LOGS)
@@ -80,7 +82,8 @@ ramps: $(RAMP_LOGS)
 build/ramps/startup_%.log: netlist layout
 	@mkdir -p build/ramps
 	signoff sim signoff/sumtra.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	  --at ramp=$* --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup_$* > $@ 2>&1
+	  --at ramp=$* --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup_$* > $@ 2>&1; \
+	  grep -q '^startup ' $@
 
 # One log per bench, so that make -j runs benches side by side (each with -j $(JOBS)).
 CROSSING_LOGS := $(CROSSING_BENCHES:%=build/crossings/%.log)

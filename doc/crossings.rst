@@ -19,8 +19,8 @@ takes about 47 minutes. The logs recorded here are dated 2026-12-25.
 
 The crossing runs were made before the buffer's gate clamp (review finding
 L5) went in and before the start-up bench moved from gear to trapezoidal
-integration, and were not run again after them. The 100 ms ramps below
-were run again after both.
+integration and then to a start from the zero state, and were not run again
+after them. The slow ramps below were run with the current bench.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -602,16 +602,16 @@ Each line is the row as ``signoff sim`` printed it, with the worst case named. A
 
 - ``vref``: row vref_typical, missed on the schematic: 1.2064 V (at least 1.1952, at most 1.2048) at ss_hot_low; 8 values from 1.1981 to 1.2064, 3 outside (held at tt alone, so not a limit at a crossing)
 
-Supply ramps of 100 ms
-----------------------
+Slow supply ramps
+-----------------
 
-The 100 ms ramp runs at the three corners by ``make ramps``, for example::
+The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps`` on the same extracted blocks, one ``signoff sim`` a ramp time, for example::
 
-    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=100m --at vdd=3.0,3.6
+    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2
 
-settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself; late_ms, the time VREF takes to settle after the ramp ends, is the start-up figure here. The rows startup_level, startup_time and startup_vce are held on a 1 ms ramp to 3.0 V, and signoff sim prints them against the 100 ms ramp as well.
+The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the time step follow the waveform up to 1 us, as on the ramps of CI. settle_ms counts from the start of the ramp, so on a slow ramp it lies inside the ramp itself. late_ms, the time VREF takes to settle after the ramp ends, is the start-up figure here. signoff sim also prints the rows held on a 1 ms ramp against the slow ramps, where startup_time, which counts from the start of the ramp, cannot be met.
 
-.. list-table::
+.. list-table:: Ramps of 10 ms, log dated 2026-12-26
    :header-rows: 1
    :widths: 12 25 63
 
@@ -619,32 +619,49 @@ settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself;
      - Condition
      - Figures
    * - tt
-     - ramp=100m vdd=3.0
-     - vref_v=1.2007, settle_ms=89.39, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
+     - ramp=10m vdd=3.0
+     - vref_v=1.2007, settle_ms=8.9384, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
    * - tt
-     - ramp=100m vdd=3.6
-     - vref_v=1.2007, settle_ms=74.491, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
+     - ramp=10m vdd=3.3
+     - vref_v=1.2007, settle_ms=8.1261, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
+   * - tt
+     - ramp=10m vdd=3.6
+     - vref_v=1.2007, settle_ms=7.4491, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
    * - ss_cold
-     - ramp=100m vdd=3.0
-     - vref_v=1.2038, settle_ms=87.513, late_ms=0, vce_max_v=0.70049, vref_peak_v=1.2038
+     - ramp=10m vdd=3.0
+     - vref_v=1.2038, settle_ms=8.7512, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
    * - ss_cold
-     - ramp=100m vdd=3.6
-     - vref_v=1.2038, settle_ms=72.928, late_ms=0, vce_max_v=0.70049, vref_peak_v=1.2038
+     - ramp=10m vdd=3.3
+     - vref_v=1.2038, settle_ms=7.9554, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
+   * - ss_cold
+     - ramp=10m vdd=3.6
+     - vref_v=1.2038, settle_ms=7.2923, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
    * - ff_hot
-     - ramp=100m vdd=3.0
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+     - ramp=10m vdd=3.0
+     - vref_v=1.1981, settle_ms=9.3646, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
    * - ff_hot
-     - ramp=100m vdd=3.6
-     - vref_v=1.1982, settle_ms=78.039, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
+     - ramp=10m vdd=3.3
+     - vref_v=1.1982, settle_ms=8.5133, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
+   * - ff_hot
+     - ramp=10m vdd=3.6
+     - vref_v=1.1982, settle_ms=7.8035, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
 
-Rows not met on the 100 ms ramps, as printed:
+Runs that stopped:
 
-- row startup_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_time, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_ramp_level, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_ramp_late, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_ramp_vce, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
-- row startup_ramp_peak, not measured: 1 of 6 runs gave no value: at ff_hot ramp=100m vdd=3.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146685, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x328:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x328.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+None.
 
-A stop at ff_hot stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``, with its cause and the figure of the 3.6 V ramp on the schematic core.
+Runs not made with the current bench:
+
+- tt ramp=100m vdd=3.0
+- tt ramp=100m vdd=3.3
+- tt ramp=100m vdd=3.6
+- ss_cold ramp=100m vdd=3.0
+- ss_cold ramp=100m vdd=3.3
+- ss_cold ramp=100m vdd=3.6
+- ff_hot ramp=100m vdd=3.0
+- ff_hot ramp=100m vdd=3.3
+- ff_hot ramp=100m vdd=3.6
+
+Rows not met on the slow ramps, as printed:
+
+- row startup_time, missed on the schematic: 9.36461 ms (at most 1.5) at ff_hot ramp=10m vdd=3.0; 9 values from 7.2923 to 9.3646, 9 outside

@@ -147,9 +147,7 @@ def main():
         path = ROOT / "build" / "ramps" / f"startup_{ramp}.log"
         text = path.read_text() if path.exists() else ""
         dates = time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) if path.exists() else ""
-        out += [f".. list-table:: Ramps of {length}" + (f", log dated {dates}" if dates else ""),
-                "   :header-rows: 1", "   :widths: 12 25 63", "",
-                "   * - Corner", "     - Condition", "     - Figures"]
+        rows = []
         for corner in CORNERS:
             runs = figures(text, "startup", corner)
             for vdd in SUPPLIES:
@@ -158,10 +156,12 @@ def main():
                     absent.append(f"- {corner} {condition}")
                     continue
                 values = runs[condition]
-                out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
+                rows += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
                 if not re.match(r"^\w+=", values):
                     stops.append(f"- {corner} {condition}: {values}")
-        out += [""]
+        if rows:
+            out += [f".. list-table:: Ramps of {length}, log dated {dates}", "   :header-rows: 1", "   :widths: 12 25 63", "",
+                    "   * - Corner", "     - Condition", "     - Figures", *rows, ""]
         missed += [f"- {line}" for line in misses(text)]
     out += ["Runs that stopped:", ""]
     out += stops or ["None."]
