@@ -144,9 +144,13 @@ def main():
             " the start of the ramp, cannot be met.", ""]
     stops, missed, absent = [], [], []
     for ramp, length in RAMPS.items():
-        path = ROOT / "build" / "ramps" / f"startup_{ramp}.log"
-        text = path.read_text() if path.exists() else ""
-        dates = time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) if path.exists() else ""
+        # make ramps writes startup_100m.log, and a hand run of some
+        # conditions alone goes beside it as startup_100m_NAME.log.
+        folder = ROOT / "build" / "ramps"
+        paths = sorted(folder.glob(f"startup_{ramp}.log")) + sorted(folder.glob(f"startup_{ramp}_*.log"))
+        text = "\n".join(path.read_text() for path in paths)
+        days = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in paths})
+        dates = " to ".join(days[:1] + days[1:][-1:])
         rows = []
         for corner in CORNERS:
             runs = figures(text, "startup", corner)
