@@ -8,24 +8,19 @@ SUMTRA start-up on a supply ramp from 0 V
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vshdn SHDN 0 0
 
-* The largest step is a ten-thousandth of the ramp, kept within 0.1 to 1 us.
-* With larger steps the npn card stopped the solver with "timestep too small"
-* as the core woke (1 us on a 1 ms ramp at ss_cold and 3.6 V, 10 us on a
-* 100 ms ramp at tt and 3.0 V). Gear integration stopped the same way at
-* 8 us on the 10 us ramp to 3.6 V at tt, on a Q2 unit whose self-heating the
-* extraction keeps on, so the trapezoidal rule is used.
-.option method=trap reltol=1e-4
+* Every source is zero at t = 0, so the all-zero state is the operating point
+* and the run starts from it (uic). Solving it instead seeds each npn junction
+* at its critical voltage, and from that start the 10 us ramp to 3.0 V at tt
+* and the 100 ms ramp to 3.0 V at ff_hot stopped with "timestep too small" on
+* Q2 unit X328, whose self-heating the extraction keeps on.
+* The step follows the waveform (trtol=1) up to 1 us. With 3 us and more, the
+* self-heating node of an extracted npn unit read NaN where the start-up
+* releases on a slow ramp (VDD 1.47 V at tt), and the run stopped there.
+.option method=trap reltol=1e-4 trtol=1
 .control
 save v(vref) v(xdut.a) v(xdut.b) v(xdut.xopen.xcore.e2)
 let stop = ramp + 2m
-let step = ramp / 10000
-if step gt 1u
-  let step = 1u
-end
-if step lt 0.1u
-  let step = 0.1u
-end
-tran $&step $&stop 0 $&step
+tran 1u $&stop 0 1u uic
 let final = v(vref)[length(v(vref)) - 1]
 let outside = abs(v(vref) - final) gt (5e-3 * final)
 let settle_ms = vecmax(time * outside) * 1e3

@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "tt_wcs", "tt_bcs", "ss_cold_bcs", "ff_hot_wcs"]
 BENCHES = ["vref", "startup", "wake", "seeded", "amp", "loop_core", "loop_buffer", "loop_ptrt", "settle", "psrr"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+RAMPS = {"10m": "10 ms", "100m": "100 ms"}
+SUPPLIES = ["3.0", "3.3", "3.6"]
 
 HEADER = """Crossings and slow ramps
 ========================
@@ -32,8 +34,8 @@ takes about 47 minutes. The logs recorded here are dated {dates}.
 
 The crossing runs were made before the buffer's gate clamp (review finding
 L5) went in and before the start-up bench moved from gear to trapezoidal
-integration, and were not run again after them. The 100 ms ramps below
-were run again after both.
+integration and then to a start from the zero state, and were not run again
+after them. The slow ramps below were run with the current bench.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -104,41 +106,74 @@ def crossing_table(folder, corners):
 def main():
     corners_toml = (ROOT / "crossings" / "crossings.toml").read_text()
     blocks = re.findall(r'name = "(\w+)"\nprocess = "(\w+)"\nvdd = ([\d.]+)\ntemp = (-?\d+)\nres = "(\w+)"', corners_toml)
-    logs = sorted((ROOT / "build" / "crossings").glob("*.log")) + [ROOT / "build" / "ramps" / "startup.log"]
-    dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in logs if path.exists()})
+    doc = ROOT / "doc" / "crossings.rst"
+    keep = "--keep-crossings" in sys.argv[1:]
+    if keep:
+        # The crossing tables are copied from the committed file, with the
+        # date of their logs, when only the ramps were run again.
+        old = doc.read_text()
+        dates = [re.search(r"The logs recorded here are dated ([\d-]+(?: to [\d-]+)?)\.", old.replace("\n", " ")).group(1)]
+        crossing_part = old[old.index("\nFigures\n-------\n"):re.search(r"\n(Slow supply ramps|Supply ramps of 100 ms)\n", old).start()]
+    else:
+        logs = sorted((ROOT / "build" / "crossings").glob("*.log"))
+        dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in logs if path.exists()})
     out = [HEADER.format(dates=" to ".join([dates[0], dates[-1]] if len(dates) > 1 else dates)).rstrip("\n")]
     for name, process, vdd, temp, passive in blocks:
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd} V", f"     - {temp} C", f"     - {passive}"]
-    out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
-            "   * - Corner", "     - Bench", "     - Condition", "     - Figures"]
-    table, missed = crossing_table(ROOT / "build" / "crossings", CROSSINGS)
-    out += table
-    out += ["", "Rows not met at the crossings", "-----------------------------", "",
-            "Each line is the row as ``signoff sim`` printed it, with the worst case named."
-            " A row missed at several crossings is printed once.", ""]
-    out += missed or ["None."]
+    if keep:
+        out += crossing_part.rstrip("\n").split("\n")
+    else:
+        out += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", "   :widths: 12 10 18 60", "",
+                "   * - Corner", "     - Bench", "     - Condition", "     - Figures"]
+        table, missed = crossing_table(ROOT / "build" / "crossings", CROSSINGS)
+        out += table
+        out += ["", "Rows not met at the crossings", "-----------------------------", "",
+                "Each line is the row as ``signoff sim`` printed it, with the worst case named."
+                " A row missed at several crossings is printed once.", ""]
+        out += missed or ["None."]
 
-    out += ["", "Supply ramps of 100 ms", "----------------------", "",
-            "The 100 ms ramp runs at the three corners by ``make ramps``, for example::", "",
-            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=100m --at vdd=3.0,3.6", "",
-            "settle_ms counts from the start of the ramp, so on 100 ms it is the ramp itself; late_ms,"
-            " the time VREF takes to settle after the ramp ends, is the start-up figure here. The rows"
-            " startup_level, startup_time and startup_vce are held on a 1 ms ramp to 3.0 V, and signoff sim"
-            " prints them against the 100 ms ramp as well.", "",
-            ".. list-table::", "   :header-rows: 1", "   :widths: 12 25 63", "",
-            "   * - Corner", "     - Condition", "     - Figures"]
-    path = ROOT / "build" / "ramps" / "startup.log"
-    if not path.exists():
-        raise SystemExit(f"missing log {path}: run make ramps first")
-    text = path.read_text()
-    for corner in CORNERS:
-        for condition, values in figures(text, "startup", corner).items():
-            out += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
-    out += ["", "Rows not met on the 100 ms ramps, as printed:", ""]
-    out += [f"- {line}" for line in misses(text)] or ["None."]
-    out += ["", "A stop at ff_hot stands in ``signoff/pending`` as ``startup_ramp_100m_ff_hot``,"
-            " with its cause and the figure of the 3.6 V ramp on the schematic core."]
-    (ROOT / "doc" / "crossings.rst").write_text("\n".join(out) + "\n")
+    out += ["", "Slow supply ramps", "-----------------", "",
+            "The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps``"
+            " on the same extracted blocks, one ``signoff sim`` a ramp time, for example::", "",
+            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2", "",
+            "The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the"
+            " time step follow the waveform up to 1 us, as on the ramps of CI. settle_ms counts from the"
+            " start of the ramp, so on a slow ramp it lies inside the ramp itself. late_ms, the time VREF"
+            " takes to settle after the ramp ends, is the start-up figure here. signoff sim also prints"
+            " the rows held on a 1 ms ramp against the slow ramps, where startup_time, which counts from"
+            " the start of the ramp, cannot be met.", ""]
+    stops, missed, absent = [], [], []
+    for ramp, length in RAMPS.items():
+        # make ramps writes startup_100m.log, and a hand run of some
+        # conditions alone goes beside it as startup_100m_NAME.log.
+        folder = ROOT / "build" / "ramps"
+        paths = sorted(folder.glob(f"startup_{ramp}.log")) + sorted(folder.glob(f"startup_{ramp}_*.log"))
+        text = "\n".join(path.read_text() for path in paths)
+        days = sorted({time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime)) for path in paths})
+        dates = " to ".join(days[:1] + days[1:][-1:])
+        rows = []
+        for corner in CORNERS:
+            runs = figures(text, "startup", corner)
+            for vdd in SUPPLIES:
+                condition = f"ramp={ramp} vdd={vdd}"
+                if condition not in runs:
+                    absent.append(f"- {corner} {condition}")
+                    continue
+                values = runs[condition]
+                rows += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
+                if not re.match(r"^\w+=", values):
+                    stops.append(f"- {corner} {condition}: {values}")
+        if rows:
+            out += [f".. list-table:: Ramps of {length}, log dated {dates}", "   :header-rows: 1", "   :widths: 12 25 63", "",
+                    "   * - Corner", "     - Condition", "     - Figures", *rows, ""]
+        missed += [f"- {line}" for line in misses(text)]
+    out += ["Runs that stopped:", ""]
+    out += stops or ["None."]
+    out += ["", "Runs not made with the current bench:", ""]
+    out += absent or ["None."]
+    out += ["", "Rows not met on the slow ramps, as printed:", ""]
+    out += missed or ["None."]
+    doc.write_text("\n".join(out) + "\n")
     return 0
 
 
