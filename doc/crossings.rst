@@ -646,9 +646,24 @@ The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) an
      - ramp=10m vdd=3.6
      - vref_v=1.1982, settle_ms=7.8035, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
 
+.. list-table:: Ramps of 100 ms, log dated 2026-12-26
+   :header-rows: 1
+   :widths: 12 25 63
+
+   * - Corner
+     - Condition
+     - Figures
+   * - ff_hot
+     - ramp=100m vdd=3.0
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146681, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
+   * - ff_hot
+     - ramp=100m vdd=3.6
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119069, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m_b/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
+
 Runs that stopped:
 
-None.
+- ff_hot ramp=100m vdd=3.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146681, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
+- ff_hot ramp=100m vdd=3.6: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119069, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
 
 Runs not made with the current bench:
 
@@ -658,10 +673,8 @@ Runs not made with the current bench:
 - ss_cold ramp=100m vdd=3.0
 - ss_cold ramp=100m vdd=3.3
 - ss_cold ramp=100m vdd=3.6
-- ff_hot ramp=100m vdd=3.0
 - ff_hot ramp=100m vdd=3.3
-- ff_hot ramp=100m vdd=3.6
 
-Rows not met on the slow ramps, as printed:
+Rows missed on the slow ramps, as printed (rows of a run that stopped are not measured):
 
 - row startup_time, missed on the schematic: 9.36461 ms (at most 1.5) at ff_hot ramp=10m vdd=3.0; 9 values from 7.2923 to 9.3646, 9 outside

@@ -110,6 +110,16 @@ Core and start-up
   through it. The 10 ms ramps to 3.0 and 3.3 V at ss_cold ran with 10 us.
   The bench now lets the step follow the waveform (``trtol=1``) up to 1 us
   on every ramp.
+- **The 100 ms ramps at ff_hot still stop.** With that bench both 100 ms
+  ramps at ff_hot stopped with "timestep too small" on Q1 unit X647, at
+  14.67 ms (to 3.0 V) and 11.91 ms (to 3.6 V), at VDD 0.44 and 0.43 V where
+  the supply detector changes state and at the times of the earlier stops.
+  Each run had reported a NaN in an npn unit's temperature limiting first.
+  A scratch copy of the 3.0 V run with the default ``trtol=7`` passed that
+  point without a NaN (run to 16 ms only). That setting was not run to the
+  end of the ramp nor on the ramps of CI, where it read the largest VREF on
+  the 10 us ramp to 3.0 V at tt 0.4 mV above a 0.1 us step, so the bench
+  keeps ``trtol=1`` and the case stays open in ``signoff/pending``.
 
 Top level and benches
 ---------------------

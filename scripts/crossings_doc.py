@@ -12,6 +12,14 @@ BENCHES = ["vref", "startup", "wake", "seeded", "amp", "loop_core", "loop_buffer
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RAMPS = {"10m": "10 ms", "100m": "100 ms"}
 SUPPLIES = ["3.0", "3.3", "3.6"]
+# Cause of each stop that the ramp logs hold, by corner and ramp, as found in Design failures.
+STOP_CAUSES = {
+    ("ff_hot", "100m"): "an extracted npn unit's self-heating node read NaN in ngspice's temperature"
+                        " limiting where the supply detector changes state, at VDD 0.43 to 0.44 V."
+                        " Extraction keeps only Nx on each unit, so the units simulate with the card's"
+                        " self-heating (selft=1) where the schematic sets selft=0. The case is listed in"
+                        " ``signoff/pending``.",
+}
 
 HEADER = """Crossings and slow ramps
 ========================
@@ -162,16 +170,18 @@ def main():
                 values = runs[condition]
                 rows += [f"   * - {corner}", f"     - {condition}", f"     - {values}"]
                 if not re.match(r"^\w+=", values):
-                    stops.append(f"- {corner} {condition}: {values}")
+                    cause = STOP_CAUSES.get((corner, ramp), "cause not found.")
+                    stops.append(f"- {corner} {condition}: {values.split(', tran simulation')[0]}. Cause: {cause}")
         if rows:
             out += [f".. list-table:: Ramps of {length}, log dated {dates}", "   :header-rows: 1", "   :widths: 12 25 63", "",
                     "   * - Corner", "     - Condition", "     - Figures", *rows, ""]
-        missed += [f"- {line}" for line in misses(text)]
+        # A run that stopped leaves every row not measured, and is listed once above.
+        missed += [f"- {line}" for line in misses(text) if ", not measured:" not in line]
     out += ["Runs that stopped:", ""]
     out += stops or ["None."]
     out += ["", "Runs not made with the current bench:", ""]
     out += absent or ["None."]
-    out += ["", "Rows not met on the slow ramps, as printed:", ""]
+    out += ["", "Rows missed on the slow ramps, as printed (rows of a run that stopped are not measured):", ""]
     out += missed or ["None."]
     doc.write_text("\n".join(out) + "\n")
     return 0
