@@ -115,11 +115,14 @@ Core and start-up
   14.67 ms (to 3.0 V) and 11.91 ms (to 3.6 V), at VDD 0.44 and 0.43 V where
   the supply detector changes state and at the times of the earlier stops.
   Each run had reported a NaN in an npn unit's temperature limiting first.
-  A scratch copy of the 3.0 V run with the default ``trtol=7`` passed that
-  point without a NaN (run to 16 ms only). That setting was not run to the
-  end of the ramp nor on the ramps of CI, where it read the largest VREF on
-  the 10 us ramp to 3.0 V at tt 0.4 mV above a 0.1 us step, so the bench
-  keeps ``trtol=1`` and the case stays open in ``signoff/pending``.
+  Scratch copies of the 3.0 V run with selft=0 on all 508 units, or with
+  the default ``trtol=7``, passed that point without a NaN (run to 16 ms
+  only). The default ``trtol`` also passed the release at tt on the 10 ms
+  ramp to 3.0 V (run to 5.5 ms) and ran the four start-up runs of CI at tt,
+  with the largest VREF on the 10 us ramps at 1.2023 V against 1.2020 V
+  with ``trtol=1``. It was not run to the end of a 100 ms ramp, at the other
+  corners or on the other 10 ms ramps, so the bench keeps ``trtol=1`` and
+  the case stays open in ``signoff/pending``.
 
 Top level and benches
 ---------------------
