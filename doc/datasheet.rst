@@ -6,7 +6,8 @@ IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS and
 npn13G2 bipolars, buffers its output for sampling loads, and also sources a
 PTAT and a PTRT bias current. Delta-Vbe is raised by a resistor ratio before
 it reaches the error amplifier, so the amplifier's offset and flicker noise
-reach VREF divided by that gain.
+reach VREF with a weight of 1.69 V/V, about a sixth of the pair's 10.0 V/V
+(model, tt, 27 C).
 
 Features
 --------
@@ -25,11 +26,14 @@ core and the error amplifier extracted from their layouts.
 - PTAT current of 10 uA at 27 C and a PTRT current of 50 nA/C with its zero
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
 - PTRT reading within 1.8 C from -40 to 125 C after one gain trim at 27 C
-  at the three corners, and within 3.8 C on 30 mismatch samples at tt.
+  at the three corners, and within 4 C on 29 of 30 mismatch samples at tt
+  (4.49 C on the last, a miss of this stretch figure).
 - Starts on supply ramps of 10 us and 1 ms with VREF never above
-  1.224 V, and after SHDN is released. The 100 ms ramps were run outside
-  CI (``make ramps``, recorded in Crossings and slow ramps), and the one
-  to 3.0 V at the fast hot corner is not shown on the extracted core.
+  1.224 V, and after SHDN is released. Ramps of 10 ms to 3.0, 3.3 and
+  3.6 V start at every corner on the extracted core (``make ramps``,
+  recorded in ``doc/crossings.rst``). The 100 ms ramps at the fast hot
+  corner stop in the simulator near VDD 0.44 V and are not shown, and
+  those at tt and ss_cold were not run with the present bench.
 
 Pins
 ----
@@ -83,7 +87,7 @@ npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 Every figure is from the whole reference with the core and the error
 amplifier extracted from their layouts and the start-up, buffer and PTRT
 blocks on the schematic with estimated wire loads, in the spec check of the
-CI run on commit 55a0ec7 (``signoff run signoff/sumtra.toml``). Where a
+CI run on commit 40f0f9c (``signoff run signoff/sumtra.toml``). Where a
 cell covers two supplies or ramps, it gives the worst of their figures.
 The model's agreement compares the model with the same extracted reference.
 
@@ -106,13 +110,13 @@ The model's agreement compares the model with the same extracted reference.
    * - VREF sigma before trim
      - tt, 27 C, 30 mismatch samples
      - at most 0.4%
-     - 0.317%
+     - 0.296%
      -
      -
    * - VREF error after one trim at 27 C
      - tt, 30 mismatch samples
      - within 0.15%
-     - -0.051 to +0.052%
+     - -0.053 to +0.052%
      -
      -
    * - Drift after the 27 C trim, box method
@@ -124,7 +128,7 @@ The model's agreement compares the model with the same extracted reference.
    * - Drift after the 27 C trim, 30 mismatch samples
      - tt
      - at most 40 ppm/C
-     - 12.5 to 15.9 ppm/C
+     - 12.6 to 14.5 ppm/C
      -
      -
    * - Trim range, code 0 and code 31 against code 16
@@ -143,7 +147,7 @@ The model's agreement compares the model with the same extracted reference.
      - VDD 3.0 to 3.6 V
      - at least 55 dB
      - 102.4 dB
-     - 102.4 dB
+     - 102.5 dB
      - 89.5 dB
    * - Settling to 0.1%
      - discharged 5 pF switched on by a kit NMOS
@@ -154,7 +158,7 @@ The model's agreement compares the model with the same extracted reference.
    * - Supply current
      - tt
      - at most 200 uA
-     - 148.3 uA
+     - 148.4 uA
      -
      -
    * - Start-up level, time to 0.5% and largest npn Vce
@@ -166,9 +170,9 @@ The model's agreement compares the model with the same extracted reference.
    * - Largest VREF during start-up
      - ramps of 10 us and 1 ms to 3.0 and 3.6 V
      - at most 1.224 V
-     - 1.2022 V
-     - 1.2050 V
      - 1.2021 V
+     - 1.2050 V
+     - 1.2019 V
    * - Settling after the ramp ends
      - same ramps
      - at most 0.5 ms
@@ -190,33 +194,33 @@ The model's agreement compares the model with the same extracted reference.
    * - Core loop phase margin
      - probe in the loop
      - at least 45 deg
-     - 67.4 deg
-     - 68.9 deg
-     - 66.0 deg
+     - 67.8 deg
+     - 69.2 deg
+     - 66.4 deg
    * - Buffer loop phase margin
      - 0 and 10 pF on VREF
      - at least 45 deg
-     - 77.8, 74.8 deg
-     - 81.3, 78.4 deg
-     - 71.5, 68.3 deg
+     - 77.9, 74.9 deg
+     - 81.3, 78.5 deg
+     - 71.6, 68.4 deg
    * - PTRT V-to-I loop phase margin
      -
      - at least 45 deg
      - 63.7 deg
-     - 66.6 deg
-     - 60.5 deg
+     - 66.7 deg
+     - 60.6 deg
    * - Error amplifier, smallest vds - vdsat and DC gain
      - in the core's operating point
      - at least 50 mV, at least 80 dB
-     - 96.0 mV, 99.1 dB
-     - 65.6 mV, 97.8 dB
-     - 83.3 mV, 109.8 dB
+     - 88.1 mV, 99.1 dB
+     - 58.6 mV, 97.8 dB
+     - 84.4 mV, 110.7 dB
    * - Model against the extracted VREF
      - code 16, 12 points from -40 to 125 C
      - at most 0.5 mV
-     - 0.050 mV
-     - 0.100 mV
-     - 0.042 mV
+     - 0.037 mV
+     - 0.102 mV
+     - 0.023 mV
    * - PTRT reading error after one trim (stretch)
      - -40 to 125 C, pins at 0.3 V and VDD - 1.0 V
      - within 4 C
@@ -226,7 +230,7 @@ The model's agreement compares the model with the same extracted reference.
    * - PTRT reading error, 30 mismatch samples (stretch)
      - tt
      - within 4 C
-     - 0.58 to 3.73 C
+     - 0.96 to 4.49 C, 1 of 30 outside
      -
      -
    * - IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V
@@ -267,9 +271,10 @@ PTAT origin (Is spread, R1 against R4).
 The Python model in ``sumtra/model.py`` solves these equations with the
 kit's devices measured by the model bench at each corner: Vbe of each
 array against temperature and emitter current, beta, collector-substrate
-leakage, the rppd units' coefficients, and the amplifiers read in the
-reference's own operating point. It meets the extracted reference within
-0.1 mV at every corner, where the specification allows 0.5 mV. The error
+leakage, the rppd units' coefficients, and each amplifier's offset, ratio
+and noise on a fixture that holds that amplifier alone at the levels the
+core gives it. It meets the extracted reference within 0.11 mV at every
+corner, where the specification allows 0.5 mV. The error
 budget and the trimmed Monte Carlo below are the model's, from
 ``make model-record`` (``doc/model.rst``).
 
@@ -284,18 +289,17 @@ budget and the trimmed Monte Carlo below are the model's, from
      - 0.121%
    * - Rx against R1
      - 0.176%
-   * - error amplifier
-     - 0.044%
-   * - buffer
-     - 0.041%
+   * - error amplifier, on its own fixture
+     - 0.056%
+   * - buffer, on its own fixture
+     - 0.046%
    * - root sum of squares
-     - 0.346%
+     - 0.348%
 
-The same 30 samples of the whole reference read 0.315% in that record,
-whose runs were made before the buffer's gate clamp went in, and 0.317% in
-the CI run after it. The npn pair
+The same 30 samples of the whole reference read 0.296%, in the model record
+made on commit 40f0f9c and in the CI run on that commit. The npn pair
 dominates, and four times its units would bring the chance that a set of
-30 samples reads above 0.4% from 10% to nil.
+30 samples reads above 0.4% from 12% to nil.
 
 Typical curves
 --------------
@@ -342,12 +346,19 @@ model's curves, which say so. ``make curves`` (``scripts/curves.py``) and
 Layout
 ------
 
-The core (106,157 um2) holds the 160 Q1 and 160 Q2 units in a
-common-centroid array inside a ring of dummies, with R4A and R4B
-interdigitated segment by segment and the tap tree over the tap segments.
-The error amplifier (56,873 um2) has its input pair cross-coupled over two
-rows and its 20 pF MIM array beside them. Both pass DRC in the kit's deck
-and LVS in ``signoff/core.toml`` and ``signoff/erramp.toml``.
+The core (59,879 um2) holds the 160 Q1 and 160 Q2 units in a
+common-centroid array inside a ring of dummies and a contacted p+ guard ring
+with tie bars, no point of the array more than 21.3 um from a tie. R4A and
+R4B are interdigitated segment by segment in three trim rows over the array
+and a unit row under it, wired alike with the same metals and cut counts,
+and the tap tree sits over the trim rows. R1's two units stand side by side
+under the E2 spine, and the array's ground returns on a 4 um strap to the
+VSS pin beside it. The error amplifier (34,458 um2) has its input pair
+cross-coupled over two rows filled out by the ABBA sinks and mirror, and its
+20 pF MIM array beside them. Both pass DRC in the kit's deck and LVS in
+``signoff/core.toml`` and ``signoff/erramp.toml``, whose runs also hold the
+VREF shift from the core's drawn path resistance (wiring bench, extracted
+core with the computed resistances in series) to 1 mV.
 
 .. figure:: core_layout.png
 

@@ -247,6 +247,21 @@ Top level and benches
   run of ``benches/trim.py`` on that sample's header and netlist from the
   CI run folder then failed on SPARSE after 2 minutes, converged on KLU,
   and read code 16, -0.031% and 12.9 ppm/C.
+- **CI near its 120-minute limit.** Clean-clone runs took 87 to 103
+  minutes. The Q2 cell slip's model bench ran on 1273 single-emitter npn
+  devices past signoff's 30-minute time-out. The ptrt bench searched the
+  VREF code, which moves no core current, and ran each pin level's
+  temperature sweep once for each current. The start-up bench held its step
+  at 0.1 us on every ramp and made the 1 ms ramp to 3.0 V twice at each
+  corner, and the three configurations ran one after another. Both layout
+  slips now go to the model at 27 C alone (``model_point``, about a minute
+  a corner on the patched core). The ptrt bench reads at code 16 and sweeps
+  only the two pin levels its rows read, with IPTAT's compliance on a bench
+  of its own, and every sweep echoes all its probes. The start-up bench
+  starts from the zero state and lets its step follow the waveform, and its
+  own rows were split so that each ramp is run once. The configurations now
+  run side by side. The clean-clone run on 40f0f9c took 38 minutes, with
+  the spec check's runs at 274 minutes of one core against about 470.
 
 Error amplifier
 ---------------

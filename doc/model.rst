@@ -9,8 +9,7 @@ mismatch samples, and the trim bench over as many samples at tt. The transistor 
 whole reference with the core and the error amplifier extracted from their layouts and the other
 blocks on the schematic, or from a fixture of one block, as named.
 
-The model and mismatch runs were made on commit 0b38a46 and the trim run on
-2432124, whose trim bench and the code that it uses are the same.
+The runs were made on commit 40f0f9c.
 
 Agreement
 ---------
@@ -63,28 +62,28 @@ either sign, and its bench gives no open-loop gain. The loop's gain is read by t
      - Node voltages against the reference
    * - tt
      - -0.35 uV
-     - +7.20 uV
+     - +7.21 uV
      - 8.2 uV
      - 1.149803
      - 1.149803
      - 0.002% / 0.001%
    * - ss_cold
-     - -0.39 uV
+     - -0.38 uV
      - +6.13 uV
      - 7.2 uV
      - 1.149814
      - 1.149814
      - 0.002% / 0.001%
    * - ff_hot
-     - -0.39 uV
-     - +7.95 uV
+     - -0.38 uV
+     - +7.96 uV
      - 18.9 uV
      - 1.149789
      - 1.149789
      - 0.004% / 0.001%
 
-At tt the error amplifier's offset alone lies between -0.84 and -0.30 uV
-from -40 to 125 C, while VB - VA in the reference moves from +7.93 to -7.30 uV.
+At tt the error amplifier's offset alone lies between -0.83 and -0.30 uV
+from -40 to 125 C, while VB - VA in the reference moves from +7.93 to -7.29 uV.
 The difference is a current on PG that the amplifier supplies in the loop and not on its bench.
 At its transconductance (17.3 uS at 27 C) that is
 +131 pA at 27 C and -108 pA at 125 C, drawn by the
@@ -145,11 +144,11 @@ weight at VREF is the model's.
      - 10.024 V/V
      - 0.265%
    * - error amplifier
-     - 351.1 uV
+     - 401.1 uV
      - 1.687 V/V
-     - 0.049%
+     - 0.056%
    * - buffer
-     - 485.1 uV
+     - 485.4 uV
      - 1.150 V/V
      - 0.046%
    * - R4A against R4B
@@ -163,11 +162,11 @@ weight at VREF is the model's.
    * - root sum of squares
      - 
      - 
-     - 0.347%
+     - 0.348%
 
-The same 30 samples of the whole reference read a VREF sigma of 0.317%. In the
-reference's own operating point the offsets read sigmas of 310.5 uV (error amplifier)
-and 419.9 uV (buffer), each sample drawing other mismatch there than on the bench.
+The same 30 samples of the whole reference read a VREF sigma of 0.296%. In the
+reference's own operating point the offsets read sigmas of 326.3 uV (error amplifier)
+and 462.0 uV (buffer), each sample drawing other mismatch there than on the bench.
 
 The pair is read at -40, 27 and 125 C. Its delta-Vbe mismatch regressed on the 27 C value is
 0.768 and 1.354 per volt at -40 and 125 C, against 0.777 and 1.327 for a
@@ -190,15 +189,15 @@ each term times its sensitivity at each temperature.
    * - Figure
      - Model
    * - Error at 27 C after trim, mean and 3 sigma
-     - -0.0002% and 0.0903%
+     - +0.0000% and 0.0906%
    * - Yield within 0.15% at 27 C
      - 100.00%
    * - Largest error over -40 to 125 C, median and 99.87th percentile
-     - 0.1783% and 0.2826%
+     - 0.1783% and 0.2897%
    * - Yield within 0.15% over -40 to 125 C
-     - 28.23%
+     - 28.45%
    * - Box drift after trim, median and 99.87th percentile
-     - 12.5 and 17.1 ppm/C
+     - 12.5 and 17.5 ppm/C
    * - Trim codes used
      - 4 to 27
 
@@ -218,15 +217,15 @@ highest figure below (median, and 5th to 95th percentile), beside the trim bench
      - Trim bench, 30 samples
    * - Lowest box drift after trim
      - 11.9 ppm/C (11.8 to 12.0 ppm/C)
-     - 12.5 ppm/C
+     - 12.6 ppm/C
    * - Highest box drift after trim
-     - 15.1 ppm/C (14.0 to 16.8 ppm/C)
-     - 15.9 ppm/C
+     - 15.3 ppm/C (14.1 to 17.2 ppm/C)
+     - 14.5 ppm/C
    * - Lowest error at 27 C after trim
-     - -0.0499% (-0.0520 to -0.0418%)
-     - -0.0508%
+     - -0.0499% (-0.0519 to -0.0419%)
+     - -0.0525%
    * - Highest error at 27 C after trim
-     - +0.0496% (+0.0427 to +0.0519%)
+     - +0.0497% (+0.0424 to +0.0519%)
      - +0.0517%
 
 Drift at code 16, tt
@@ -265,23 +264,23 @@ halved, which for the npn pair means four times the units.
      - Sigma
      - Chance above 0.4%
    * - as designed
-     - 0.347%
-     - 10.99%
+     - 0.348%
+     - 11.52%
    * - npn pair halved
-     - 0.260%
+     - 0.262%
      - 0.00%
    * - error amplifier halved
-     - 0.344%
-     - 9.82%
-   * - buffer halved
      - 0.345%
-     - 9.95%
+     - 9.93%
+   * - buffer halved
+     - 0.346%
+     - 10.38%
    * - R4A against R4B halved
-     - 0.331%
-     - 5.13%
+     - 0.332%
+     - 5.46%
    * - Rx against R1 halved
-     - 0.312%
-     - 1.51%
+     - 0.313%
+     - 1.66%
 
 Noise, 0.1 to 10 Hz, ss_cold at 125 C
 -------------------------------------
@@ -331,11 +330,11 @@ and reaches VREF through the model's weight.
      - 1.000
      - 0.002 uV
    * - erramp flicker
-     - 6.896 uV
+     - 6.902 uV
      - 1.689
-     - 4.083 uV
+     - 4.087 uV
    * - erramp white
-     - 0.353 uV
+     - 0.352 uV
      - 1.689
      - 0.209 uV
    * - buffer flicker
@@ -347,8 +346,8 @@ and reaches VREF through the model's weight.
      - 1.150
      - 0.160 uV
    * - total
-     - 9.630 uV
+     - 9.635 uV
      - 
      - 
 
-``.noise`` of the whole reference reads 9.641 uV over the same band.
+``.noise`` of the whole reference reads 9.646 uV over the same band.

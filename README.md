@@ -1,6 +1,6 @@
 # SUMTRA
 
-SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT) before it reaches the error amplifier, so the amplifier's offset and flicker noise reach VREF divided by that gain. A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
+SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT) before it reaches the error amplifier. The model weighs the amplifier's offset and flicker noise at VREF at 1.69 V/V against 10.0 V/V for the pair's delta-Vbe (tt, 27 C), so an offset counts about G / (1 + ln 8), or six times, less than a delta-Vbe error of the same size, not G times less: the offset sets the two branch currents apart by Vos / R4, and that difference reaches the tap through Rx as a delta-Vbe error does through R1 (`doc/model.rst`, section Weight of the error amplifier's offset). A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
 
 ```
                  VDD
@@ -16,47 +16,50 @@ SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13
    +-------------------------------------------------------------------+
 ```
 
-Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. At code 16 and 27 C the tap sits at 1.0443 V at tt (1.0479 V at ss_cold and 1.0423 V at ff_hot), and the buffer gain of 1 + 3/20 brings it to 1.200 V. G is 18.7 at tt and 18.6 to 18.8 over the corners. Both are the model's figures from `make model-record` (see the Model section), whose parameters come from block benches of the kit's devices and whose VREF meets the extracted reference within 0.1 mV at every corner.
+Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. At code 16 and 27 C the tap sits at 1.0443 V at tt (1.0479 V at ss_cold and 1.0423 V at ff_hot), and the buffer gain of 1 + 3/20 brings it to 1.200 V. G is 18.7 at tt and 18.6 to 18.8 over the corners. Both are the model's figures from `make model-record` (see the Model section), whose parameters come from block benches of the kit's devices and whose VREF meets the extracted reference within 0.11 mV at every corner.
 
 ## Results
 
-The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 55a0ec7 (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
+The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 40f0f9c (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | vref |
 | Largest npn Vce | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | vref |
 | Drift after the 27 C trim, box method | at most 40 ppm/C | 13.2 | 16.4 | 11.0 | trim |
-| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.5 to 15.9 | | | trim |
+| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.6 to 14.5 | | | trim |
 | Trim range, code 0 / code 31 | at most -1.5% / at least +1.4% | -1.67 / +1.56% | -1.64 / +1.53% | -1.70 / +1.59% | trim |
-| VREF sigma before trim, 30 samples | at most 0.4% | 0.317% | | | vref |
-| Error after one trim, 30 samples | within 0.15% | -0.051 to +0.052% | | | trim |
+| VREF sigma before trim, 30 samples | at most 0.4% | 0.296% | | | vref |
+| Error after one trim, 30 samples | within 0.15% | -0.053 to +0.052% | | | trim |
 | Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
-| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.4 dB | 89.5 dB | psrr |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.5 dB | 89.5 dB | psrr |
 | Settling to 0.1%, 5 pF switched on | at most 2 us | 0.35 us | 0.38 us | 0.34 us | settle |
-| Supply current | at most 200 uA | 148.3 uA | | | idd |
+| Supply current | at most 200 uA | 148.4 uA | | | idd |
 | Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.87 ms | 0.94 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
 | Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
 | Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
-| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2022 V | 1.2050 V | 1.2021 V | startup |
+| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2021 V | 1.2050 V | 1.2019 V | startup |
 | VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
 | VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | wake |
 | Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.72 V | 0.43 V | wake |
-| Core loop phase margin (crossover) | at least 45 deg | 67.4 deg (82 kHz) | 68.9 deg (69 kHz) | 66.0 deg (94 kHz) | loop_core |
-| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 77.8 / 74.8 deg | 81.3 / 78.4 deg | 71.5 / 68.3 deg | loop_buffer |
-| PTRT V-to-I loop phase margin | at least 45 deg | 63.7 deg | 66.6 deg | 60.5 deg | loop_ptrt |
-| Error amplifier, smallest vds - vdsat | at least 50 mV | 96.0 mV | 65.6 mV | 83.3 mV | amp |
-| Error amplifier DC gain in the loop | at least 80 dB | 99.1 dB | 97.8 dB | 109.8 dB | amp |
+| Core loop phase margin | at least 45 deg | 67.8 deg | 69.2 deg | 66.4 deg | loop_core |
+| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 77.9 / 74.9 deg | 81.3 / 78.5 deg | 71.6 / 68.4 deg | loop_buffer |
+| PTRT V-to-I loop phase margin | at least 45 deg | 63.7 deg | 66.7 deg | 60.6 deg | loop_ptrt |
+| Error amplifier, smallest vds - vdsat | at least 50 mV | 88.1 mV | 58.6 mV | 84.4 mV | amp |
+| Error amplifier DC gain in the loop | at least 80 dB | 99.1 dB | 97.8 dB | 110.7 dB | amp |
 | PTRT reading error after one trim (stretch) | within 4 C | 1.8 C | 1.6 C | 1.5 C | ptrt |
-| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.58 to 3.73 C | | | ptrt |
-| IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.96 to 4.49 C, 1 of 30 outside | | | ptrt |
+| IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | compliance |
 | Shutdown current (stretch) | at most 100 nA | | | 17.7 nA | shdn |
-| Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.050 mV | 0.100 mV | 0.042 mV | model |
+| Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.037 mV | 0.102 mV | 0.023 mV | model |
+| Model against the extracted VREF at 27 C | at most 0.5 mV | 0.029 mV | 0.070 mV | 0.004 mV | model_point |
 
-The loops are measured by a two-run voltage and current probe with their loading in place. The start-up rows on the 10 us and 1 ms ramps step at most 0.1 us; the 100 ms ramp and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. On the 100 ms ramp to 3.0 V at ff_hot (`make ramps`, extracted core) the solver stops at VDD 0.44 V on an extracted npn unit, whose self-heating extraction keeps on, while the ramp to 3.6 V settles at 1.1982 V. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
+The PTRT reading misses its stretch limit on one of the 30 mismatch samples (sample 7, 4.49 C). That sample's temperature run, repeated by hand from its CI run folder at the VREF code that the trim bench chose for it (code 10), reads the same 4.486 C as at code 16, so reading the PTRT at code 16 does not cause the miss. The 30 samples of the CI run on 55a0ec7, before the core was redrawn, read 0.58 to 3.73 C with the same PTRT cell. Whether the redrawn core or another draw of the samples moves sample 7 was not run. The miss is listed in `signoff/pending`.
+
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. The nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner on the extracted blocks (`make ramps`). The 100 ms ramps to 3.0 and 3.6 V at ff_hot stop in the solver at VDD 0.44 and 0.43 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating, and the 100 ms ramps at tt and ss_cold were not run with the present bench. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
 The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
@@ -64,15 +67,15 @@ VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
 
 ![VREF against temperature](doc/vref_temp.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The 100 ms ramp to 3.0 V at ff_hot is not shown on the extracted core, and the planted Q2 cell slip is not shown caught (below).
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The 100 ms ramps at ff_hot are not shown on the extracted core.
 
 ## Model
 
-`sumtra/model.py` solves the core's equations for VREF against temperature: Vbe of each array against its emitter current, delta-Vbe across R1, both base currents and both arrays' collector-substrate leakage drawn from A and B, the loop holding B at A plus the error amplifier's offset, the tap on R4A, and the buffer's ratio. The model bench (`benches/model.py`, row model_agreement) reads its parameters at each corner from the kit's devices (one npn unit of each array at two currents, the two rppd segment sizes of the strings against temperature) and reads the two amplifiers in the reference's own operating point (the error amplifier's offset as VB - VA and the buffer's ratio as VREF / VTAP). It then compares the model with the extracted reference's VREF at code 16 at 12 temperatures from -40 to 125 C. It also splits `.noise` of the whole reference by block into flicker and white terms, with the amplifiers' terms referred to their inputs through the model's weights.
+`sumtra/model.py` solves the core's equations for VREF against temperature: Vbe of each array against its emitter current, delta-Vbe across R1, both base currents and both arrays' collector-substrate leakage drawn from A and B, the loop holding B at A plus the error amplifier's offset, the tap on R4A, and the buffer's ratio. The model bench (`benches/model.py`, row model_agreement) reads its parameters at each corner from benches of the blocks alone: one npn unit of each array at two currents, the two rppd segment sizes of the strings against temperature, and each amplifier on a fixture of its own (`sumtra/fixtures.py`). The error amplifier's fixture is the extracted cell with INM at A and PG and PC at the reference's levels, and gives the offset as the input at which its output current is zero. The buffer's fixture closes its own loop with VTAP at its level and gives the ratio VREF / VTAP. Both give their input-referred flicker and white noise from `.noise`. The bench then compares the model with the extracted reference's VREF at code 16 at 12 temperatures from -40 to 125 C. The reference's own VB - VA and VREF / VTAP are printed beside the fixtures' figures as a check and feed nothing. The bench also splits `.noise` of the whole reference by block. `model_point` is the same comparison at 27 C alone (row model_point_agreement), short enough for the fault check.
 
-`make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair and the strings instance by instance, and both amplifiers' offsets in the reference) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the sigma budget, the drift shares, the trimmed-yield Monte Carlo and the noise terms. Its runs were made before the buffer's gate clamp went in. The model bench reads the same gaps in the CI run after it, and the whole reference's mismatch figures moved a little there (VREF sigma 0.317% against 0.315%, error after trim -0.051 to +0.052% against -0.050 to +0.041%). `doc/datasheet.rst` is the datasheet.
+`make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair at -40, 27 and 125 C, the strings instance by instance, and both amplifiers' offsets from their fixtures) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the offset weight, the sigma budget, the drift shares, the trimmed-yield Monte Carlo (the pair's mismatch drawn with its measured temperature law and the resistor ratios with their sample covariance, beside the 30-sample trim run) and the noise terms. The file names the commits its runs were made on. `doc/datasheet.rst` is the datasheet.
 
-Two planted slips in the core's layout are faults on model_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and in the fault check of the CI run on 55a0ec7 the model bench on the patched copy read gaps of 1.65, 1.55 and 1.71 mV (tt, ss_cold, ff_hot; model against the extracted reference). One Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) read 2.08 mV (tt) and 2.41 mV (ss_cold) in the same run, but the patched core extracts as 1621 single-emitter npn devices and its run at ff_hot passed the 30-minute time-out, so that case stays in as a listed miss in `signoff/pending`.
+Two planted slips in the core's layout are faults on model_point_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and one Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) leaves the Q2 array 1273 emitters where the model holds 1280. signoff regroups that array's emitters into single-emitter devices, on which a sweep over temperature passed signoff's 30-minute time-out in earlier CI runs, so both slips are aimed at the short bench. In the fault check of the CI run on 40f0f9c the patched copies read gaps of 1.40, 1.43 and 1.39 mV (Q2 cell slip) and 1.22, 1.16 and 1.27 mV (tap slip) at tt, ss_cold and ff_hot, against 0.029, 0.070 and 0.004 mV on the clean core, so both are caught, and the whole fault check with the start-up fault took 131 s.
 
 ## Typical curves
 
@@ -81,7 +84,7 @@ The curves below are drawn for the datasheet by `scripts/curves.py` from the run
 - Supply rejection is VREF/VDD from 1 Hz to 10 MHz with the 5 pF load on VREF (`benches/curve_psrr.sp`).
 - Start-up follows the 1 ms ramp from 0 to 3.0 V, at 3.0 V at every corner (`benches/curve_startup.sp`).
 - Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
-- The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the VREF and ITRIM searches of the ptrt bench. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
+- The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the ITRIM search of the ptrt bench, which now reads at VREF code 16. The committed curve's run, on commit 6474513, searched the VREF code first (15), which moves no current in the core. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
 
 The figures that the runs printed are below. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
 
@@ -109,10 +112,24 @@ The core and the error amplifier are drawn in Magic by `layout/core.py` and `lay
 
 The areas are those that LVS reported in the CI run named in the Results section.
 
-- The core (106,157 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell. R4A and R4B are interdigitated segment by segment with dummies at both ends. R1 takes both ends of their row, so its centre matches theirs. MP0 with its cascode and the PC bias form one MOS row, and the trim tap tree sits over the tap segments.
-- The error amplifier (56,873 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows.
+- The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
+- The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
 
-In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.8 to 70.5 deg; error amplifier smallest vds - vdsat 65.6 mV and DC gain 98.0 dB, both at ss_cold. A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
+The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`:
+
+| Path | Typical | High cut and sheet resistance |
+|---|---|---|
+| R4A, A to tap 16 | 193.3 Ohm | 365.6 Ohm |
+| R4A, tap 16 to T | 62.8 Ohm | 120.6 Ohm |
+| R4B, B to T | 256.9 Ohm | 487.1 Ohm |
+| R1, E2 to VSS | 20.9 Ohm | 43.7 Ohm |
+| Array ground to the VSS pin | 2.3 Ohm | 2.9 Ohm |
+
+The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
+
+Once, outside sign-off, the folded core was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path.
+
+In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
@@ -136,8 +153,8 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 - `layout/core.py` and `layout/erramp.py` draw the core and the error amplifier in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png` and `doc/erramp_layout.png` are generated from the built GDS by `make core-picture erramp-picture`.
 - `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
 - `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
-- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, amp). `sumtra/` holds the measurement code that they use. The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
-- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and one bench each).
+- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
+- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
 - `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
 - `curves/curves.toml` adds the benches of the typical curves (`benches/curve_*`) for hand runs. `make curves` runs them and draws `doc/psrr_frequency.png`, `doc/startup_ramp.png`, `doc/settling.png` and `doc/ptrt_temp.png` with `scripts/curves.py`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
@@ -158,7 +175,7 @@ and the tests run with
 
 which also draws both layouts into `build/layout/` (`make layout`). Two sweeps are too long for CI and are run by hand, with their record in `doc/crossings.rst` (typed out by `python3 scripts/crossings_doc.py` from their logs):
 
-    make ramps       # start-up on 100 ms supply ramps at tt, ss_cold and ff_hot
+    make ramps       # start-up on 10 ms and 100 ms ramps to 3.0, 3.3 and 3.6 V at tt, ss_cold and ff_hot
     make crossings   # each block's bench at the eight crossings of the ranges
 
 `make -j3 crossings JOBS=2` runs three benches at a time with two ngspice runs each.
@@ -173,7 +190,11 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A run takes 87 to 103 minutes on 8 cores, far past the 30-minute aim. Most of it is the fault check, in which the Q2 cell slip runs into signoff's 30-minute time-out at ff_hot. The runs on clean clones so far, each on 8 cores with nothing else running (the last row's commit differs from the present one in the README, the datasheet and the wording of one row of `signoff/pending` alone):
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on the three configurations in `signoff/` side by side (the core and the error amplifier on two cores each, the reference on eight), each into its own log under `build/ci/`, prints the logs and `signoff/pending`, and prints the time of each stage. The last run took 38 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to. Its stages were `make test` under 1 minute, the core 4 minutes and the error amplifier under 1 minute beside the reference, whose spec check took 35.1 minutes (2103 s) and fault check 2.2 minutes (131 s).
+
+The spec check's runs of that CI run add up to 274 minutes of one core (from the files' times in each run folder): ptrt 85 (33 runs, at most 3.1 minutes each), trim 80 (33 runs), settle 24 (3 runs, 16.6 minutes of them at ff_hot), wake 21, seeded 15, startup 15 (12 runs), compliance 9, vref 8 (33 runs), and the rest under 4 each. The settle run at ff_hot took 3.3 minutes in earlier runs. Run alone after that CI run (`signoff sim signoff/sumtra.toml settle --corner ff_hot`), it took 17.8 minutes, and 4.3 to 4.7 minutes with the earlier layout of the core, of the error amplifier or of both in place of the new one (scratch copies of the configuration), each reading the same 0.342 us. The cause was not found. The run stays under signoff's 30-minute limit, but it is the longest single run of the spec check.
+
+The runs on clean clones so far, each on 8 cores with nothing else running (the last row's commit differs from the present one in the README, the datasheet, the design review and the failures note alone):
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
@@ -182,5 +203,6 @@ which runs the model bench at the three corners and the mismatch and trim benche
 | 6a280fc | 97 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault and tap slip caught, stopped in the Q2 slip at ff_hot | none |
 | d69a21b | 97 passed | SIGNOFF PASS | 30 of 30 in 49 min | start-up fault caught, the tap slip's build failed on a temp file of the kit's PCell library, Q2 slip timed out at ff_hot | SIGNOFF FAIL, 87 min |
 | 55a0ec7 | 98 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault caught, tap slip caught (1.55 to 1.71 mV), Q2 slip read 2.08 and 2.41 mV at tt and ss_cold and timed out at ff_hot | SIGNOFF OPEN (only the Q2 slip open), 90 min, exit 0 |
+| 40f0f9c | 131 passed | SIGNOFF PASS (core 4 min, erramp under 1 min) | 35 of 35 in 35.1 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | start-up fault, tap slip (1.16 to 1.27 mV) and Q2 slip (1.39 to 1.43 mV) caught, 131 s | SIGNOFF PASS on all three, 38 min, exit 0 |
 
-In the run on d69a21b the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
+In the runs on d69a21b and 40f0f9c the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
