@@ -127,7 +127,7 @@ The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 
 
 The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
 
-Once, outside sign-off, the folded core was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path.
+Once, outside sign-off, the folded core was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
 
 In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
