@@ -71,7 +71,8 @@ comma := ,
 space := $(empty) $(empty)
 CROSSING_BENCHES := vref startup wake seeded amp loop_core loop_buffer loop_ptrt settle psrr
 
-# One log per ramp time, each over the three corners and supplies. startup_time counts from
+# One log per ramp time, each over the three corners and supplies. A 100 ms ramp
+# steps about 40 minutes on one core, so the runs take crossings.toml's patience. startup_time counts from
 # the start of the ramp and is missed on every slow ramp, so signoff's exit status is not
 # used; a run that stopped gives no value and fails the ramps target.
 RAMP_LOGS := build/ramps/startup_10m.log build/ramps/startup_100m.log
@@ -81,7 +82,7 @@ ramps: $(RAMP_LOGS)
 
 build/ramps/startup_%.log: netlist layout
 	@mkdir -p build/ramps
-	signoff sim signoff/sumtra.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	signoff sim crossings/crossings.toml startup --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
 	  --at ramp=$* --at vdd=3.0,3.3,3.6 -j $(JOBS) --out build/ramps/startup_$* > $@ 2>&1; \
 	  grep -q '^startup ' $@
 

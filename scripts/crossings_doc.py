@@ -143,7 +143,7 @@ def main():
     out += ["", "Slow supply ramps", "-----------------", "",
             "The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps``"
             " on the same extracted blocks, one ``signoff sim`` a ramp time, for example::", "",
-            "    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2", "",
+            "    signoff sim crossings/crossings.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2", "",
             "The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the"
             " time step follow the waveform up to 1 us, as on the ramps of CI. settle_ms counts from the"
             " start of the ramp, so on a slow ramp it lies inside the ramp itself. late_ms, the time VREF"
