@@ -75,7 +75,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair at -40, 27 and 125 C, the strings instance by instance, and both amplifiers' offsets from their fixtures) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the offset weight, the sigma budget, the drift shares, the trimmed-yield Monte Carlo (the pair's mismatch drawn with its measured temperature law and the resistor ratios with their sample covariance, beside the 30-sample trim run) and the noise terms. The file names the commits its runs were made on. `doc/datasheet.rst` is the datasheet.
 
-Two planted slips in the core's layout are faults on model_point_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and one Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) leaves the Q2 array 1273 emitters where the model holds 1280. signoff regroups that array's emitters into single-emitter devices, on which a sweep over temperature passed signoff's 30-minute time-out in earlier CI runs, so both slips are aimed at the short bench. In the fault check of the CI run on 40f0f9c the patched copies read gaps of 1.40, 1.43 and 1.39 mV (Q2 cell slip) and 1.22, 1.16 and 1.27 mV (tap slip) at tt, ss_cold and ff_hot, against 0.029, 0.070 and 0.004 mV on the clean core, so both are caught, and the whole fault check with the start-up fault took 131 s.
+Two planted slips in the core's layout are faults on model_point_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and one Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) leaves the Q2 array 1273 emitters where the model holds 1280. signoff regroups that array's emitters into single-emitter devices, on which the whole model bench passed signoff's 30-minute time-out at ff_hot in earlier CI runs (in a hand run its reference sweep took 3 minutes there, and its `.noise` run of the whole reference was still going at 30), so both slips are aimed at the short bench. In the fault check of the CI run on 40f0f9c the patched copies read gaps of 1.40, 1.43 and 1.39 mV (Q2 cell slip) and 1.22, 1.16 and 1.27 mV (tap slip) at tt, ss_cold and ff_hot, against 0.029, 0.070 and 0.004 mV on the clean core, so both are caught, and the whole fault check with the start-up fault took 131 s.
 
 ## Typical curves
 
