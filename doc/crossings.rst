@@ -607,7 +607,7 @@ Slow supply ramps
 
 The ramps of 10 ms and 100 ms to 3.0, 3.3 and 3.6 V run at the three corners by ``make ramps`` on the same extracted blocks, one ``signoff sim`` a ramp time, for example::
 
-    signoff sim signoff/sumtra.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2
+    signoff sim crossings/crossings.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at ramp=10m --at vdd=3.0,3.3,3.6 -j 2
 
 The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) and lets the time step follow the waveform up to 1 us, as on the ramps of CI. settle_ms counts from the start of the ramp, so on a slow ramp it lies inside the ramp itself. late_ms, the time VREF takes to settle after the ramp ends, is the start-up figure here. signoff sim also prints the rows held on a 1 ms ramp against the slow ramps, where startup_time, which counts from the start of the ramp, cannot be met.
 
@@ -623,28 +623,28 @@ The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) an
      - vref_v=1.2007, settle_ms=8.9384, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
    * - tt
      - ramp=10m vdd=3.3
-     - vref_v=1.2007, settle_ms=8.1261, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
+     - vref_v=1.2007, settle_ms=8.1254, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
    * - tt
      - ramp=10m vdd=3.6
-     - vref_v=1.2007, settle_ms=7.4491, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
+     - vref_v=1.2007, settle_ms=7.4489, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2008
    * - ss_cold
      - ramp=10m vdd=3.0
-     - vref_v=1.2038, settle_ms=8.7512, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
+     - vref_v=1.2038, settle_ms=8.7505, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
    * - ss_cold
      - ramp=10m vdd=3.3
-     - vref_v=1.2038, settle_ms=7.9554, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
+     - vref_v=1.2038, settle_ms=7.9552, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
    * - ss_cold
      - ramp=10m vdd=3.6
      - vref_v=1.2038, settle_ms=7.2923, late_ms=0, vce_max_v=0.70057, vref_peak_v=1.2039
    * - ff_hot
      - ramp=10m vdd=3.0
-     - vref_v=1.1981, settle_ms=9.3646, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
+     - vref_v=1.1981, settle_ms=9.3645, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
    * - ff_hot
      - ramp=10m vdd=3.3
      - vref_v=1.1982, settle_ms=8.5133, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
    * - ff_hot
      - ramp=10m vdd=3.6
-     - vref_v=1.1982, settle_ms=7.8035, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
+     - vref_v=1.1982, settle_ms=7.8031, late_ms=0, vce_max_v=0.42872, vref_peak_v=1.1982
 
 .. list-table:: Ramps of 100 ms, log dated 2026-12-26
    :header-rows: 1
@@ -653,28 +653,45 @@ The start-up bench starts each run from the all-zero state at VDD = 0 V (uic) an
    * - Corner
      - Condition
      - Figures
+   * - tt
+     - ramp=100m vdd=3.0
+     - vref_v=1.2007, settle_ms=89.39, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
+   * - tt
+     - ramp=100m vdd=3.3
+     - vref_v=1.2007, settle_ms=81.263, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
+   * - tt
+     - ramp=100m vdd=3.6
+     - vref_v=1.2007, settle_ms=74.492, late_ms=0, vce_max_v=0.59186, vref_peak_v=1.2007
+   * - ss_cold
+     - ramp=100m vdd=3.0
+     - vref_v=1.2038, settle_ms=87.513, late_ms=0, vce_max_v=0.70056, vref_peak_v=1.2038
+   * - ss_cold
+     - ramp=100m vdd=3.3
+     - vref_v=1.2038, settle_ms=79.557, late_ms=0, vce_max_v=0.70056, vref_peak_v=1.2038
+   * - ss_cold
+     - ramp=100m vdd=3.6
+     - vref_v=1.2038, settle_ms=72.928, late_ms=0, vce_max_v=0.70056, vref_peak_v=1.2038
    * - ff_hot
      - ramp=100m vdd=3.0
      - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146681, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m/spec/startup/ff_hot_ramp_100m_vdd_3.0/run.log
    * - ff_hot
+     - ramp=100m vdd=3.3
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0131812, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m/spec/startup/ff_hot_ramp_100m_vdd_3.3/run.log
+   * - ff_hot
      - ramp=100m vdd=3.6
-     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119069, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m_b/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
+     - ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119063, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2, tran simulation(s) aborted and 1 more; see build/ramps/startup_100m/spec/startup/ff_hot_ramp_100m_vdd_3.6/run.log
 
 Runs that stopped:
 
 - ff_hot ramp=100m vdd=3.0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0146681, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
-- ff_hot ramp=100m vdd=3.6: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119069, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
+- ff_hot ramp=100m vdd=3.3: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0131812, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
+- ff_hot ramp=100m vdd=3.6: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0119063, timestep = 1.25e-18: trouble with xdut.xopen.xcore.x647:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.x647.qnpn13g2. Cause: an extracted npn unit's self-heating node read NaN in ngspice's temperature limiting where the supply detector changes state, at VDD 0.43 to 0.44 V. Extraction keeps only Nx on each unit, so the units simulate with the card's self-heating (selft=1) where the schematic sets selft=0. The case is listed in ``signoff/pending``.
 
 Runs not made with the current bench:
 
-- tt ramp=100m vdd=3.0
-- tt ramp=100m vdd=3.3
-- tt ramp=100m vdd=3.6
-- ss_cold ramp=100m vdd=3.0
-- ss_cold ramp=100m vdd=3.3
-- ss_cold ramp=100m vdd=3.6
-- ff_hot ramp=100m vdd=3.3
+None.
 
 Rows missed on the slow ramps, as printed (rows of a run that stopped are not measured):
 
-- row startup_time, missed on the schematic: 9.36461 ms (at most 1.5) at ff_hot ramp=10m vdd=3.0; 9 values from 7.2923 to 9.3646, 9 outside
+- row startup_time, missed on the schematic: 9.36448 ms (at most 1.5) at ff_hot ramp=10m vdd=3.0; 9 values from 7.2923 to 9.3645, 9 outside
+- row startup_time, missed on the schematic: 89.3901 ms (at most 1.5) at tt ramp=100m vdd=3.0; 6 values from 72.928 to 89.39, 6 outside

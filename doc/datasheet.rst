@@ -30,10 +30,10 @@ core and the error amplifier extracted from their layouts.
   (4.49 C on the last, a miss of this stretch figure).
 - Starts on supply ramps of 10 us and 1 ms with VREF never above
   1.224 V, and after SHDN is released. Ramps of 10 ms to 3.0, 3.3 and
-  3.6 V start at every corner on the extracted core (``make ramps``,
-  recorded in ``doc/crossings.rst``). The 100 ms ramps at the fast hot
-  corner stop in the simulator near VDD 0.44 V and are not shown, and
-  those at tt and ss_cold were not run with the present bench.
+  3.6 V start at every corner on the extracted core, and ramps of 100 ms
+  at tt and ss_cold (``make ramps``, recorded in ``doc/crossings.rst``).
+  The 100 ms ramps at the fast hot corner stop in the simulator near VDD
+  0.44 V and are not shown.
 
 Pins
 ----

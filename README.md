@@ -59,7 +59,7 @@ The figures below come from the whole reference with the core and the error ampl
 
 The PTRT reading misses its stretch limit on one of the 30 mismatch samples (sample 7, 4.49 C). That sample's temperature run, repeated by hand from its CI run folder at the VREF code that the trim bench chose for it (code 10), reads the same 4.486 C as at code 16, so reading the PTRT at code 16 does not cause the miss. The 30 samples of the CI run on 55a0ec7, before the core was redrawn, read 0.58 to 3.73 C with the same PTRT cell. Whether the redrawn core or another draw of the samples moves sample 7 was not run. The miss is listed in `signoff/pending`.
 
-The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. The nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner on the extracted blocks (`make ramps`). The 100 ms ramps to 3.0 and 3.6 V at ff_hot stop in the solver at VDD 0.44 and 0.43 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating, and the 100 ms ramps at tt and ss_cold were not run with the present bench. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. The nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner on the extracted blocks (`make ramps`). The six 100 ms ramps at tt and ss_cold settle at 1.2007 and 1.2038 V with no late settling, in about 40 minutes of one core each. The three 100 ms ramps at ff_hot stop in the solver at VDD 0.43 to 0.44 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
 The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
