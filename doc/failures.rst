@@ -122,7 +122,9 @@ Core and start-up
   with the largest VREF on the 10 us ramps at 1.2023 V against 1.2020 V
   with ``trtol=1``. It was not run to the end of a 100 ms ramp, at the other
   corners or on the other 10 ms ramps, so the bench keeps ``trtol=1`` and
-  the case stays open in ``signoff/pending``.
+  the case stays open in ``signoff/pending``. On the folded core the three
+  100 ms ramps at ff_hot stopped the same way (the one to 3.3 V at
+  13.18 ms), while the six at tt and ss_cold ran to the end.
 
 Top level and benches
 ---------------------
