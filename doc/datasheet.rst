@@ -7,7 +7,7 @@ npn13G2 bipolars, buffers its output for sampling loads, and also sources a
 PTAT and a PTRT bias current. Delta-Vbe is raised by a resistor ratio before
 it reaches the error amplifier, so the amplifier's offset and flicker noise
 reach VREF with a weight of 1.69 V/V, about a sixth of the pair's 10.0 V/V
-(model, tt, 27 C).
+(model record on commit 40f0f9c, tt, 27 C).
 
 Features
 --------
@@ -258,13 +258,13 @@ the base and leakage corrections.
 
 The amplifier's offset Vos sets the branch currents apart by Vos / R4, so
 delta-Vbe moves by Vos / G with G = I R4 / VT, which the model puts at
-18.6 to 18.8 over the corners (``make model-record``). Through R4A the same offset also moves the tap, and the model
+18.6 to 18.8 over the corners (``make model-record`` on 40f0f9c). Through R4A the same offset also moves the tap, and the model
 puts its weight at VREF at 1.69. A plain two-diode cell of the same PTAT
 weight would carry it at about 10.
 
 VREF is the tap of R4A, VTAP = Vbe1 + I Rx(code), raised by the buffer's
 1 + 3/20. The tap sits at 1.044 V at code 16 and 27 C on the typical
-corner (model, ``make model-record``), so the TRIM pins move the PTAT weight itself. A trim that brings
+corner (model, ``make model-record`` on 40f0f9c), so the TRIM pins move the PTAT weight itself. A trim that brings
 VREF to 1.200 V at 27 C therefore also restores the zero TC for errors of
 PTAT origin (Is spread, R1 against R4).
 
@@ -308,7 +308,11 @@ Every curve is drawn from the whole reference with the core and the error
 amplifier extracted from their layouts and the start-up, buffer and PTRT
 blocks on the schematic, at trim code 16 unless a trim is named, except the
 model's curves, which say so. ``make curves`` (``scripts/curves.py``) and
-``make model-record`` (``scripts/model_report.py``) generate the PNGs.
+``make model-record`` (``scripts/model_report.py``) generate the PNGs. The
+model's curves were made on commit 40f0f9c. The curves of ``make curves``
+were made on commits f1bc30a (supply rejection, start-up, settling) and
+6474513 (PTRT), with the core and error amplifier layouts drawn before their
+redraw, and were not made again.
 
 .. figure:: vref_model.png
 
@@ -346,6 +350,7 @@ model's curves, which say so. ``make curves`` (``scripts/curves.py``) and
 Layout
 ------
 
+The areas are those that LVS reported in the CI run on 40f0f9c.
 The core (59,879 um2) holds the 160 Q1 and 160 Q2 units in a
 common-centroid array inside a ring of dummies and a contacted p+ guard ring
 with tie bars, no point of the array more than 21.3 um from a tie. R4A and

@@ -264,6 +264,33 @@ Top level and benches
   own rows were split so that each ramp is run once. The configurations now
   run side by side. The clean-clone run on 40f0f9c took 38 minutes, with
   the spec check's runs at 274 minutes of one core against about 470.
+- **Trim searches walked on a dead reference.** On a copy with PG held at
+  VDD, the ptrt bench's VREF search found every code at the same 2 mV and
+  walked code by code, 16 runs each retried on KLU, before its window check
+  could act, because the check came after the search. The trim and ptrt
+  benches now check the window on the first codes and hand them to the
+  search, and ``tests/test_window.py`` runs every windowed bench on that
+  copy.
+- **100 ms ramps stopped by signoff's time-out.** ``make ramps`` ran the
+  100 ms ramps at tt and ss_cold under ``signoff/sumtra.toml``, whose runs
+  end at 30 minutes, and all six stopped there unfinished, because a 100 ms
+  ramp at steps of at most 1 us takes about 40 minutes of one core. The
+  target now runs under ``crossings/crossings.toml`` (patience 3), where
+  the six ran to the end.
+- **Settle run at ff_hot four times slower.** In the CI run on 40f0f9c the
+  settle bench at ff_hot took 16.6 minutes, against 3.3 before, with the
+  same 10,044 time points and the same 0.342 us. Either block's earlier
+  layout in place of its new one brought it to 4.3 to 4.7 minutes, and KLU
+  in place of SPARSE to 4.1 minutes with the same figures. The cause was
+  not found, and the bench was not changed after that CI run, so the case
+  is open.
+- **One PTRT mismatch sample past 4 C.** In the CI run on 40f0f9c sample 7
+  read 4.49 C in the stretch row ptrt_mismatch, where the run on 55a0ec7,
+  before the core was redrawn, read at most 3.73 C. The sample reads the
+  same at the VREF code its trim chose as at code 16, so the ptrt bench's
+  reading at code 16 is not the cause. Whether the redrawn core or another
+  draw of the samples moves it was not run, and the row is listed in
+  ``signoff/pending``.
 
 Error amplifier
 ---------------

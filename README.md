@@ -1,6 +1,6 @@
 # SUMTRA
 
-SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT) before it reaches the error amplifier. The model weighs the amplifier's offset and flicker noise at VREF at 1.69 V/V against 10.0 V/V for the pair's delta-Vbe (tt, 27 C), so an offset counts about G / (1 + ln 8), or six times, less than a delta-Vbe error of the same size, not G times less: the offset sets the two branch currents apart by Vos / R4, and that difference reaches the tap through Rx as a delta-Vbe error does through R1 (`doc/model.rst`, section Weight of the error amplifier's offset). A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
+SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13G2. It runs from 3.0 to 3.6 V over -40 to 125 C on sg13_hv MOS with npn13G2 bipolars, and it also sources a PTAT and a PTRT bias current. Delta-Vbe of a 1x/8x npn pair is raised by a resistor ratio (G = I R4 / VT) before it reaches the error amplifier. The model weighs the amplifier's offset and flicker noise at VREF at 1.69 V/V against 10.0 V/V for the pair's delta-Vbe (tt, 27 C, model record on 40f0f9c), so an offset counts about G / (1 + ln 8), or six times, less than a delta-Vbe error of the same size, not G times less: the offset sets the two branch currents apart by Vos / R4, and that difference reaches the tap through Rx as a delta-Vbe error does through R1 (`doc/model.rst`, section Weight of the error amplifier's offset). A Miller OTA with an NMOS source follower buffers the trimmed tap onto VREF, which drives sampling loads.
 
 ```
                  VDD
@@ -16,7 +16,7 @@ SUMTRA is a 1.200 V bandgap reference IP for a power-management chip on IHP SG13
    +-------------------------------------------------------------------+
 ```
 
-Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. At code 16 and 27 C the tap sits at 1.0443 V at tt (1.0479 V at ss_cold and 1.0423 V at ff_hot), and the buffer gain of 1 + 3/20 brings it to 1.200 V. G is 18.7 at tt and 18.6 to 18.8 over the corners. Both are the model's figures from `make model-record` (see the Model section), whose parameters come from block benches of the kit's devices and whose VREF meets the extracted reference within 0.11 mV at every corner.
+Every current source is a copy of the core's degenerated PMOS MP0 through the gate line PG, so the reference has one self-biased loop, started by the start-up block. At code 16 and 27 C the tap sits at 1.0443 V at tt (1.0479 V at ss_cold and 1.0423 V at ff_hot), and the buffer gain of 1 + 3/20 brings it to 1.200 V. G is 18.7 at tt and 18.6 to 18.8 over the corners. Both are the model's figures from `make model-record` on commit 40f0f9c (see the Model section), whose parameters come from block benches of the kit's devices and whose VREF meets the extracted reference within 0.11 mV at every corner.
 
 ## Results
 
@@ -59,11 +59,11 @@ The figures below come from the whole reference with the core and the error ampl
 
 The PTRT reading misses its stretch limit on one of the 30 mismatch samples (sample 7, 4.49 C). That sample's temperature run, repeated by hand from its CI run folder at the VREF code that the trim bench chose for it (code 10), reads the same 4.486 C as at code 16, so reading the PTRT at code 16 does not cause the miss. The 30 samples of the CI run on 55a0ec7, before the core was redrawn, read 0.58 to 3.73 C with the same PTRT cell. Whether the redrawn core or another draw of the samples moves sample 7 was not run. The miss is listed in `signoff/pending`.
 
-The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. The nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner on the extracted blocks (`make ramps`). The six 100 ms ramps at tt and ss_cold settle at 1.2007 and 1.2038 V with no late settling, in about 40 minutes of one core each. The three 100 ms ramps at ff_hot stop in the solver at VDD 0.43 to 0.44 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. In hand runs of `make ramps` on the design of 40f0f9c (extracted core and error amplifier, the other blocks on the schematic), the nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner. The six 100 ms ramps at tt and ss_cold settle at 1.2007 and 1.2038 V with no late settling, in about 40 minutes of one core each. The three 100 ms ramps at ff_hot stop in the solver at VDD 0.43 to 0.44 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
-The npn figures behind the drift budget come from the vbe bench, `make vbe`, on the kit's npn13G2 model (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
+The npn figures behind the drift budget come from the vbe bench, `make vbe` run again on commit 5ab6094, on the kit's npn13G2 model alone (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
-VREF against temperature at tt, code 16, from `make vref-temp` on the schematic:
+VREF against temperature at tt, code 16, from `python3 scripts/vref_temp.py doc/vref_temp.png` on commit 5ab6094 (the schematic of every block, unchanged since 40f0f9c):
 
 ![VREF against temperature](doc/vref_temp.png)
 
@@ -86,7 +86,7 @@ The curves below are drawn for the datasheet by `scripts/curves.py` from the run
 - Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
 - The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the ITRIM search of the ptrt bench, which now reads at VREF code 16. The committed curve's run, on commit 6474513, searched the VREF code first (15), which moves no current in the core. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
 
-The figures that the runs printed are below. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
+The figures that the runs printed are below. They come from the layouts of the core and the error amplifier as drawn before their redraw, and were not made again. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ The areas are those that LVS reported in the CI run named in the Results section
 - The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
 - The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
 
-The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`:
+The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`. As built on 40f0f9c:
 
 | Path | Typical | High cut and sheet resistance |
 |---|---|---|
@@ -127,9 +127,9 @@ The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 
 
 The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
 
-Once, outside sign-off, the folded core was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
+Once, outside sign-off, the folded core of 40f0f9c was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
 
-In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
+In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV at ss_cold in `signoff sim signoff/erramp.toml amp --corner ss_cold --schematic`, run while the amplifier was redrawn). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
 
 ![Core layout](doc/core_layout.png)
 
@@ -192,7 +192,7 @@ which runs the model bench at the three corners and the mismatch and trim benche
 
 `.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on the three configurations in `signoff/` side by side (the core and the error amplifier on two cores each, the reference on eight), each into its own log under `build/ci/`, prints the logs and `signoff/pending`, and prints the time of each stage. The last run took 38 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to. Its stages were `make test` under 1 minute, the core 4 minutes and the error amplifier under 1 minute beside the reference, whose spec check took 35.1 minutes (2103 s) and fault check 2.2 minutes (131 s).
 
-The spec check's runs of that CI run add up to 274 minutes of one core (from the files' times in each run folder): ptrt 85 (33 runs, at most 3.1 minutes each), trim 80 (33 runs), settle 24 (3 runs, 16.6 minutes of them at ff_hot), wake 21, seeded 15, startup 15 (12 runs), compliance 9, vref 8 (33 runs), and the rest under 4 each. The settle run at ff_hot took 3.3 minutes in earlier runs. Run alone after that CI run (`signoff sim signoff/sumtra.toml settle --corner ff_hot`), it took 17.8 minutes, and 4.3 to 4.7 minutes with the earlier layout of the core, of the error amplifier or of both in place of the new one (scratch copies of the configuration), each reading the same 0.342 us. The same deck with KLU in place of SPARSE (a scratch copy of the bench) took 4.1 minutes with the new layouts and read the same 0.342 us and 417 mV dip. The cause of the slow SPARSE run was not found, and the bench was not changed after the CI run. The run stays under signoff's 30-minute limit, but it is the longest single run of the spec check.
+The spec check's runs of that CI run add up to 274 minutes of one core (from the files' times in each run folder): ptrt 85 (33 runs, at most 3.1 minutes each), trim 80 (33 runs), settle 24 (3 runs, 16.6 minutes of them at ff_hot), wake 21, seeded 15, startup 15 (12 runs), compliance 9, vref 8 (33 runs), and the rest under 4 each. The settle run at ff_hot took 3.3 minutes in earlier runs. Run alone after that CI run on the same design, extracted (`signoff sim signoff/sumtra.toml settle --corner ff_hot`), it took 17.8 minutes, and 4.3 to 4.7 minutes with the earlier layout of the core, of the error amplifier or of both in place of the new one (scratch copies of the configuration), each reading the same 0.342 us. The same deck with KLU in place of SPARSE (a scratch copy of the bench) took 4.1 minutes with the new layouts and read the same 0.342 us and 417 mV dip. The cause of the slow SPARSE run was not found, and the bench was not changed after the CI run. The run stays under signoff's 30-minute limit, but it is the longest single run of the spec check.
 
 The runs on clean clones so far, each on 8 cores with nothing else running. The last row's commit differs from the present one in the README, the datasheet, the design review, the failures note, the model record and the crossings record, in the project's own rows of `signoff/pending`, in a comment of `signoff/sumtra.toml`, and in `make ramps`, which now runs under the patience of `crossings/crossings.toml`:
 
