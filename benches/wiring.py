@@ -4,7 +4,7 @@ import json
 import pathlib
 import sys
 
-from sumtra import decks, ngspice, wiring
+from sumtra import decks, wiring
 
 # The extraction signed off here holds capacitance only, so the drawn wiring
 # resistance enters here alone: both runs take that same extracted core, one
@@ -12,40 +12,16 @@ from sumtra import decks, ngspice, wiring
 WIRING = decks.ROOT / "build" / "layout" / "core_wiring.json"
 GDS = decks.ROOT / "build" / "layout" / "core.gds"
 BLOCKS = ["startup", "erramp", "buffer", "ptrt"]
-CORNERS = ("typical", "high")
-
-
-def deck(core):
-    lines = ["SUMTRA VREF with the extracted core, plain or with its drawn wiring resistance",
-             f".include {decks.environment('SIGNOFF_HEADER')}"]
-    lines += [f".include {decks.ROOT / 'build' / 'xschem' / block}.spice" for block in BLOCKS]
-    lines += [f".include {core}",
-              f".include {decks.ROOT / 'spice' / 'sumtra.spice'}",
-              f".include {decks.ROOT / 'benches' / 'fixture.spice'}",
-              f".include {decks.ROOT / 'benches' / 'loads.spice'}",
-              "vdd VDD 0 {vdd}",
-              "vshdn SHDN 0 0",
-              ".control",
-              "set num_threads=1",
-              decks.NO_TRANSIENT_OP,
-              "op",
-              "let vref_v = v(vref)",
-              "print vref_v",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
+LEVELS = ("typical", "high")
 
 
 def vref(folder, name, core):
-    failures = []
-    for suffix, option in decks.SOLVERS:
-        text = deck(core).replace("vshdn SHDN 0 0", "vshdn SHDN 0 0" + option)
-        try:
-            return ngspice.run(text, folder, name + suffix, ["vref_v"])["vref_v"][0]
-        except ngspice.SimulationError as error:
-            failures.append(str(error))
-    raise ngspice.SimulationError("; ".join(failures))
+    """VREF at code 16 with this core netlist and the other blocks' schematics."""
+    netlists = [decks.ROOT / "build" / "xschem" / f"{block}.spice" for block in BLOCKS] + [core]
+    body = f".include {decks.ROOT / 'benches' / 'loads.spice'}\nvdd VDD 0 {{vdd}}\nvshdn SHDN 0 0"
+    control = "op\nlet vref_v = v(vref)\nprint vref_v"
+    return decks.solved(folder, name, "SUMTRA VREF with the extracted core, plain or with its drawn wiring resistance",
+                        body, control, ["vref_v"], netlists)["vref_v"][0]
 
 
 def main():
@@ -59,16 +35,16 @@ def main():
     plain = folder / "core_plain.spice"
     plain.write_text(netlist)
     values = {"plain": vref(folder, "plain", plain)}
-    for corner in CORNERS:
-        wired = folder / f"core_{corner}.spice"
-        wired.write_text(wiring.insert(netlist, {name: entry[f"{corner}_ohm"] for name, entry in paths.items()}))
-        values[corner] = vref(folder, corner, wired)
+    for level in LEVELS:
+        wired = folder / f"core_{level}.spice"
+        wired.write_text(wiring.insert(netlist, {name: entry[f"{level}_ohm"] for name, entry in paths.items()}))
+        values[level] = vref(folder, level, wired)
 
-    shifts = {corner: 1000 * (values[corner] - values["plain"]) for corner in CORNERS}
+    shifts = {level: 1000 * (values[level] - values["plain"]) for level in LEVELS}
     print(f"vref_plain_v = {values['plain']:.6f}")
-    for corner, short in (("typical", "typ"), ("high", "high")):
-        print(f"vref_{short}_v = {values[corner]:.6f}")
-        print(f"shift_{short}_mv = {shifts[corner]:.4f}")
+    for level, short in (("typical", "typ"), ("high", "high")):
+        print(f"vref_{short}_v = {values[level]:.6f}")
+        print(f"shift_{short}_mv = {shifts[level]:.4f}")
     print(f"shift_mv = {max(abs(shift) for shift in shifts.values()):.4f}")
     return 0
 

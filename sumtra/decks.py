@@ -27,12 +27,15 @@ def corner_vdd():
     return float(environment("SIGNOFF_VDD"))
 
 
-def reference_deck(title, body, control):
-    """A deck around the whole reference, with the corner's models and the cells under test."""
+def reference_deck(title, body, control, netlists=None):
+    """A deck around the whole reference, with the corner's models and the cells under test.
+
+    netlists replaces $SIGNOFF_NETLIST, for a bench that runs a changed copy of it.
+    """
     lines = [
         title,
         f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
+        *[f".include {netlist}" for netlist in netlists or [environment('SIGNOFF_NETLIST')]],
         f".include {ROOT / 'spice' / 'sumtra.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         body,
@@ -57,11 +60,11 @@ NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
 SOLVERS = (("", ""), ("_klu", "\n.option klu"))
 
 
-def solved(folder, name, title, body, control, names):
+def solved(folder, name, title, body, control, names, netlists=None):
     """ngspice.run on a reference deck, SPARSE first and KLU second, with no transient op."""
     failures = []
     for suffix, option in SOLVERS:
-        deck = reference_deck(title, body + option, NO_TRANSIENT_OP + "\n" + control)
+        deck = reference_deck(title, body + option, NO_TRANSIENT_OP + "\n" + control, netlists)
         try:
             return ngspice.run(deck, folder, name + suffix, names)
         except ngspice.SimulationError as error:
