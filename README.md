@@ -194,7 +194,7 @@ which runs the model bench at the three corners and the mismatch and trim benche
 
 The spec check's runs of that CI run add up to 274 minutes of one core (from the files' times in each run folder): ptrt 85 (33 runs, at most 3.1 minutes each), trim 80 (33 runs), settle 24 (3 runs, 16.6 minutes of them at ff_hot), wake 21, seeded 15, startup 15 (12 runs), compliance 9, vref 8 (33 runs), and the rest under 4 each. The settle run at ff_hot took 3.3 minutes in earlier runs. Run alone after that CI run on the same design, extracted (`signoff sim signoff/sumtra.toml settle --corner ff_hot`), it took 17.8 minutes, and 4.3 to 4.7 minutes with the earlier layout of the core, of the error amplifier or of both in place of the new one (scratch copies of the configuration), each reading the same 0.342 us. The same deck with KLU in place of SPARSE (a scratch copy of the bench) took 4.1 minutes with the new layouts and read the same 0.342 us and 417 mV dip. The cause of the slow SPARSE run was not found, and the bench was not changed after the CI run. The run stays under signoff's 30-minute limit, but it is the longest single run of the spec check.
 
-The runs on clean clones so far, each on 8 cores with nothing else running. The last row's commit differs from the present one in the README, the datasheet, the design review, the failures note, the model record and the crossings record, in the project's own rows of `signoff/pending`, in a comment of `signoff/sumtra.toml`, and in `make ramps`, which now runs under the patience of `crossings/crossings.toml`:
+The runs on clean clones so far, each on 8 cores with nothing else running. The last row's commit differs from the present one in the README, the datasheet, the design review, the failures note, the model record and the crossings record, in the project's own rows of `signoff/pending`, in a comment of `signoff/sumtra.toml`, in `make ramps`, which now runs under the patience of `crossings/crossings.toml`, and in the wiring bench, which now builds its decks with the shared deck code of `sumtra/decks.py` (0.1851 mV at tt in a hand run, as in CI; the other corners were not run again):
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
