@@ -1,0 +1,162 @@
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+import zlib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "layout")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+MAGICRC = os.path.join(KIT, "libs.tech", "magic", "ihp-sg13g2.magicrc")
+PRIMITIVES = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+# Magic's names: metal6 is TopMetal1, metal7 TopMetal2, via5 TopVia1, via6 TopVia2
+# A via is drawn as Magic's contact, the cut and its lower metal's enclosure.
+CUT_SIZE = {1: 0.2, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.62, 6: 1.9}
+CUT_PITCH = {1: 0.5, 2: 0.5, 3: 0.5, 4: 0.5, 5: 1.1, 6: 2.2}
+ABOVE = {1: 0.1, 2: 0.1, 3: 0.1, 4: 0.1, 5: 0.64, 6: 0.0}  # metal past a cut group, the metal above
+BELOW = {1: 0.1, 2: 0.1, 3: 0.1, 4: 0.1, 5: 0.0, 6: 0.0}  # and the metal below
+
+
+def grid(value):
+    return f"{round(value * 200) / 200:.3f}"
+
+
+class Drawing:
+    """A Magic Tcl script for one cell, built up in microns and run by write()."""
+
+    def __init__(self, name):
+        self.name = name
+        self.tcl = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.tcl.append(f"box {grid(min(x1, x2))}um {grid(min(y1, y2))}um {grid(max(x1, x2))}um {grid(max(y1, y2))}um")
+        self.tcl.append(f"paint {layer}")
+
+    def stack(self, low, high, x, y, columns=1, rows=1, cut=None, pad=0.4, end_pads=False):
+        """Vias from metal `low` to metal `high` at one point, a grid of cuts at each level.
+
+        Pads are painted on the metals between; end_pads paints them on the two end metals too."""
+        sizes = {}
+        for level in range(low, high):
+            size = cut if cut is not None else CUT_SIZE[level]
+            pitch = max(CUT_PITCH[level], size + 0.3)
+            sizes[level] = ((columns - 1) * pitch + size, (rows - 1) * pitch + size)
+            for column in range(columns):
+                for row in range(rows):
+                    cx = x + (column - (columns - 1) / 2) * pitch
+                    cy = y + (row - (rows - 1) / 2) * pitch
+                    if end_pads:
+                        half = size / 2 + (pad - size) / 2
+                        self.rect(f"metal{level}", cx - half, cy - half, cx + half, cy + half)
+                        self.rect(f"metal{level + 1}", cx - half, cy - half, cx + half, cy + half)
+                    self.rect(f"via{level}", cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        for level in range(low + 1, high):
+            width = max(pad, sizes[level - 1][0] + ABOVE[level - 1], sizes[level][0] + BELOW[level])
+            height = max(pad, sizes[level - 1][1] + ABOVE[level - 1], sizes[level][1] + BELOW[level])
+            self.rect(f"metal{level}", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def wire(self, level, points, width=0.4):
+        """Manhattan path through `points`, each end held half a width past its point."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(f"metal{level}", min(x1, x2) - half, min(y1, y2) - half,
+                      max(x1, x2) + half, max(y1, y2) + half)
+
+    def read_gds(self, path):
+        """Kit cells and PCells read as they are; Magic would redraw their layers otherwise."""
+        self.tcl += ["gds readonly true", f"gds read {path}"]
+
+    def device(self, key, generator, parameters):
+        """A kit device made once by Magic's generator; its def name is kept in a Tcl variable."""
+        self.tcl.append("box 0 0 0 0")
+        self.tcl.append(f"magic::gencell sg13g2::{generator} {key} {parameters}")
+        self.tcl.append(f"set def({key}) [instance list celldef {key}]")
+
+    def place(self, cell, x, y):
+        """A kit cell, a cell read from GDS, or a device() key with a leading $."""
+        name = f"$def({cell[1:]})" if cell.startswith("$") else cell
+        self.tcl.append(f"getcell {name} child 0 0 parent {grid(x)} {grid(y)}")
+
+    def label(self, name, layer, x, y, port=None, size=0.0):
+        half = size / 2
+        self.tcl.append(f"box {grid(x - half)}um {grid(y - half)}um {grid(x + half)}um {grid(y + half)}um")
+        self.tcl.append(f"label {name} c {layer}")
+        if port is not None:
+            self.tcl.append(f"port make {port}")
+
+    def write(self, drc=False):
+        """Run Magic in a folder of this cell's own and write build/layout/NAME.gds.
+
+        Returns Magic's output; with drc, Magic's own DRC count is printed too."""
+        folder = os.path.join(BUILD, self.name)
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+        lines = list(self.tcl) + [f"cd {folder}", "select top cell", f"save {self.name}"]
+        if drc:
+            lines += ["drc catchup", 'puts "DRC_COUNT [drc list count total]"']
+        lines += [f"gds write {self.name}", "quit -noprompt"]
+        script = os.path.join(folder, f"{self.name}.tcl")
+        with open(script, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=folder,
+                                capture_output=True, text=True)
+        with open(os.path.join(folder, "magic.log"), "w") as log:
+            log.write(result.stdout + result.stderr)
+        gds = os.path.join(folder, f"{self.name}.gds")
+        if result.returncode != 0 or not os.path.exists(gds):
+            raise SystemExit(f"magic failed on {script}, see magic.log beside it")
+        if drc:
+            match = re.search(r"DRC_COUNT (\S+)", result.stdout)
+            print(f"{self.name}: magic drc count {match.group(1) if match else 'not reported'}")
+        shutil.copy(gds, os.path.join(BUILD, f"{self.name}.gds"))
+        return result.stdout
+
+
+# GDS STEPS
+def add_extblock(path):
+    """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(path)
+    heads = layout.layer(5, 0)
+    body = layout.layer(52, 0)
+    block = layout.layer(111, 0)
+    found = 0
+    for cell in layout.each_cell():
+        if cell.name.startswith("rppd"):
+            region = (db.Region(cell.shapes(heads)) + db.Region(cell.shapes(body))).merged()
+            cell.shapes(block).insert(region.sized(200))
+            found += 1
+    layout.write(path)
+    return found
+
+
+def picture(gds, png, generator):
+    """A PNG of a built layout, text hidden, with a tEXt chunk naming its generator."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image_with_options(png, 900, 720, 0, 0, 0, db.DBox(), False)
+    with open(png, "rb") as handle:
+        data = handle.read()
+    text = f"Comment\0Generated by {generator} from {os.path.relpath(gds, ROOT)}".encode()
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    header_end = 8 + 8 + 13 + 4
+    with open(png, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
+
+
+if __name__ == "__main__":
+    picture(*sys.argv[1:4])
