@@ -123,11 +123,22 @@ build/layout/erramp.gds: layout/erramp.py build/xschem/erramp.spice
 erramp-picture: build/layout/erramp.gds
 	$(PYTHON) layout/erramp.py --png doc/erramp_layout.png
 
-# Both drawn blocks, which signoff/core.toml, signoff/erramp.toml and the
-# layout keys of signoff/sumtra.toml read.
+# THE OTHER BLOCKS
+# Each script draws build/layout/BLOCK.gds; doc/BLOCK_layout.png is generated
+# by the picture target and committed.
+DRAWN :=
+build/layout/%.gds: layout/%.py layout/draw.py build/xschem/%.spice
+	$(PYTHON) layout/$*.py
+
+.PHONY: %-picture
+%-picture: build/layout/%.gds
+	$(PYTHON) layout/$*.py --png doc/$*_layout.png
+
+# Every drawn block, which the blocks' own configurations and the layout
+# keys of signoff/sumtra.toml read.
 .PHONY: layout
 all: layout
-layout: layout-core layout-erramp
+layout: layout-core layout-erramp $(DRAWN:%=build/layout/%.gds)
 
 # DATASHEET CURVES
 # Hand runs of curves/curves.toml, one log per bench. scripts/curves.py draws
