@@ -3,49 +3,30 @@ import hashlib
 import json
 import math
 import os
-import subprocess
 import sys
 import tempfile
 
 import klayout.db as db
 
-import picture as picture_module
+import draw
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILD = os.path.join(ROOT, "build", "layout")
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-MAGICRC = os.path.join(KIT, "libs.tech", "magic", "ihp-sg13g2.magicrc")
-PRIMITIVES = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
-
-tcl = []
-
-
-# DRAWING PRIMITIVES
-def grid(value):
-    return f"{round(value * 200) / 200:.3f}"
+BUILD = draw.BUILD
+KIT = draw.KIT
+drawing = draw.Drawing("core")
+rect = drawing.rect
+stack = drawing.stack
+wire = drawing.wire
+place = drawing.place
 
 
-def rect(layer, x1, y1, x2, y2):
-    tcl.append(f"box {grid(min(x1, x2))}um {grid(min(y1, y2))}um {grid(max(x1, x2))}um {grid(max(y1, y2))}um")
-    tcl.append(f"paint {layer}")
-
-
+# VIA GROUPS
 def via(level, x, y):
-    rect(f"via{level}", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def stack(low, high, x, y):
-    """Vias from metal `low` to metal `high`, with pads on the metals between."""
-    for level in range(low, high):
-        via(level, x, y)
-    for level in range(low + 1, high):
-        rect(f"metal{level}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    stack(level, level + 1, x, y)
 
 
 def via_pair(level, x, y):
     """Two cuts side by side, with a pad on each metal."""
-    for offset in (-0.25, 0.25):
-        via(level, x + offset, y)
+    stack(level, level + 1, x, y, columns=2)
     for metal in (level, level + 1):
         rect(f"metal{metal}", x - 0.5, y - 0.3, x + 0.5, y + 0.3)
 
@@ -57,9 +38,7 @@ def stack_pair(low, high, x, y):
 
 def via_quad(level, x, y):
     """Four cuts in a square, with a pad on each metal."""
-    for dx in (-0.25, 0.25):
-        for dy in (-0.25, 0.25):
-            via(level, x + dx, y + dy)
+    stack(level, level + 1, x, y, columns=2, rows=2)
     for metal in (level, level + 1):
         rect(f"metal{metal}", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
 
@@ -69,31 +48,16 @@ def stack_quad(low, high, x, y):
         via_quad(level, x, y)
 
 
-def wire(level, points, width=0.4):
-    """Manhattan path through `points`, each end held half a width past its point."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(f"metal{level}", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def place(cell, x, y):
-    tcl.append(f"getcell {cell} child 0 0 parent {grid(x)} {grid(y)}")
-
-
 def label(name, level, x, y):
-    tcl.append(f"box {grid(x)}um {grid(y)}um {grid(x)}um {grid(y)}um")
-    tcl.append(f"label {name} c metal{level}")
+    drawing.label(name, f"metal{level}", x, y)
 
 
 def device(key, generator, parameters):
-    """A gencell made once in a scratch cell; its def name is kept in a Tcl variable."""
-    tcl.append("box 0 0 0 0")
-    tcl.append(f"magic::gencell sg13g2::{generator} {key} {parameters}")
-    tcl.append(f"set def({key}) [instance list celldef {key}]")
+    drawing.device(key, generator, parameters)
 
 
 def place_device(key, x, y):
-    tcl.append(f"getcell $def({key}) child 0 0 parent {grid(x)} {grid(y)}")
+    place(f"${key}", x, y)
 
 
 def tie_bar(x1, y1, x2, y2):
@@ -401,7 +365,7 @@ def string_pair(key, y, x0, pitch, count, pad, outer, reverse=False, first_top=T
         rect("metal1", x - 0.2, y - pad - 0.1, x + 0.2, y + pad + 0.1)
         outward = -1 if x == min(column_x(0), column_x(last)) else 1
         tie = x + outward * tie_offset
-        tcl.append(f"getcell ptap1 child 0.39 0.39 parent {grid(tie)} {grid(y)}")
+        place("ptap1", tie, y, child="0.39 0.39")
         rect("metal1", min(x, tie), y - 0.2, max(x, tie), y + 0.2)
     return result
 
@@ -619,12 +583,9 @@ def main():
     npn8_gds = os.path.join(BUILD, "npn13G2_8.gds")
     npn8_pcell(npn8_gds)
 
-    tcl.extend([
-        "gds readonly true",
-        f"gds read {PRIMITIVES}",
-        f"gds read {npn8_gds}",
-        "load core_parts",
-    ])
+    drawing.read_gds(draw.PRIMITIVES)
+    drawing.read_gds(npn8_gds)
+    drawing.edit("core_parts")
     device("unit", "rppd", "w 1.0 l 10.4 bar 0 guard 0")
     device("trim", "rppd", "w 4.0 l 1.41 bar 0 guard 0")
     device("half", "rppd", "w 1.0 l 77 bar 0 guard 0")
@@ -636,7 +597,7 @@ def main():
     device("bias", "sg13_hv_pmos", "w 4.0 l 2.0 nf 1 guard 1")
     device("pcdiode", "sg13_hv_pmos", "w 1.0 l 3.0 nf 1 guard 1")
     device("sink", "sg13_hv_nmos", "w 8.0 l 4.0 nf 1 guard 1")
-    tcl.append("load core")
+    drawing.edit("core")
 
     spans, rows = npn_array()
     array_top = ARRAY_HEIGHT
@@ -829,20 +790,9 @@ def main():
     for net, x in lanes.items():
         wire(4, [(x, bus_y[net]), (x, lane_top[net])])
 
-    tcl.append(f"cd {BUILD}")
-    tcl.append("save core")
-    tcl.append("gds write core.gds")
-    tcl.append("quit -noprompt")
-    script = os.path.join(BUILD, "core.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(tcl) + "\n")
-    for name in os.listdir(BUILD):
-        if name.endswith(".mag"):
-            os.remove(os.path.join(BUILD, name))
-    with open(os.path.join(BUILD, "magic.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=BUILD, check=True,
-                       stdout=log, stderr=subprocess.STDOUT)
-    add_extblock(os.path.join(BUILD, "core.gds"))
+    drawing.write()
+    if draw.add_extblock(os.path.join(BUILD, "core.gds")) == 0:
+        raise SystemExit("no rppd cell in the layout")
     report_wiring()
 
 
@@ -893,24 +843,6 @@ def report_wiring():
         handle.write("\n")
 
 
-def add_extblock(path):
-    """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um."""
-    layout = db.Layout()
-    layout.read(path)
-    heads = layout.layer(5, 0)
-    body = layout.layer(52, 0)
-    block = layout.layer(111, 0)
-    found = 0
-    for cell in layout.each_cell():
-        if cell.name.startswith("rppd"):
-            region = (db.Region(cell.shapes(heads)) + db.Region(cell.shapes(body))).merged()
-            cell.shapes(block).insert(region.sized(200))
-            found += 1
-    if found == 0:
-        raise SystemExit("no rppd cell in the layout")
-    layout.write(path)
-
-
 def npn8_pcell(path):
     """The kit's Nx=8 PCell, flattened and renamed so it cannot replace the Nx=1 cell."""
     tech = os.path.join(KIT, "libs.tech", "klayout", "python")
@@ -935,7 +867,7 @@ def npn8_pcell(path):
 
 
 def picture(path):
-    picture_module.save(os.path.join(BUILD, "core.gds"), path, "layout/core.py --png")
+    draw.picture(os.path.join(BUILD, "core.gds"), path, "layout/core.py --png")
 
 
 if __name__ == "__main__":

@@ -75,10 +75,13 @@ class Drawing:
         self.tcl.append(f"magic::gencell sg13g2::{generator} {key} {parameters}")
         self.tcl.append(f"set def({key}) [instance list celldef {key}]")
 
-    def place(self, cell, x, y):
-        """A kit cell, a cell read from GDS, or a device() key with a leading $."""
+    def edit(self, cell):
+        self.tcl.append(f"load {cell}")
+
+    def place(self, cell, x, y, child="0 0"):
+        """A kit cell, a cell read from GDS, or a device() key with a leading $, its `child` point at x, y."""
         name = f"$def({cell[1:]})" if cell.startswith("$") else cell
-        self.tcl.append(f"getcell {name} child 0 0 parent {grid(x)} {grid(y)}")
+        self.tcl.append(f"getcell {name} child {child} parent {grid(x)} {grid(y)}")
 
     def label(self, name, layer, x, y, port=None, size=0.0):
         half = size / 2
@@ -93,35 +96,52 @@ class Drawing:
         Returns Magic's output; with drc, Magic's own DRC count is printed too."""
         folder = os.path.join(BUILD, self.name)
         shutil.rmtree(folder, ignore_errors=True)
-        os.makedirs(folder)
         lines = list(self.tcl) + [f"cd {folder}", "select top cell", f"save {self.name}"]
         if drc:
             lines += ["drc catchup", 'puts "DRC_COUNT [drc list count total]"']
-        lines += [f"gds write {self.name}", "quit -noprompt"]
-        script = os.path.join(folder, f"{self.name}.tcl")
-        with open(script, "w") as handle:
-            handle.write("\n".join(lines) + "\n")
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=folder,
-                                capture_output=True, text=True)
-        with open(os.path.join(folder, "magic.log"), "w") as log:
-            log.write(result.stdout + result.stderr)
+        lines += [f"gds write {self.name}"]
+        output = run(lines, folder, self.name)
         gds = os.path.join(folder, f"{self.name}.gds")
-        if result.returncode != 0 or not os.path.exists(gds):
-            raise SystemExit(f"magic failed on {script}, see magic.log beside it")
+        if not os.path.exists(gds):
+            raise SystemExit(f"magic wrote no {gds}")
         if drc:
-            match = re.search(r"DRC_COUNT (\S+)", result.stdout)
+            match = re.search(r"DRC_COUNT (\S+)", output)
             print(f"{self.name}: magic drc count {match.group(1) if match else 'not reported'}")
         shutil.copy(gds, os.path.join(BUILD, f"{self.name}.gds"))
-        return result.stdout
+        return output
+
+
+def run(lines, folder, name):
+    """Magic in batch on the kit's rc file, in `folder`, its script and log kept there."""
+    os.makedirs(folder, exist_ok=True)
+    script = os.path.join(folder, f"{name}.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines + ["quit -noprompt"]) + "\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"magic failed on {script}, see {name}.log beside it")
+    return result.stdout
 
 
 # GDS STEPS
-def add_extblock(path):
-    """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um."""
+def add_extblock(path, boxes=None):
+    """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um.
+
+    With `boxes` (um, in the top cell) those are drawn instead, for strings whose segments lie
+    closer than the EXTBlock spacing rule. Returns the count of resistor cells or boxes."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(path)
+    if boxes is not None:
+        top = layout.top_cell()
+        for box in boxes:
+            top.shapes(layout.layer(111, 0)).insert(db.DBox(*box))
+        layout.write(path)
+        return len(boxes)
     heads = layout.layer(5, 0)
     body = layout.layer(52, 0)
     block = layout.layer(111, 0)

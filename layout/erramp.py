@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-import os
 import pathlib
 import re
-import subprocess
 import sys
+
+import draw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = BUILD / "cells"
 NETLIST = ROOT / "build" / "xschem" / "erramp.spice"
-MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 PORTS = ["VDD", "VSS", "INP", "INM", "PG", "PC"]
 PITCH = 0.8          # M4 track pitch
@@ -68,17 +67,6 @@ def segments():
     return counts
 
 
-def magic(script, name):
-    path = BUILD / f"{name}.tcl"
-    path.write_text(script + "\nquit -noprompt\n")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), path.name],
-                            cwd=BUILD, capture_output=True, text=True)
-    (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"magic failed on {name}.tcl, see {name}.log")
-    return result.stdout
-
-
 # DEVICE CELLS
 def make_cells(counts):
     lines = ["load scratch -silent", "box values 0um 0um 0um 0um"]
@@ -96,7 +84,7 @@ def make_cells(counts):
     lines += [f"cd {CELLS}"]
     for name in made:
         lines += [f"load {name}", f"save {name}"]
-    magic("\n".join(lines), "cells")
+    draw.run(lines, str(CELLS), "cells")
     return {name: read_cell(CELLS / f"{name}.mag") for name in made}
 
 
@@ -123,31 +111,18 @@ def read_cell(path):
 
 
 # GEOMETRY
-class Drawing:
-    def __init__(self):
-        self.lines = []
+def box(drawing, x1, y1, x2, y2, *layers):
+    for layer in layers:
+        drawing.rect(layer, x1, y1, x2, y2)
 
-    def box(self, x1, y1, x2, y2, *layers):
-        self.lines.append(f"box values {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um")
-        self.lines += [f"paint {layer}" for layer in layers]
 
-    def pad(self, x, y, *layers, size=PAD):
-        self.box(x - size / 2, y - size / 2, x + size / 2, y + size / 2, *layers)
-
-    def place(self, cell, x, y):
-        self.lines.append(f"getcell {cell} child 0 0 parent {x:.3f}um {y:.3f}um")
-
-    def label(self, x, y, net, layer, port=None):
-        self.lines.append(f"box values {x - 0.05:.3f}um {y - 0.05:.3f}um {x + 0.05:.3f}um {y + 0.05:.3f}um")
-        self.lines.append(f"label {net} c {layer}")
-        if port is not None:
-            self.lines.append(f"port make {port}")
+def pad(drawing, x, y, *layers, size=PAD):
+    box(drawing, x - size / 2, y - size / 2, x + size / 2, y + size / 2, *layers)
 
 
 def via(drawing, x, y, lower, cut, upper, size=0.3, margin=0.05):
     """A contact with both metals 0.05 um past it on every side."""
-    drawing.pad(x, y, lower, upper, size=size + 2 * margin)
-    drawing.pad(x, y, cut, size=size)
+    drawing.stack(int(cut[3:]), int(cut[3:]) + 1, x, y, cut=size, pad=size + 2 * margin, end_pads=True)
 
 
 def stack_to_metal3(drawing, x, y, layer):
@@ -215,20 +190,20 @@ class Router:
         # where a short one joins two pads.
         for region, px, py, net, *_ in self.pins:
             ty = self.tracks[region, net][0]
-            drawing.box(px - PAD / 2, min(py, ty), px + PAD / 2, max(py, ty), "metal3")
+            box(drawing, px - PAD / 2, min(py, ty), px + PAD / 2, max(py, ty), "metal3")
             via(drawing, px, ty, "metal3", "via3", "metal4")
         for (region, net), (ty, low, high) in self.tracks.items():
-            drawing.box(low, ty - PAD / 2, high, ty + PAD / 2, "metal4")
+            box(drawing, low, ty - PAD / 2, high, ty + PAD / 2, "metal4")
             if net in trunk_x:
                 tx = trunk_x[net]
                 via(drawing, tx, ty, "metal4", "via4", "metal5", size=0.5)
                 near = [px for name, px, _, other, *_ in self.pins
                         if name == region and other == net and abs(px - tx) < 1.2]
                 if near:
-                    drawing.box(min(near + [tx]), ty - 0.3, max(near + [tx]), ty + 0.3, "metal4")
+                    box(drawing, min(near + [tx]), ty - 0.3, max(near + [tx]), ty + 0.3, "metal4")
         for net, tx in trunk_x.items():
             heights = [ty for (_, name), (ty, _, _) in self.tracks.items() if name == net]
-            drawing.box(tx - WIRE / 2, min(heights), tx + WIRE / 2, max(heights), "metal5")
+            box(drawing, tx - WIRE / 2, min(heights), tx + WIRE / 2, max(heights), "metal5")
 
     def paths(self):
         """Layers and cuts from each pin to its net's trunk, or to its track."""
@@ -257,7 +232,7 @@ def place_row(drawing, router, cells, region, row, x, y):
             stack_to_metal3(drawing, cx + lx, cy + ly, "metal2")
             router.pin(region, cx + lx, cy + ly, net, instance, terminal, ["via2"])
         ring = info["ring_left"]
-        drawing.box(cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
+        box(drawing, cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
         stack_to_metal3(drawing, cx + ring - 0.5, cy, "metal1")
         router.pin(region, cx + ring - 0.5, cy, bulk, instance, "B", ["metal1", "via1", "via2"])
         x = cx + right
@@ -282,13 +257,13 @@ def place_strings(drawing, router, cells, counts, x, y):
         for j in range(count - 1):
             end = "R2" if j % 2 == 0 else "R1"
             here, there = info["labels"][f"{end}_{j}"], info["labels"][f"{end}_{j + 1}"]
-            drawing.box(cx + here[0], cy + here[1] - 0.185, cx + there[0], cy + there[1] + 0.185, "metal2")
+            box(drawing, cx + here[0], cy + here[1] - 0.185, cx + there[0], cy + there[1] + 0.185, "metal2")
         for j, net, terminal in ((0, top_net, "A"), (count - 1, bottom_net, "B")):
             lx, ly, _ = info["labels"][f"R1_{j}"]
             stack_to_metal3(drawing, cx + lx, cy + ly, "metal2")
             router.pin("strings", cx + lx, cy + ly, net, name, terminal, ["via2"])
         ring = info["ring_left"]
-        drawing.box(cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
+        box(drawing, cx + ring - 0.75, cy - 0.2, cx + ring + 0.12, cy + 0.2, "metal1")
         stack_to_metal3(drawing, cx + ring - 0.5, cy, "metal1")
         router.pin("strings", cx + ring - 0.5, cy, "VSS", name, "ring", ["metal1", "via1", "via2"])
         x = cx + right
@@ -303,8 +278,9 @@ def slots(low, high):
 
 def plan(cells, counts):
     """Placement and routing as Magic commands, the EXTBlock boxes and the router."""
-    drawing = Drawing()
-    drawing.lines += ["addpath cells", "load erramp -silent"]
+    drawing = draw.Drawing("erramp")
+    drawing.tcl.append(f"addpath {CELLS}")
+    drawing.edit("erramp")
     router = Router()
     x0 = 1.0
 
@@ -335,11 +311,11 @@ def plan(cells, counts):
             cx, cy = cap_x0 + col * CAP_PITCH, cap_y0 + row * CAP_PITCH
             drawing.place("cmim", cx, cy)
             if col < 3:
-                drawing.box(cx + half - 0.5, cy - 2.0, cx + CAP_PITCH - half + 0.5, cy + 2.0, "metal5")
-                drawing.box(cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
+                box(drawing, cx + half - 0.5, cy - 2.0, cx + CAP_PITCH - half + 0.5, cy + 2.0, "metal5")
+                box(drawing, cx + 13.0, cy + 6.0, cx + CAP_PITCH - 13.0, cy + 8.0, "metal6")
             if row < 3:
-                drawing.box(cx - 2.0, cy + half - 0.5, cx + 2.0, cy + CAP_PITCH - half + 0.5, "metal5")
-                drawing.box(cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
+                box(drawing, cx - 2.0, cy + half - 0.5, cx + 2.0, cy + CAP_PITCH - half + 0.5, "metal5")
+                box(drawing, cx + 6.0, cy + 13.0, cx + 8.0, cy + CAP_PITCH - 13.0, "metal6")
     height = max(second_top, cap_y0 + 3 * CAP_PITCH + half)
 
     # TRACKS
@@ -358,19 +334,19 @@ def plan(cells, counts):
     vdd_x = rows_right - 1.5
     router.route(drawing, vdd_x, {"VDD": 2.0})
     pg_low = router.tracks["bias", "PG"][1]
-    drawing.box(column_x + 1.0, pg_y - PAD / 2, pg_low, pg_y + PAD / 2, "metal4")
+    box(drawing, column_x + 1.0, pg_y - PAD / 2, pg_low, pg_y + PAD / 2, "metal4")
     for x in (column_x + 1.0, column_x + 1.0 + CAP_PITCH):
         via(drawing, x, pg_y, "metal4", "via4", "metal5", size=0.5)
-        drawing.box(x - 0.3, pg_y, x + 0.3, plate_bottom + 0.3, "metal5")
+        box(drawing, x - 0.3, pg_y, x + 0.3, plate_bottom + 0.3, "metal5")
 
     # VDD leaves the lowest left plate on TopMetal1 for its trunk
-    drawing.box(vdd_x - 1.0, cap_y0 - 1.0, cap_x0 - 10.0, cap_y0 + 1.0, "metal6")
+    box(drawing, vdd_x - 1.0, cap_y0 - 1.0, cap_x0 - 10.0, cap_y0 + 1.0, "metal6")
     via(drawing, vdd_x, cap_y0, "metal5", "via5", "metal6", size=1.0, margin=0.4)
 
     # PORTS
     for number, port in enumerate(PORTS, 1):
         ty, low, _ = next(track for (_, net), track in router.tracks.items() if net == port)
-        drawing.label(low + 0.3, ty, port, "metal4", number)
+        drawing.label(port, "metal4", low + 0.3, ty, port=number, size=0.1)
     return drawing, extras, router
 
 
@@ -379,45 +355,19 @@ def build():
     CELLS.mkdir(exist_ok=True)
     counts = segments()
     cells = make_cells(counts)
-    # Magic would load and paint over a cell left by an earlier build
-    (BUILD / "erramp.mag").unlink(missing_ok=True)
     drawing, extras, router = plan(cells, counts)
-    drawing.lines += [f"cd {BUILD}", "select top cell", "save erramp",
-                      "drc catchup", 'puts "DRC_COUNT [drc list count total]"',
-                      "gds write erramp_magic.gds"]
-    output = magic("\n".join(drawing.lines), "erramp")
-    match = re.search(r"DRC_COUNT (\S+)", output)
-    print(f"magic drc count: {match.group(1) if match else 'not reported'}")
+    drawing.write(drc=True)
+    draw.add_extblock(str(BUILD / "erramp.gds"), boxes=extras)
     return extras, router
 
 
-# EXTBLOCK
-def add_extblock(extras):
-    """Magic writes rppd without EXTBlock (111/0), without which the kit's decks see no resistor."""
-    script = f"""
-import klayout.db as db
-layout = db.Layout()
-layout.read({str(BUILD / 'erramp_magic.gds')!r})
-top = layout.cell("erramp")
-layer = layout.layer(111, 0)
-for x1, y1, x2, y2 in {extras!r}:
-    top.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
-layout.write({str(BUILD / 'erramp.gds')!r})
-"""
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    subprocess.run([python, "-c", script], check=True)
-
-
 def picture(path):
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    subprocess.run([python, str(ROOT / "layout" / "picture.py"), str(BUILD / "erramp.gds"), path,
-                    "layout/erramp.py --png"], check=True)
+    draw.picture(str(BUILD / "erramp.gds"), path, "layout/erramp.py --png")
 
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--png"]:
         picture(sys.argv[2])
     else:
-        extras, _ = build()
-        add_extblock(extras)
+        build()
         print(f"wrote {BUILD / 'erramp.gds'}")

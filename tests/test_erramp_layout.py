@@ -86,7 +86,7 @@ def test_matched_nets_cross_the_same_rows(router):
 
 
 def test_router_refuses_a_row_without_a_free_track():
-    drawing = erramp.Drawing()
+    drawing = erramp.draw.Drawing("erramp")
     router = erramp.Router()
     router.regions = {"row": [1.0]}
     router.pin("row", 0.0, 0.0, "A", "M1", "D", ["via2"])

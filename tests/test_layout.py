@@ -88,7 +88,7 @@ import core
 taps = [(10.0 * k, 0.0) for k in range(6)]
 inputs = [1.25 + 7.5 * k for k in range(6)]
 core.tap_routes(taps, inputs, {tracks!r}, 20.0)
-for command, paint in zip(core.tcl, core.tcl[1:]):
+for command, paint in zip(core.drawing.tcl, core.drawing.tcl[1:]):
     if command.startswith("box ") and paint in ("paint metal4", "paint metal5"):
         print(paint.split()[1], *[float(value[:-2]) for value in command.split()[1:]])
 """
