@@ -109,11 +109,19 @@ build/layout/%.gds: layout/%.py layout/draw.py build/xschem/%.spice
 %-picture: build/layout/%.gds
 	$(PYTHON) layout/$*.py --png doc/$*_layout.png
 
-# Every drawn block, which the blocks' own configurations and the layout
-# keys of signoff/sumtra.toml read.
+# THE MACRO
+# layout/sumtra.py places the drawn blocks and writes the macro's GDS and LEF.
+# Its LVS schematic is typed out by scripts/macro_netlist.py.
+build/layout/sumtra.gds build/layout/sumtra.lef &: layout/sumtra.py layout/draw.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) layout/sumtra.py
+
+build/macro/sumtra.spice: scripts/macro_netlist.py spice/sumtra.spice $(NETLISTS)
+	$(PYTHON) scripts/macro_netlist.py $@
+
+# Every drawn block and the macro, which the configurations read
 .PHONY: layout
 all: layout
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/sumtra.gds build/macro/sumtra.spice
 
 # DATASHEET CURVES
 # Hand runs of curves/curves.toml, one log per bench. scripts/curves.py draws
