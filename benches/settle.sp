@@ -14,7 +14,7 @@ xswitch VREF GATE SAMPLE 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20
 csample SAMPLE 0 5p
 rbleed SAMPLE 0 1g
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 op
 let vref_op = v(vref)

@@ -18,7 +18,7 @@ LEF = os.path.join(BUILD, "sumtra.lef")
 # between blocks hold Metal4 horizontals with Metal5 risers, and VDD and VSS
 # come down TopMetal2 straps on the right.
 COLUMN = ["startup", "ptrt", "erramp", "core", "buffer"]
-GAP_ABOVE = {"startup": 4.0, "ptrt": 9.0, "erramp": 17.0, "core": 5.0, "buffer": 9.0}
+GAP_ABOVE = {"startup": 4.0, "ptrt": 9.0, "erramp": 14.0, "core": 5.0, "buffer": 8.0}
 BOTTOM = 2.0
 
 # Channel tracks, outer to inner: pin lines, the VSS shield, then the nets between blocks
@@ -31,9 +31,9 @@ STUB_WIDTH = 0.4
 HOP = 1.5  # Via4 of a block's pad, left of the block's outline
 LEFT = TRACK_X + TRACK_PITCH * (len(TRACKS) - 1) + 3.5  # the blocks' left edge
 
-# Gap tracks below the core and below the error amplifier, top to bottom
-CORE_GAP = ["T", "PG", "PC", "VDD", "VSS", "B", "A"]
-ERRAMP_GAP = ["VSS", "VDD", "PC"]
+# Gap tracks below the core and below the error amplifier, um below the gap's top track
+CORE_GAP = {"T": 0.0, "PG": 1.2, "PC": 2.4, "VDD": 4.6, "VSS": 7.4, "B": 9.6, "A": 10.8}
+ERRAMP_GAP = {"VSS": 0.0, "VDD": 2.8, "PC": 5.6}
 SUPPLY_WIDTH = 2.0
 
 # Supply stacks and straps right of the widest block (x from its right edge)
@@ -245,9 +245,7 @@ def build():
     # Each port drops on Metal5 to its own Metal4 track in the gap. T, PG and
     # PC go on to the channel, VDD and VSS to their stacks, and A and B down
     # to the error amplifier's inputs.
-    gap_top = core.bottom - 1.5
-    core_gap = {net: gap_top - 1.2 * index - (0.8 if index > CORE_GAP.index("PC") else 0)
-                - (1.6 if index > CORE_GAP.index("VSS") else 0) for index, net in enumerate(CORE_GAP)}
+    core_gap = {net: core.bottom - 1.5 - offset for net, offset in CORE_GAP.items()}
     for net in CORE_GAP:
         px, py, _ = core.pin(net)
         drawing.stack(4, 5, px, py)
@@ -279,8 +277,7 @@ def build():
     drawing.wire(4, [(plate_x, core_gap["PG"]), (core.pin("PG")[0], core_gap["PG"])])
 
     # BELOW THE ERROR AMPLIFIER
-    gap_top = erramp.bottom - 1.5
-    erramp_gap = {net: gap_top - 2.8 * index for index, net in enumerate(ERRAMP_GAP)}
+    erramp_gap = {net: erramp.bottom - 1.5 - offset for net, offset in ERRAMP_GAP.items()}
     risers = {}
     for net in ERRAMP_GAP:
         x, y = risers[net] = erramp.riser(net, 2.0)
