@@ -16,31 +16,33 @@ LEF = os.path.join(BUILD, "sumtra.lef")
 # The blocks stand in one column, bottom to top, left edges aligned. The
 # signal channel runs on the left (Metal4 verticals, Metal5 stubs), the gaps
 # between blocks hold Metal4 horizontals with Metal5 risers, and VDD and VSS
-# come down TopMetal2 straps on the right.
+# come down two TopMetal2 straps over the channel.
 COLUMN = ["startup", "ptrt", "erramp", "core", "buffer"]
-GAP_ABOVE = {"startup": 4.0, "ptrt": 9.0, "erramp": 14.0, "core": 5.0, "buffer": 8.0}
-BOTTOM = 2.0
+GAP_ABOVE = {"startup": 4.0, "ptrt": 7.0, "erramp": 10.0, "core": 5.0, "buffer": 4.0}
+BOTTOM = 1.0
 
 # Channel tracks, outer to inner: pin lines, the VSS shield, then the nets between blocks
 TRACKS = ["IPTAT", "IPTRT", "ITRIM4", "ITRIM3", "ITRIM2", "ITRIM1", "ITRIM0", "SHDN",
           "SHIELD", "T", "PC", "PG"]
-TRACK_X = 1.5
-TRACK_PITCH = 1.0
+TRACK_X = 1.0
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.4
 HOP = 1.5  # Via4 of a block's pad, left of the block's outline
-LEFT = TRACK_X + TRACK_PITCH * (len(TRACKS) - 1) + 3.5  # the blocks' left edge
+LEFT = 15.5  # the blocks' left edge
 
 # Gap tracks below the core and below the error amplifier, um below the gap's top track
-CORE_GAP = {"T": 0.0, "PG": 1.2, "PC": 2.4, "VDD": 4.6, "VSS": 7.4, "B": 9.6, "A": 10.8}
-ERRAMP_GAP = {"VSS": 0.0, "VDD": 2.8, "PC": 5.6}
-SUPPLY_WIDTH = 2.0
+CORE_GAP = {"T": 0.0, "PG": 0.8, "PC": 1.6, "VDD": 2.8, "VSS": 4.4, "B": 5.8, "A": 6.6}
+ERRAMP_GAP = {"VSS": 0.0, "VDD": 1.6, "PC": 3.2}
+SUPPLY_WIDTH = 1.2
 
-# Supply stacks and straps right of the widest block (x from its right edge)
-# Wide TopMetal2 lines in parallel need 5 um between them (TM2.bR).
-STACK_X = {"VSS": 3.2, "VDD": 11.2}
-STRAP = {"VSS": (-12.0, 4.4), "VDD": (9.4, 13.0)}
-RIGHT = 13.5
+# Supply straps over the channel. Wide TopMetal2 lines in parallel need 5 um
+# between them (TM2.bR), so VSS reaches past the VDD strap on TopMetal1.
+STRAP = {"VSS": (0.3, 3.3), "VDD": (8.3, 11.3)}
+STRAP_STACK = {"VSS": 1.8, "VDD": 9.8}
+UNDERPASS = 14.6  # TopVia2 of a VSS finger, its finger's end 2 um right of the VDD strap
+FINGER_WIDTH = 2.4  # under the 2.5 um of TM2.bR
+FINGER_OUT = 2.5  # stack of a finger, right of its block
 
 # Macro pins in the order of the pin table, counter-clockwise from the top-right corner
 PORTS = ["VDD", "VSS", "VREF", "IPTAT", "IPTRT", "SHDN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4",
@@ -51,7 +53,7 @@ EDGE_ORDER = ["VREF", "IPTAT", "IPTRT", "SHDN", "TRIM4", "TRIM3", "TRIM2", "TRIM
 # Budgets of the supply current at tt, uA, for the strap drop
 CURRENT = {"buffer": 65, "core": 20, "erramp": 15, "ptrt": 51, "startup": 11}
 LIMIT_UA = 200  # the specification's supply current, all of it through the farthest block's path
-SHEET = {"metal4": 0.088, "metal7": 0.011}
+SHEET = {4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
 CUT_OHMS = {4: 9.0, 5: 2.2, 6: 1.1}
 
 
@@ -147,7 +149,7 @@ class Macro:
         self.drawing = draw.Drawing("sumtra")
         self.spans = {}        # channel track: [low, high]
         self.horizontal = []   # metal5 runs across the channel, for the overlap check
-        self.supply_taps = []  # (net, y, block)
+        self.supply_taps = []  # (net, y, block, Ohm from the strap)
 
     def track_x(self, net):
         return TRACK_X + TRACK_PITCH * TRACKS.index(net)
@@ -185,16 +187,38 @@ class Macro:
         self.drawing.wire(5, points, STUB_WIDTH)
         return points
 
-    def supply_pad(self, block, port, column_right):
-        """A VDD or VSS pad on a block's right outline, carried on Metal4 to the stack under its strap."""
-        x, y, _ = block.pin(port)
-        self.supply_run(port, y, block.right - 0.5, column_right, block.name)
+    def supply_pad(self, block, port):
+        """A VDD or VSS pad on a block's right outline: a stack up to TopMetal2 beside the block, and
+        a TopMetal2 finger over the block to its strap (VSS under the VDD strap on TopMetal1)."""
+        _, y, _ = block.pin(port)
+        x = block.right + FINGER_OUT
+        self.drawing.wire(4, [(block.right - 0.5, y), (x, y)], SUPPLY_WIDTH)
+        self.drawing.stack(4, 7, x, y, rows=2)
+        self.drawing.rect("metal7", x - FINGER_WIDTH / 2, y - 2.1, x + FINGER_WIDTH / 2, y + 2.1)
+        if port == "VDD":
+            self.drawing.wire(7, [(x, y), (STRAP_STACK["VDD"], y)], FINGER_WIDTH)
+        else:
+            self.drawing.wire(7, [(x, y), (UNDERPASS, y)], FINGER_WIDTH)
+            self.drawing.stack(6, 7, UNDERPASS, y)
+            self.drawing.wire(6, [(UNDERPASS, y), (STRAP_STACK["VSS"], y)], FINGER_WIDTH)
+            self.drawing.stack(6, 7, STRAP_STACK["VSS"], y)
+        ohms = (SHEET[4] * (FINGER_OUT + 0.5) / SUPPLY_WIDTH + sum(CUT_OHMS[level] / 2 for level in (4, 5, 6))
+                + SHEET[7] * (x - UNDERPASS) / FINGER_WIDTH)
+        if port == "VSS":
+            ohms += 2 * CUT_OHMS[6] + SHEET[6] * (UNDERPASS - STRAP_STACK["VSS"]) / FINGER_WIDTH
+        else:
+            ohms += SHEET[7] * (UNDERPASS - STRAP_STACK["VDD"]) / FINGER_WIDTH
+        self.supply_taps.append((port, y, block.name, ohms))
 
-    def supply_run(self, net, y, x, column_right, owner):
-        stack_x = column_right + STACK_X[net]
-        self.drawing.wire(4, [(x, y), (stack_x, y)], SUPPLY_WIDTH)
-        self.drawing.stack(4, 7, stack_x, y, rows=2)
-        self.supply_taps.append((net, y, owner, abs(stack_x - x)))
+    def supply_run(self, net, y, x, owner):
+        """A supply's Metal4 run in a gap to the channel, then Metal5 to a stack under its strap."""
+        self.drawing.wire(4, [(x, y), (LEFT - HOP, y)], SUPPLY_WIDTH)
+        self.drawing.stack(4, 5, LEFT - HOP, y, rows=2)
+        self.run5(net, y, STRAP_STACK[net], LEFT - HOP, SUPPLY_WIDTH)
+        self.drawing.stack(5, 7, STRAP_STACK[net], y)
+        ohms = (SHEET[4] * abs(x - LEFT + HOP) / SUPPLY_WIDTH + CUT_OHMS[4] / 2
+                + SHEET[5] * (LEFT - HOP - STRAP_STACK[net]) / SUPPLY_WIDTH + sum(CUT_OHMS[level] for level in (5, 6)))
+        self.supply_taps.append((net, y, owner, ohms))
 
     def check(self):
         """Metal5 runs of different nets must not touch, nor channel tracks."""
@@ -229,8 +253,7 @@ def build():
         block.dy = y - block.box.bottom
         y = block.top + GAP_ABOVE[name]
     height = y
-    column_right = max(block.right for block in blocks.values())
-    width = column_right + RIGHT
+    width = max(block.right for block in blocks.values())
     startup, ptrt, erramp, core, buffer = (blocks[name] for name in COLUMN)
 
     macro = Macro()
@@ -257,7 +280,7 @@ def build():
         macro.to_track(net, LEFT - HOP, core_gap[net])
     for net in ("VDD", "VSS"):
         px, _, _ = core.pin(net)
-        macro.supply_run(net, core_gap[net], px, column_right, "core")
+        macro.supply_run(net, core_gap[net], px, "core")
     for net, port in (("A", "INM"), ("B", "INP")):
         cx, _, _ = core.pin(net)
         ex, ey, _ = erramp.pin(port)
@@ -285,7 +308,7 @@ def build():
         drawing.wire(5, [(x, y), (x, erramp_gap[net])], 1.0 if net != "PC" else STUB_WIDTH)
         drawing.stack(4, 5, x, erramp_gap[net], columns=2 if net != "PC" else 1)
     for net in ("VDD", "VSS"):
-        macro.supply_run(net, erramp_gap[net], risers[net][0], column_right, "erramp")
+        macro.supply_run(net, erramp_gap[net], risers[net][0], "erramp")
     drawing.wire(4, [(risers["PC"][0], erramp_gap["PC"]), (LEFT - HOP, erramp_gap["PC"])])
     macro.to_track("PC", LEFT - HOP, erramp_gap["PC"])
 
@@ -310,7 +333,7 @@ def build():
         macro.left_pad(startup, port)
     for block in (buffer, ptrt, startup):
         for net in ("VDD", "VSS"):
-            macro.supply_pad(block, net, column_right)
+            macro.supply_pad(block, net)
 
     # MACRO PINS
     # VREF leaves at the buffer's pad height, the TRIM lines at the core's
@@ -342,29 +365,29 @@ def build():
         raise SystemExit(f"pins on the left edge read {order}, not the pin table's order")
 
     # CHANNEL
-    # The shield runs the full length beside the inner tracks and joins VSS
-    # at the top, where a TopMetal2 run comes over from the VSS strap.
-    shield_top = height - 4.0
+    # The shield runs the full length beside the inner tracks and joins the
+    # VSS strap at the top.
+    shield_top = height - 2.0
     macro.reach("SHIELD", shield_top)
     macro.reach("SHIELD", min(low for low, _ in macro.spans.values()) - 1.0)
     for net, (low, high) in macro.spans.items():
         x = macro.track_x(net)
         drawing.wire(4, [(x, low), (x, high)], TRACK_WIDTH if net != "SHIELD" else 0.6)
     shield_x = macro.track_x("SHIELD")
-    drawing.stack(4, 7, shield_x, shield_top)
-    strap_low = column_right + STRAP["VSS"][0]
-    drawing.rect("metal7", shield_x - 1.0, shield_top - 1.0, strap_low, shield_top + 1.0)
+    drawing.stack(4, 5, shield_x, shield_top)
+    macro.run5("VSS", shield_top, STRAP_STACK["VSS"], shield_x, 0.6)
+    drawing.stack(5, 7, STRAP_STACK["VSS"], shield_top)
     macro.check()
 
     # SUPPLY STRAPS
     for net, (low, high) in STRAP.items():
-        drawing.rect("metal7", column_right + low, BOTTOM, column_right + high, height)
+        drawing.rect("metal7", low, BOTTOM, high, height)
 
     # LABELS
     for number, net in enumerate(PORTS, 1):
         if net in STRAP:
             low, high = STRAP[net]
-            drawing.label(net, "metal7", column_right + (low + high) / 2, height - 1.0, port=number, size=0.2)
+            drawing.label(net, "metal7", (low + high) / 2, height - 1.0, port=number, size=0.2)
         else:
             drawing.label(net, "metal5", 0.3, edge[net], port=number, size=0.2)
     drawing.write()
@@ -378,7 +401,7 @@ def build():
         "supply_drop_mv": supply_drop(macro, blocks, height),
     }
     report["area_ratio"] = round(report["area_um2"] / sum(report["block_area_um2"].values()), 4)
-    write_lef(width, height, edge, column_right)
+    write_lef(width, height, edge)
     with open(os.path.join(BUILD, "sumtra.gds"), "rb") as handle:
         report["gds_sha256"] = hashlib.sha256(handle.read()).hexdigest()
     with open(MACRO_JSON, "w") as handle:
@@ -394,21 +417,20 @@ def supply_drop(macro, blocks, height):
     """Largest drop from a supply pin to a block's tap, in mV, at the specification's supply current.
 
     The blocks' budget currents are scaled up to that limit. Each strap segment carries the
-    current of every tap below it; a tap adds its own stack (two cuts of Via4, TopVia1 and
-    TopVia2) and its Metal4 run, at the kit's typical sheet and cut values."""
+    current of every tap below it, and a tap adds its own path (stacks, runs and finger) at the
+    kit's typical sheet and cut values."""
     scale = LIMIT_UA / sum(CURRENT.values())
     drops = {}
     for net, (low, high) in STRAP.items():
         taps = sorted((tap for tap in macro.supply_taps if tap[0] == net), key=lambda tap: -tap[1])
         share = {}
-        for _, _, owner, _ in taps:
-            share[owner] = share.get(owner, 0) + 1
-        worst, strap_drop, above = 0.0, 0.0, height
-        flowing = LIMIT_UA
-        for _, y, owner, run in taps:
-            strap_drop += flowing * SHEET["metal7"] * (above - y) / (high - low)
+        for tap in taps:
+            share[tap[2]] = share.get(tap[2], 0) + 1
+        worst, strap_drop, above, flowing = 0.0, 0.0, height, LIMIT_UA
+        for _, y, owner, ohms in taps:
+            strap_drop += flowing * SHEET[7] * (above - y) / (high - low)
             current = CURRENT[owner] * scale / share[owner]
-            own = current * (sum(CUT_OHMS[level] / 2 for level in (4, 5, 6)) + SHEET["metal4"] * run / SUPPLY_WIDTH)
+            own = current * ohms
             worst = max(worst, strap_drop + own)
             flowing -= current
             above = y
@@ -417,7 +439,7 @@ def supply_drop(macro, blocks, height):
 
 
 # LEF
-def write_lef(width, height, edge, column_right):
+def write_lef(width, height, edge):
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;",
              "END UNITS", "", "MACRO sumtra", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN sumtra 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
@@ -429,7 +451,7 @@ def write_lef(width, height, edge, column_right):
         if net in STRAP:
             low, high = STRAP[net]
             lines += ["      LAYER TopMetal2 ;",
-                      f"        RECT {column_right + low:.3f} {height - 2.0:.3f} {column_right + high:.3f} {height:.3f} ;"]
+                      f"        RECT {low:.3f} {height - 2.0:.3f} {high:.3f} {height:.3f} ;"]
         else:
             half = 0.3 if net == "VREF" else STUB_WIDTH / 2
             lines += ["      LAYER Metal5 ;", f"        RECT 0.000 {edge[net] - half:.3f} 1.000 {edge[net] + half:.3f} ;"]
