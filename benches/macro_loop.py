@@ -32,7 +32,7 @@ def opened(netlist):
         if lines[k].lower().startswith(".ends"):
             break
         words = lines[k].split()
-        if words and words[0].upper().startswith("X") and "sg13_hv_pmos" in words and words[2] == "FB":
+        if words and words[0].upper().startswith("X") and "sg13_hv_pmos" in words and words[2].upper() == "FB":
             words[2] = "FB_PAIR"
             lines[k] = " ".join(words)
             moved.append(words[0])
@@ -43,7 +43,7 @@ def opened(netlist):
     for k in header[1:]:
         lines[k] = "*"
     body = "\n".join(lines)
-    body = re.sub(r"\bFB_PAIR\b", "BREAK", re.sub(r"(?<![\w.])FB(?![\w.])", "RETURN", body))
+    body = re.sub(r"\bFB_PAIR\b", "BREAK", re.sub(r"(?<![\w.])FB(?![\w.])", "RETURN", body, flags=re.IGNORECASE))
     return body, ports
 
 

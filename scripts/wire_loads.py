@@ -27,7 +27,7 @@ def totals(path):
         match = CAPACITOR.match(line)
         if match:
             first, second, value = match.groups()
-            for net in {first, second}:
+            for net in {first.lower(), second.lower()}:
                 found[net] = found.get(net, 0.0) + float(value) * 1e15
     return found
 
@@ -37,15 +37,15 @@ def main():
     blocks = {name: totals(EXTRACTED / f"{name}.spice") for name in ("startup", "core", "erramp", "buffer", "ptrt")}
     print(f"{'net':6} {'macro fF':>9} {'blocks fF':>10} {'wiring fF':>10}")
     for net, ports in NETS.items():
-        names = [name for name in (net, f"xopen_{net}") if name in macro]
+        names = [name for name in (net.lower(), f"xopen_{net.lower()}") if name in macro]
         if len(names) != 1:
             raise SystemExit(f"{net}: found {names or 'nothing'} in the macro's netlist")
         inside = 0.0
         for block, block_ports in ports.items():
             for port in block_ports:
-                if port not in blocks[block]:
+                if port.lower() not in blocks[block]:
                     raise SystemExit(f"{block} has no net {port} in its extracted netlist")
-                inside += blocks[block][port]
+                inside += blocks[block][port.lower()]
         print(f"{net:6} {macro[names[0]]:9.1f} {inside:10.1f} {macro[names[0]] - inside:10.1f}")
     return 0
 
