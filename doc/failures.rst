@@ -483,7 +483,8 @@ Layout
   compacted amplifier came out at 57,135 um2 with 1,133 errors in Magic's
   own check, because ``load erramp`` read the cell that the previous build
   had left in ``build/layout`` and the script painted the new placement over
-  it. The script now deletes that cell before it loads.
+  it. Every block is now drawn by ``layout/draw.py`` in an emptied folder of
+  its own under ``build/layout``.
 - **Notches between short stubs and their pads.** With 0.3 um Metal3 stubs
   and Metal4 tracks, the kit's deck found 10 M3.b and 2 M4.b notches where a
   stub joined two 0.4 um via pads less than 0.6 um apart, or a track joined
@@ -557,3 +558,31 @@ Layout
   segment, so both strings end each row head over the next row's start and
   join on the same plain riser. The third row's tap drops sit 2.5 um along
   their links, which keeps them off the grid of the second row's drops.
+
+Macro
+-----
+
+- **Supply tracks drawn over each other.** The first placement of the gap
+  tracks under the core put VDD and VSS, each 2 um wide, 1.2 um apart, so
+  the two would have been one net. It was seen while reading the offsets,
+  before a check ran. The gap tracks now have offsets of their own, one
+  pitch for the signal tracks and a wider one for the supplies.
+- **Supply straps on the right cost a fifth of the area.** With VDD and VSS
+  on TopMetal2 straps right of the column and a signal channel on the left,
+  the first cut came to 1.27 times the blocks' area. The straps moved over
+  the signal channel, each block's pads on its right edge reach them by a
+  TopMetal2 finger over the block, and VSS passes under the VDD strap on
+  TopMetal1. The channel pitch went from 1.0 to 0.8 um and the gaps were
+  narrowed, which brought the macro to 1.185.
+- **TopMetal2 and Metal5 spacing.** The kit's deck found 12 TM2.a, 3 TM2.b,
+  1 TM2.bR and 3 M5.b errors on the first macro: stacks whose TopVia2
+  contacts left 1.9 um of TopMetal2, a finger's end 1.8 um from the VDD
+  strap, two wide straps 2 um apart over a long run (5 um needed), and
+  two-cut stacks under the straps whose Metal5 reached the channel's stubs.
+  Finger stacks got a 2.4 um TopMetal2 pad, the finger ends 2.1 um from the
+  strap, the straps stand 5 um apart, and the strap stacks have one cut.
+- **Loop bench found no input pair.** The macro's loop bench looked for the
+  buffer's input pair on a net named FB, and the extracted macro names its
+  nets in lower case (fb, pg, xopen_pc). The bench and the wire-load script
+  now match net names without regard to case, and the bench stops when the
+  PMOS gates that it moves do not add up to the pair's 80 um.
