@@ -125,10 +125,10 @@ C {lab_pin.sym} -20 2000 0 0 {name=l54 lab=STAGE1}
 C {lab_pin.sym} 20 2030 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 2000 0 1 {name=l56 lab=VSS}
 T {2x 4u/4u, STAGE1 near the mirror voltage for low systematic offset} 50 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=CC[3:0] model=cap_cmim w=22.47u l=22.47u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1970 0 1 {name=l57 lab=GATE}
 C {lab_pin.sym} 600 2030 0 1 {name=l58 lab=MILLER}
-T {45u square, 3.0 pF Miller. 1.5 pF left 43 degrees at ff_hot with 10 pF, measured with the input pair's gate load on FB.} 640 1980 0 0 0.2 0.2 {}
+T {3.0 pF Miller as four 22.47u squares, since a plate is at most 30u. They hold the area and edge capacitance of the single 45u square. 1.5 pF left 43 degrees at ff_hot with 10 pF, measured with the input pair's gate load on FB.} 640 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 2000 0 0 {name=RZ w=1u l=230u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1970 0 1 {name=l59 lab=MILLER}
 C {lab_pin.sym} 900 2030 0 1 {name=l60 lab=STAGE1}

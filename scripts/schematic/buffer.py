@@ -7,7 +7,7 @@ P = dict(
     clamp_w="16u", clamp_l="2u",
     fol_w="80u", fol_l="0.5u", fol_ng=8,
     bias_w="4u", bias_l="2u", sink_n=16,
-    cc_w="45u", rz_l="230u",
+    cc_w="22.47u", cc_n=4, rz_l="230u",
     rf_n=3, rg_n=20, unit_l="21u",
 )
 
@@ -44,7 +44,9 @@ s.string("RLOADD", 500, 1550, "1u", "154u", "SLOADD", "VSS", P["load_seg"], note
 s.text(-400, 1800, "SECOND STAGE")
 s.mos("nmos", f"MCS[{P['cs_n'] - 1}:0]", 0, 2000, P["cs_w"], P["cs_l"], "GATE", "STAGE1", "VSS", "VSS",
       note="2x 4u/4u, STAGE1 near the mirror voltage for low systematic offset")
-s.cap("CC", 600, 2000, P["cc_w"], P["cc_w"], "GATE", "MILLER", note="45u square, 3.0 pF Miller. 1.5 pF left 43 degrees at ff_hot with 10 pF, measured with the input pair's gate load on FB.")
+s.cap(f"CC[{P['cc_n'] - 1}:0]", 600, 2000, P["cc_w"], P["cc_w"], "GATE", "MILLER",
+      note="3.0 pF Miller as four 22.47u squares, since a plate is at most 30u. They hold the area and edge "
+           "capacitance of the single 45u square. 1.5 pF left 43 degrees at ff_hot with 10 pF, measured with the input pair's gate load on FB.")
 s.res("RZ", 900, 2000, "1u", P["rz_l"], "MILLER", "STAGE1", note="60 kOhm, zero near the 1.0 to 1.2 MHz unity-gain frequency")
 
 s.text(1200, 1800, "GATE CLAMP")
