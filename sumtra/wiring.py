@@ -1,8 +1,10 @@
-# DRAWN WIRING IN A CORE NETLIST
-# Each precision path becomes one series resistor between a node of the core
+# DRAWN WIRING IN A CORE OR BUFFER NETLIST
+# Each precision path becomes one series resistor between a node of the block
 # and a new node, which takes the node's place on the pins named below. Pins
 # are found by nets and device kinds, not by instance names, so the same
-# places are found in the schematic core and in Magic's extraction of it.
+# places are found in the schematic and in Magic's extraction of it. The core
+# has R4A, R4B, R1 and the array's ground; the buffer has its divider (RF from
+# VREF to FB, RG from FB to VSS, and the tap's own route to FB).
 
 RESISTOR = "rppd"
 NPN = "npn13g2"
@@ -63,8 +65,40 @@ def string_from_t(devices, kind):
     return found[0]
 
 
+def divider_walk(devices, first, node):
+    """Follows the divider from `node` through `first` to VREF, FB or VSS: its last unit and that node."""
+    current = first
+    while True:
+        ends = current.ends()
+        node = ends[1] if ends[0] == node else ends[0]
+        if node in ("vref", "fb", "vss"):
+            return current, node
+        following = [device for device in resistors_at(devices, node) if device is not current]
+        if len(following) != 1:
+            raise WiringError(f"divider: {len(following)} resistors follow node {node}")
+        current = following[0]
+
+
+def divider_side(devices, end):
+    """The divider's unit at FB whose string ends on `end`, and its unit there."""
+    found = []
+    for device in resistors_at(devices, "fb"):
+        last, node = divider_walk(devices, device, "fb")
+        if node == end:
+            found.append((device, last))
+    if len(found) != 1:
+        raise WiringError(f"divider: {len(found)} strings from FB end on {end.upper()}")
+    return found[0]
+
+
 def pins(devices, path):
     """(device, node) pairs where `path` joins its node."""
+    if path == "RF":
+        return "vref", [divider_side(devices, "vref")[1]]
+    if path == "RG":
+        return "vss", [divider_side(devices, "vss")[1]]
+    if path == "FB_tap":
+        return "fb", [divider_side(devices, "vref")[0], divider_side(devices, "vss")[0]]
     if path == "R4A_low":
         trims = [device for device in resistors_at(devices, "xa")
                  if any(token.lower() == "w=4u" for token in device.tokens)]

@@ -72,3 +72,43 @@ def test_an_unknown_path_or_cell_fails(case):
         wiring.insert(case, {"R9": 1.0})
     with pytest.raises(wiring.WiringError):
         wiring.insert(case, VALUES, cell="buffer")
+
+
+DIVIDER = {"RF": 40.0, "RG": 200.0, "FB_tap": 30.0}
+
+
+@pytest.fixture
+def buffer_case():
+    return (CASES / "buffer.spice").read_text()
+
+
+def test_the_divider_paths_sit_in_series_at_their_ends(buffer_case):
+    wired = instances(wiring.insert(buffer_case, DIVIDER, cell="buffer"))
+    assert wired["Rwire_rf"] == ["vref_wire_rf", "vref", "40"]
+    assert wired["XRF0"][:2] == ["vref_wire_rf", "RF_1"]
+    assert wired["XMSINK[0]"][0] == "VREF"
+    assert wired["Rwire_fb_tap"] == ["fb_wire_fb_tap", "fb", "30"]
+    assert wired["XRF1"][:2] == ["RF_1", "fb_wire_fb_tap"]
+    assert wired["XRG0"][:2] == ["fb_wire_fb_tap", "RG_1"]
+    assert wired["Rwire_rg"] == ["vss_wire_rg", "vss", "200"]
+    assert wired["XRG2"][:3] == ["RG_2", "vss_wire_rg", "VSS"]
+    assert wired["XRLOADO0"][:2] == ["SLOADO", "VSS"]
+
+
+def test_the_divider_is_found_in_an_extraction_order(buffer_case):
+    # Magic names units X0, X1, ... in its own order and lowers inner nets.
+    lines = buffer_case.splitlines()
+    body = [line for line in lines[2:-1] if line.startswith("XR")][::-1]
+    renamed = [line.replace(line.split()[0], f"X{number}", 1) for number, line in enumerate(body)]
+    text = "\n".join(lines[:2] + renamed + [".ends"]).replace("RF_1", "rf_1").replace("RG_", "rg_")
+    wired = instances(wiring.insert(text, DIVIDER, cell="buffer"))
+    assert wired["X5"][:2] == ["vref_wire_rf", "rf_1"]
+    assert wired["X4"][:2] == ["rf_1", "fb_wire_fb_tap"]
+    assert wired["X3"][:2] == ["fb_wire_fb_tap", "rg_1"]
+    assert wired["X1"][:2] == ["rg_2", "vss_wire_rg"]
+    assert wired["X0"][:2] == ["SLOADO", "VSS"]
+
+
+def test_a_divider_that_does_not_reach_vref_fails(buffer_case):
+    with pytest.raises(wiring.WiringError, match="follow node vout"):
+        wiring.insert(buffer_case.replace("XRF0 VREF", "XRF0 VOUT"), DIVIDER, cell="buffer")
