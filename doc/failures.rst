@@ -557,3 +557,29 @@ Layout
   segment, so both strings end each row head over the next row's start and
   join on the same plain riser. The third row's tap drops sit 2.5 um along
   their links, which keeps them off the grid of the second row's drops.
+- **Two buffer device cells under one name.** Magic's generator names a cell
+  from a hash of its parameters, and the buffer's 4u/2u PMOS and its
+  two-finger gate clamp hashed alike. The second cell was written over the
+  first, so every 4u/2u PMOS was drawn as the clamp. Each generated cell is
+  now renamed as soon as it is made. The resistor cells keep the rppd
+  prefix, because the EXTBlock step finds them by it, and the first build
+  after the renaming stopped with no rppd cell found.
+- **Buffer fingers drawn at the wrong width.** The generator takes the width
+  of one finger. The first script divided 8 and 10 um by the finger count
+  where the clamp is 16 um over two fingers and the follower 80 um over
+  eight, so the cells no longer matched the pin table. LVS found the
+  follower's gate and one clamp gate unconnected
+  (``signoff run signoff/buffer.toml --only drc,lvs``). The widths are now
+  the schematic's totals.
+- **Buffer strings half their length.** Each segment of RPTAIL, RPLOAD,
+  RLOADO and RLOADD is 154 um and each of RPSINK 308 um, but the first
+  layout drew them as two and four 77 um segments, half of each string, and
+  LVS reported every first segment at half the schematic's length. They are
+  now 77 um segments, four to a 308 um string and eight for RPSINK, and
+  RPLOAD and RPSINK moved to the right of the follower.
+- **Notches at the buffer's two-cut vias.** The kit's deck found 6 M2.b
+  notches where two Via2 pads met the 0.37 um heads and the FB link, 2 M4.b
+  at the VSS rail ends beside the Metal5 bridge vias, and 8 M2.b where a
+  square pad sat on a multi-finger gate strap. A Metal2 pad now covers both
+  cuts on a head, the bridge vias sit 0.4 um inside the rail ends, and the
+  pad on a finger strap keeps the strap's 0.2 um height.
