@@ -108,12 +108,13 @@ The figures that the runs printed are below. They come from the layouts of the c
 
 ## Layout
 
-The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The estimated wire loads stay only on the nets between blocks.
+The core, the error amplifier and the buffer are drawn in Magic by `layout/core.py`, `layout/erramp.py` and `layout/buffer.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml`, `signoff/erramp.toml` and `signoff/buffer.toml` (DRC in the kit's deck, LVS, extraction and their own benches). In `signoff/sumtra.toml` the three blocks carry their layout, so every bench of the reference simulates them extracted with the start-up and PTRT blocks on the schematic. The Results section's figures come from the CI run on 40f0f9c, before the buffer was drawn, when it was simulated on the schematic. The estimated wire loads stay only on the nets between blocks.
 
 The areas are those that LVS reported in the CI run named in the Results section.
 
 - The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
 - The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
+- The buffer (18,532 um², 226 by 82 um, drawn by `layout/buffer.py` and signed off by `signoff/buffer.toml`) has its input pair cross-coupled over two rows on one TAIL well (MINP and MINM as P M M P over M P P M) and the load pair MLOADO and MLOADD side by side under them, with their 77 um degeneration segments beside. The divider row lies under the Miller capacitor (four 22.47 um MIM units, which hold the single 45 um plate's area and edge capacitance), with RZ beside it and the second stage MCS, the follower, the shutdown switches and the 16 sinks to the right. RF takes the middle three of the divider's 23 units and RG the rest, with a tied dummy at each end, so both centroids sit on the row's centre, and every link joins two heads on Metal2 through the heads' own two Via1 cuts. The follower's VREF and VDD run on 2 um Metal4 and Metal5.
 
 The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`. As built on 40f0f9c:
 
@@ -127,6 +128,8 @@ The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 
 
 The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
 
+`layout/buffer.py` computes the divider's paths the same way and writes them to `build/layout/buffer_wiring.json`: RF from VREF to the FB tap (the 2 um Metal3 riser from the VREF rail and RF's links) 37.1 / 77.6 Ohm, RG from the tap to VSS (its links, the long link back over the row and the VSS riser) 202.5 / 435.8 Ohm, and the tap's own route to the FB pad 41.9 / 63.2 Ohm, typical and high. The wiring bench puts them into the buffer's schematic netlist as well, and prints the buffer's part apart. In `signoff sim signoff/core.toml wiring --corner tt --samples 0` on this branch (extracted core, schematic buffer with the divider's paths), the core alone shifted VREF by 0.185 mV (typical) and -0.100 mV (high), the divider added 0.064 and 0.117 mV, and together they read 0.249 and 0.016 mV, so the row reads 0.249 mV. The other corners were not run for this figure.
+
 Once, outside sign-off, the folded core of 40f0f9c was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
 
 In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV at ss_cold in `signoff sim signoff/erramp.toml amp --corner ss_cold --schematic`, run while the amplifier was redrawn). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
@@ -134,6 +137,10 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 ![Core layout](doc/core_layout.png)
 
 ![Error amplifier layout](doc/erramp_layout.png)
+
+`signoff run signoff/buffer.toml -j 2` passed in 1 min 39 s on the buffer's first layout: no violation in the kit's deck, and LVS matched 34 devices after parallel and series merging (104 in Magic's extraction: 46 MOS with the follower's eight fingers apart, 54 rppd segments and 4 MIM units) and 9 ports. On the extracted buffer with the other blocks on the schematic, the buffer loop's phase margin with 10 pF on VREF read 70.8, 74.4 and 64.5 deg, and VREF / VTAP read -0.017, -0.010 and -0.046% from 1 + 3/20 at tt, ss_cold and ff_hot. A planted strap that shorts one RG unit (`tests/faults/buffer_rg_short.patch`) moved the gain by +0.64 to +0.68% and was caught by that row, whose limit is 0.2%. signoff's fault check runs only the named row on the patched copy, and the same copy also fails LVS. With the buffer extracted in `signoff/sumtra.toml`, tt alone read VREF 1.20072 V (vref), buffer loop margins 74.7 and 71.7 deg at 0 and 10 pF (loop_buffer), settling 0.372 us (settle) and DC supply rejection 102.3 dB (psrr).
+
+![Buffer layout](doc/buffer_layout.png)
 
 ## Ports
 
