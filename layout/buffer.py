@@ -210,8 +210,14 @@ def build():
     mos("nmos_2x1", 57.58, cy, "CLAMPED", "CLAMPED", "STAGE1", "VSS", rows)
     REACH.pop("VSS")
     strings_x = [63.0 + 2.0 * k for k in range(12)]
+    # The two source tracks take the same stub lengths and cuts, and the longer
+    # one is widened to the same number of squares, so both loads see the same
+    # wiring in series with their degeneration.
+    spans = {net: max(strings_x[first], *REACH[net]) - min(REACH[net]) for net, first in (("SLOADO", 0), ("SLOADD", 4))}
+    WIDE["SLOADO"] = round(0.4 * spans["SLOADO"] / spans["SLOADD"], 2)
     row_tracks(rows, {"SLOADO": [strings_x[0]], "SLOADD": [strings_x[4]], "STAGE1": [TRUNK["STAGE1"]],
                       "SINKBIAS": [TRUNK["SINKBIAS"]], "CLAMPED": [TRUNK["CLAMPED"]], "MIRROR": [TRUNK["MIRROR"]]})
+    WIDE.clear()
     load_rows = rows
 
     # INPUT PAIR
