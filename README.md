@@ -128,7 +128,13 @@ The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 
 
 The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
 
-`layout/buffer.py` computes the divider's paths the same way and writes them to `build/layout/buffer_wiring.json`: RF from VREF to the FB tap (the 2 um Metal3 riser from the VREF rail and RF's links) 37.1 / 77.6 Ohm, RG from the tap to VSS (its links, the long link back over the row and the VSS riser) 202.5 / 435.8 Ohm, and the tap's own route to the FB pad 41.9 / 63.2 Ohm, typical and high. The wiring bench puts them into the buffer's schematic netlist as well, and prints the buffer's part apart. In `signoff sim signoff/core.toml wiring --corner tt --samples 0` on this branch (extracted core, schematic buffer with the divider's paths), the core alone shifted VREF by 0.185 mV (typical) and -0.100 mV (high), the divider added 0.064 and 0.117 mV, and together they read 0.249 and 0.016 mV, so the row reads 0.249 mV. The other corners were not run for this figure.
+`layout/buffer.py` computes the divider's paths the same way and writes them to `build/layout/buffer_wiring.json`: RF from VREF to the FB tap (the 2 um Metal3 riser from the VREF rail and RF's links) 37.1 / 77.6 Ohm, RG from the tap to VSS (its links, the long link back over the row and the VSS riser) 202.5 / 435.8 Ohm, and the tap's own route to the FB pad 41.9 / 63.2 Ohm, typical and high. The wiring bench puts them into the buffer's schematic netlist as well, and prints the buffer's part apart. In `signoff sim signoff/core.toml wiring --corner tt,ss_cold,ff_hot --samples 0` on this branch (extracted core, schematic buffer with the divider's paths), the row read 0.249, 0.190 and 0.365 mV at tt, ss_cold and ff_hot, each from the typical resistances.
+
+| Shift of VREF | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Core alone, typical / high | 0.185 / -0.100 mV | 0.131 / -0.070 mV | 0.295 / -0.103 mV |
+| Divider's part, typical / high | 0.064 / 0.117 mV | 0.059 / 0.107 mV | 0.070 / 0.127 mV |
+| Both, typical / high | 0.249 / 0.016 mV | 0.190 / 0.037 mV | 0.365 / 0.024 mV |
 
 Once, outside sign-off, the folded core of 40f0f9c was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
 
