@@ -144,7 +144,7 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-`signoff run signoff/buffer.toml -j 2` passed in 1 min 39 s on the buffer's first layout: no violation in the kit's deck, and LVS matched 34 devices after parallel and series merging (104 in Magic's extraction: 46 MOS with the follower's eight fingers apart, 54 rppd segments and 4 MIM units) and 9 ports. On the extracted buffer with the other blocks on the schematic, the buffer loop's phase margin with 10 pF on VREF read 70.8, 74.4 and 64.5 deg, and VREF / VTAP read -0.017, -0.010 and -0.046% from 1 + 3/20 at tt, ss_cold and ff_hot. A planted strap that shorts one RG unit (`tests/faults/buffer_rg_short.patch`) moved the gain by +0.64 to +0.68% and was caught by that row, whose limit is 0.2%. signoff's fault check runs only the named row on the patched copy, and the same copy also fails LVS. With the buffer extracted in `signoff/sumtra.toml`, tt alone read VREF 1.20072 V (vref), buffer loop margins 74.7 and 71.7 deg at 0 and 10 pF (loop_buffer), settling 0.372 us (settle) and DC supply rejection 102.3 dB (psrr).
+`signoff run signoff/buffer.toml -j 2` passed in 1 min 45 s on the buffer's first layout: no violation in the kit's deck, and LVS matched 34 devices after parallel and series merging (104 in Magic's extraction: 46 MOS with the follower's eight fingers apart, 54 rppd segments and 4 MIM units) and 9 ports. On the extracted buffer with the other blocks on the schematic, the buffer loop's phase margin with 10 pF on VREF read 70.8, 74.4 and 64.5 deg, and VREF / VTAP read -0.017, -0.010 and -0.046% from 1 + 3/20 at tt, ss_cold and ff_hot. A planted strap that shorts one RG unit (`tests/faults/buffer_rg_short.patch`) moved the gain by +0.64 to +0.68% and was caught by that row, whose limit is 0.2%. signoff's fault check runs only the named row on the patched copy, and the same copy also fails LVS. With the buffer extracted in `signoff/sumtra.toml`, tt alone read VREF 1.20072 V (vref), buffer loop margins 74.7 and 71.7 deg at 0 and 10 pF (loop_buffer), settling 0.372 us (settle) and DC supply rejection 102.3 dB (psrr).
 
 ![Buffer layout](doc/buffer_layout.png)
 
