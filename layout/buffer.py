@@ -49,6 +49,8 @@ BODY_HALF = {"unit": 11.11, "long": 39.11, "zero": 23.61}
 
 d = Drawing("buffer")
 tracks = []  # (net, y, x1, x2, width) of every Metal4 track, checked for overlaps
+REACH = {}  # pin x on each net of the row being drawn
+WIDE = {}  # tracks wider than 0.4 um
 
 
 def make_devices():
@@ -118,8 +120,6 @@ def mos(key, cx, cy, drain, gate, source, body, rows):
     reach(body, tab)
 
 
-REACH = {}
-
 
 def reach(net, x):
     REACH.setdefault(net, []).append(x)
@@ -135,8 +135,6 @@ def row_tracks(rows, extra):
             track(net, y, xs)
     REACH.clear()
 
-
-WIDE = {}
 
 
 # LAYOUT
