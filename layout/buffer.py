@@ -54,22 +54,13 @@ WIDE = {}  # tracks wider than 0.4 um
 
 
 def make_devices():
+    # resistor cells keep the rppd prefix, which add_extblock looks for
     for key, (generator, width, length, fingers) in MOS.items():
         d.device(key, generator, f"w {width / fingers:g} l {length:g} nf {fingers} guard 1 conn_gates 1 "
-                                 "viasrc 80 viadrn 80")
-        rename(key)
+                                 "viasrc 80 viadrn 80", name=f"buffer_{key}")
     for key, length in RESISTORS.items():
-        d.device(key, "rppd", f"w 1.0 l {length} bar 0 guard 0")
-        rename(key)
-    d.device("cap", "cap_cmim", f"w {CAP_SIDE} l {CAP_SIDE}")
-    rename("cap")
-
-
-def rename(key):
-    # resistor cells keep the rppd prefix, which add_extblock looks for
-    name = f"rppd_buffer_{key}" if key in RESISTORS else f"buffer_{key}"
-    d.tcl.append(f"cellname rename $def({key}) {name}")
-    d.tcl.append(f"set def({key}) {name}")
+        d.device(key, "rppd", f"w 1.0 l {length} bar 0 guard 0", name=f"rppd_buffer_{key}")
+    d.device("cap", "cap_cmim", f"w {CAP_SIDE} l {CAP_SIDE}", name="buffer_cap")
 
 
 # ROUTING STEPS
@@ -179,7 +170,7 @@ def input_rows():
 
 def build():
     make_devices()
-    d.tcl.append("load buffer")
+    d.edit("buffer")
 
     # RAILS
     # VSS runs along the bottom, broken round the VTAP pad and bridged on Metal5.

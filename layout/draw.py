@@ -69,11 +69,17 @@ class Drawing:
         """Kit cells and PCells read as they are; Magic would redraw their layers otherwise."""
         self.tcl += ["gds readonly true", f"gds read {path}"]
 
-    def device(self, key, generator, parameters):
-        """A kit device made once by Magic's generator; its def name is kept in a Tcl variable."""
+    def device(self, key, generator, parameters, name=None):
+        """A kit device made once by Magic's generator; its def name is kept in a Tcl variable.
+
+        The generator names a cell by a hash of its parameters, and two sizes can hash alike,
+        so a block with many sizes gives each cell a `name` of its own."""
         self.tcl.append("box 0 0 0 0")
         self.tcl.append(f"magic::gencell sg13g2::{generator} {key} {parameters}")
         self.tcl.append(f"set def({key}) [instance list celldef {key}]")
+        if name is not None:
+            self.tcl.append(f"cellname rename $def({key}) {name}")
+            self.tcl.append(f"set def({key}) {name}")
 
     def edit(self, cell):
         self.tcl.append(f"load {cell}")
