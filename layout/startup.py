@@ -57,10 +57,7 @@ ROWS = {
            ("MNT1", "n1", "SUPOK", "LOWSUP", "TN"),
            ("MNT0", "n1", "TN", "LOWSUP", "VSS")],
     "p1": [("MPV3", "p100", "LOWSUP", "VSS", "VDD"),
-           ("MPV1", "p50", "V2", "V2", "VDD"),
-           ("MPE0", "p4", "VDD", "SHDN", "RTOP0"),
-           ("MPE1", "p4", "RTOP0", "FIRE_N", "RTOP"),
-           ("MPR", "preplica", "PG", "PG", "RSRC")],
+           ("MPV1", "p50", "V2", "V2", "VDD")],
     "p2": [("MPI0", "p2", "SHDN_N", "SHDN", "VDD"),
            ("MPOFF", "p2", "PG", "RUN", "VDD"),
            ("MPS", "p1l4", "SENSE", "PG", "VDD"),
@@ -73,7 +70,10 @@ ROWS = {
            ("MPT2", "p1", "VSS", "SUPOK", "TP"),
            ("MPT3", "p2", "LOWB", "SUPOK", "VDD"),
            ("MPN0", "p2", "VDD", "SHDN", "RUNP"),
-           ("MPN1", "p2", "RUNP", "LOWB", "RUN")],
+           ("MPN1", "p2", "RUNP", "LOWB", "RUN"),
+           ("MPE0", "p4", "VDD", "SHDN", "RTOP0"),
+           ("MPE1", "p4", "RTOP0", "FIRE_N", "RTOP"),
+           ("MPR", "preplica", "PG", "PG", "RSRC")],
 }
 GAP = {"n1": 0.6, "n2": 0.6, "p1": 0.0, "p2": 0.0}  # between device boxes; PMOS wells merge
 RAIL_NET = {"n1": "VSS", "n2": "VSS", "p1": "VDD", "p2": "VDD"}
@@ -83,24 +83,31 @@ TRACKS = {
     "n1": ["LOAD", "SHDN_N", "SENSE", "VDD", "VSS"],
     "n2": ["V2LOW", "NV2", "TN", "SINK", "V2", "LOWSUP", "SHDN_N", "SENSE", "FIRE", "FIRE_N", "KNEE",
            "RUN", "LOWB", "SUPOK", "SHDN", "VDD", "VSS"],
-    "p1": ["RTOP0", "V2", "LOWSUP", "VSS", "SHDN", "FIRE_N", "RTOP", "RSRC", "PG", "VDD"],
-    "p2": ["TP", "RUNP", "HYST", "SHDN_N", "SHDN", "RUN", "FIRE", "FIRE_N", "SUPOK", "LOWB", "LOWSUP",
-           "SENSE", "VSS", "KNEE", "RTOP", "RSRC", "PG", "VDD"],
+    "p1": ["V2", "LOWSUP", "VSS", "VDD"],
+    "p2": ["LOWSUP", "TP", "RUNP", "RTOP0", "HYST", "SHDN_N", "SHDN", "RUN", "FIRE", "FIRE_N", "SUPOK",
+           "LOWB", "SENSE", "VSS", "RTOP", "RSRC", "PG", "VDD"],
 }
 
-# Metal5 trunks between channels, kept clear of the capacitor plates
-TRUNKS = {"VSS": 100.0, "VDD": 101.2, "SENSE": 102.4, "SHDN_N": 103.6, "SHDN": 104.8, "LOWSUP": 106.0,
-          "V2": 107.2, "FIRE": 108.4, "FIRE_N": 109.6, "LOWB": 110.8, "SUPOK": 112.0, "RUN": 113.2,
-          "KNEE": 114.4, "PG": 115.6, "RTOP": 116.8, "RSRC": 118.0}
+# Metal5 trunks between channels, right of the upper PMOS row and clear of
+# the capacitor plates
+TRUNKS = {"VSS": 150.0, "VDD": 151.2, "SENSE": 152.4, "SHDN_N": 153.6, "SHDN": 154.8, "LOWSUP": 156.0,
+          "V2": 157.2, "FIRE": 158.4, "FIRE_N": 159.6, "LOWB": 160.8, "SUPOK": 162.0, "RUN": 163.2,
+          "KNEE": 164.4, "PG": 165.6, "RTOP": 166.8, "RSRC": 168.0}
 
-ROW_X = 36.5          # first device box, right of the resistor row
-TIE_X = {"n1": 35.0, "n2": 35.8, "p1": 35.0, "p2": 35.8}  # rail ties, left of the devices
+ROW_X = {"n1": 2.0, "n2": 82.0, "p1": 82.0, "p2": 82.0}  # first device box
+TIE_X = {"n1": 1.0, "n2": 80.8, "p1": 81.5, "p2": 80.8}  # rail ties, left of the devices
 TRACK_PITCH = 0.8
 JOG = 0.5             # source and drain vias, out from their strips
 # On the 0.5 um wide devices the generator's Metal2 gate bar comes 0.185 um
 # from the drain strip, under the deck's 0.21 um, so their gates stay on Metal1
 # and get a via of their own.
 NARROW = {"n50", "n100", "p50", "p100"}
+
+
+class Layout(Drawing):
+    def rotated(self, cell, x, y):
+        """A device() key turned a quarter clockwise about its centre; draw.py places unturned only."""
+        self.tcl.append(f"getcell $def({cell[1:]}) child 0 0 parent {x:.3f}um {y:.3f}um 90")
 
 
 def merge_extblock(path):
@@ -122,7 +129,7 @@ def merge_extblock(path):
 
 
 def main():
-    drawing = Drawing("startup")
+    drawing = Layout("startup")
     drawing.tcl += ["load startup_parts -silent"]
     for key, (generator, size, *_rest) in CELLS.items():
         drawing.device(key, generator, f"{size} {MOS}" + (" viagate 0" if key in NARROW else ""))
@@ -148,7 +155,7 @@ def main():
     bottom = 1.0
     rows = {}
     for row, devices in ROWS.items():
-        x = ROW_X
+        x = ROW_X[row]
         placed = []
         for instance, cell, drain, gate, source in devices:
             half_w, half_h = CELLS[cell][2]
@@ -192,65 +199,74 @@ def main():
         # RAIL
         rail = row_bottom - 0.45
         tie = TIE_X[row]
-        left = 16.0 if row == "n1" else tie - 0.3
+        left = tie - 0.3
         drawing.rect("metal1", left, rail - 0.15, row_right, rail + 0.15)
         drawing.stack(1, 3, tie, rail)
         drawing.rect("metal1", tie - 0.2, rail - 0.2, tie + 0.2, rail + 0.2)
         stub(row, RAIL_NET[row], tie, rail)
 
     # RESISTOR ROW
-    # Segments 0 to 19 are RLIM from PG to KNEE, 20 and 21 are RRA and RRB.
-    # Neighbours are joined at alternate ends, so every outer end is on top.
-    rx, ry = RES_HALF
-    drawing.place("$res", rx, ry)
-    heads = [rx - RES_HALF[0] + 1.52 + RES_PITCH * k for k in range(22)]
+    # Turned a quarter clockwise over the first channel, so the segments run
+    # along x with segment 0 on top. Segments 0 to 19 are RLIM from PG to
+    # KNEE, 20 and 21 are RRA and RRB. Neighbours are joined at alternate
+    # ends, so every outer end is on the right, where a Metal4 line of its
+    # own leads it to its trunk.
+    rx, ry = RES_HALF[1], rows["n2"][1] + RES_HALF[0]
+    drawing.rotated("$res", rx, ry)
+    heads = [ry + 15.54 - RES_PITCH * k for k in range(22)]
     links = [(k, k + 1, -1) for k in range(0, 20, 2)] + [(k, k + 1, 1) for k in range(1, 19, 2)] + [(20, 21, -1)]
-    for left, right, side in links:
-        y = ry + side * RES_HEAD
-        drawing.rect("metal2", heads[left], y - 0.2, heads[right], y + 0.2)
+    for upper, lower, side in links:
+        x = rx + side * RES_HEAD
+        drawing.rect("metal2", x - 0.2, heads[lower], x + 0.2, heads[upper])
     for segment, net in ((0, "PG"), (19, "KNEE"), (20, "RTOP"), (21, "RSRC")):
-        x, y = heads[segment], ry + RES_HEAD
-        drawing.stack(2, 3, x, y)
-        drawing.wire(3, [(x, y), (x, tracks["p2", net])], 0.3)
-        drawing.stack(3, 4, x, tracks["p2", net])
-        reach("p2", net, x)
+        x, y = rx + RES_HEAD, heads[segment]
+        drawing.stack(2, 4, x, y)
+        tracks["res", net] = y
+        reach("res", net, x)
+    # ring to the first channel's VSS track
+    ring = ry - RES_HALF[0] + 0.46
+    drawing.rect("metal1", rx - 0.3, ring - 0.2, rx + 0.3, ring + 0.2)
+    drawing.stack(1, 4, rx, ring)
+    drawing.wire(4, [(rx, ring), (rx, tracks["n1", "VSS"])], 0.4)
+    reach("n1", "VSS", rx)
 
     # CAPACITORS
-    # CS (SENSE over VSS) and CLOW (VDD over LOWSUP) stand above the
-    # resistor-free right part of the upper rows. A top plate leaves on a
-    # TopMetal1 strap to a Via4 and TopVia1 stack onto its track; the kit's
-    # Magic rules keep Via4 0.81 um from any MIM.
-    cs_x, cs_y = 222.0, 64.5
+    # CS (SENSE over VSS) and CLOW (VDD over LOWSUP) stand right of the
+    # upper PMOS row. A top plate leaves on a TopMetal1 strap to a TopVia1;
+    # the kit's Magic rules keep Via4 0.81 um from any MIM.
+    top_p1 = rows["p1"][1] + 2 * CELLS["p100"][2][1]
+    cs_x, cs_y = 213.0, top_p1 + 0.6 + CAP_HALF["cs"]
     drawing.place("$cs", cs_x, cs_y)
-    sense_y = tracks["p2", "SENSE"]
-    strap_x = 204.0
-    drawing.rect("metal6", strap_x - 1.0, sense_y - 1.0, cs_x, sense_y + 1.0)
-    drawing.stack(4, 6, strap_x, sense_y)
-    reach("p2", "SENSE", strap_x)
-    # bottom plate on the VSS trunk from the first channel
-    vss_x = 230.0
+    sense_x, strap_y = 171.0, cs_y - 9.0
+    drawing.rect("metal6", sense_x - 1.0, strap_y - 1.0, cs_x, strap_y + 1.0)
+    drawing.stack(5, 6, sense_x, strap_y)
+    drawing.wire(5, [(sense_x, strap_y), (sense_x, tracks["p2", "SENSE"])], 0.6)
+    drawing.stack(4, 5, sense_x, tracks["p2", "SENSE"])
+    reach("p2", "SENSE", sense_x)
+    # bottom plate on a VSS trunk of its own from the first channel
+    vss_x = 221.0
     drawing.wire(5, [(vss_x, tracks["n1", "VSS"]), (vss_x, cs_y - CAP_HALF["cs"] + 1.0)], 0.6)
     drawing.stack(4, 5, vss_x, tracks["n1", "VSS"])
     reach("n1", "VSS", vss_x)
 
-    clow_x, clow_y = 194.0, 71.0
-    drawing.place("$clow", clow_x, clow_y)
-    vdd_y = tracks["p2", "VDD"]
-    vdd_strap = 184.0
-    drawing.rect("metal6", vdd_strap - 1.0, vdd_y - 1.0, vdd_strap + 1.0, clow_y + 1.0)
-    drawing.rect("metal6", vdd_strap - 1.0, clow_y - 1.0, clow_x, clow_y + 1.0)
-    drawing.stack(4, 6, vdd_strap, vdd_y)
-    reach("p2", "VDD", vdd_strap)
     lowsup_y = tracks["p2", "LOWSUP"]
+    clow_x, clow_y = 186.0, lowsup_y + 1.5 + CAP_HALF["clow"]
+    drawing.place("$clow", clow_x, clow_y)
+    vdd_x = 175.0
+    drawing.rect("metal6", vdd_x - 1.0, clow_y - 1.0, clow_x, clow_y + 1.0)
+    drawing.stack(5, 6, vdd_x, clow_y)
+    drawing.wire(5, [(vdd_x, clow_y), (vdd_x, tracks["p2", "VDD"])], 0.6)
+    drawing.stack(4, 5, vdd_x, tracks["p2", "VDD"])
+    reach("p2", "VDD", vdd_x)
     drawing.wire(5, [(clow_x, lowsup_y), (clow_x, clow_y - CAP_HALF["clow"] + 1.0)], 0.6)
     drawing.stack(4, 5, clow_x, lowsup_y)
     reach("p2", "LOWSUP", clow_x)
 
     # TRUNKS
     for net, x in TRUNKS.items():
-        levels = [tracks[row, net] for row in ROWS if (row, net) in tracks]
+        levels = [y for (row, name), y in tracks.items() if name == net]
         drawing.wire(5, [(x, min(levels)), (x, max(levels))], 0.4)
-        for row in ROWS:
+        for row in list(ROWS) + ["res"]:
             if (row, net) in tracks:
                 drawing.stack(4, 5, x, tracks[row, net])
                 reach(row, net, x)
@@ -258,9 +274,9 @@ def main():
     # PORTS
     # Signal pads on the left edge, supply pads on the right edge, on Metal4.
     # The tracks stop half a width short, so that the pads are the outline.
-    right = rows["n1"][2]
-    pg_y, shdn_y = tracks["p2", "PG"], tracks["n2", "SHDN"]
-    reach("p2", "PG", 0.2)
+    right = max(rows[row][2] for row in ROWS)
+    pg_y, shdn_y = tracks["res", "PG"], tracks["n2", "SHDN"]
+    reach("res", "PG", 0.2)
     reach("n2", "SHDN", 0.2)
     drawing.rect("metal4", 0.0, pg_y - 1.0, 2.0, pg_y + 1.0)
     drawing.rect("metal4", 0.0, shdn_y - 1.0, 2.0, shdn_y + 1.0)
@@ -278,7 +294,7 @@ def main():
     for (row, net), y in tracks.items():
         xs = spans.get((row, net))
         if not xs:
-            raise SystemExit(f"track {net} over row {row} has no pin")
+            raise SystemExit(f"track {net} over {row} has no pin")
         drawing.wire(4, [(min(xs), y), (max(xs), y)], 0.4)
 
     drawing.write(drc="--drc" in sys.argv)
