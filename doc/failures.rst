@@ -333,6 +333,33 @@ Error amplifier
   and sets PG, A and B of the open one from it; all eight crossings then
   gave their figures (68.1 to 98.2 mV of margin, 92.8 to 118.4 dB).
 
+Start-up layout
+---------------
+
+The figures below are from ``signoff run signoff/startup.toml --only drc,lvs
+-j 2`` on the block as first drawn. LVS matched on every try, and the
+failures were all in the kit's DRC deck.
+
+- **Kit generator's own Metal2 space on the 0.5 um wide devices.** With the
+  gate vias on, the generator draws the Metal2 gate bar of an sg13_hv device
+  of w = 0.5 um 0.185 um from its drain and source strips, under the
+  0.21 um of M2.b, so every long-channel device (MNS0, MNS1, MNV0, MPV1,
+  MPV3) failed twice at each end. These five are now made with ``viagate
+  0``, and their gates are taken up from the Metal1 bar by a via of their
+  own.
+- **EXTBlock notches between the RLIM segments.** The shared step grows an
+  EXTBlock box around each rppd segment, and at the row's 1.48 um pitch
+  the boxes left 21 notches under the 0.31 um of EXTB.b. The layout script
+  replaces them with one box over the whole row.
+- **PMOS wells 0.6 um apart.** Devices of the first PMOS row stood 0.6 um
+  apart, under the 0.62 um NWell space of NW.b even on one net. The PMOS
+  devices now abut, so their wells merge.
+- **Metal2 and Metal3 notches at the vias.** A 0.3 um Metal2 jog into a
+  0.4 um via pad left 0.2 um notches beside every source and drain strip
+  (M2.b), and the rail ties of two rows on one x left their Metal3 stubs
+  0.15 um apart (M3.b). The jogs are now as wide as the pads, and
+  neighbouring rows tie at different x.
+
 Buffer
 ------
 

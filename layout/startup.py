@@ -28,7 +28,7 @@ CELLS = {
     "preplica": ("sg13_hv_pmos", "w 4.0 l 2 nf 2", (3.66, 3.36),
                  {"D": (-2.38, 0), "S": (0, 0), "D2": (2.38, 0), "G": (-1.19, 2.22)}, -2.59),
 }
-RES_HALF = (17.06, 39.95)  # rppd w 1 l 77, 22 segments side by side
+RES_HALF = (17.06, 39.95)  # rppd w 1 l 77, 22 segments side by side, before it is turned
 RES_PITCH, RES_HEAD = 1.48, 38.78
 CAP_HALF = {"cs": 13.1, "clow": 5.6}
 

@@ -108,11 +108,12 @@ The figures that the runs printed are below. They come from the layouts of the c
 
 ## Layout
 
-The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The estimated wire loads stay only on the nets between blocks.
+The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The start-up is now drawn as well, by `layout/startup.py`, and signed off by `signoff/startup.toml`, and `signoff/sumtra.toml` carries its layout too. The Results section predates that. The estimated wire loads stay only on the nets between blocks.
 
 The areas are those that LVS reported in the CI run named in the Results section.
 
 - The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
+- The start-up (13,933 um², 237.9 by 58.6 um, from a hand run of `signoff run signoff/startup.toml -j 2` on b0ed993, not yet from CI) stands its 22 rppd segments (RLIM, RRA and RRB) on their side in one row on the left, above the two 0.5u/100u loads of the sense branch, which run along the bottom. The other devices form one NMOS and two PMOS rows, each with a channel of Metal4 tracks above it, joined by Metal5 trunks, and CS and CLOW stand right of the upper PMOS row. The devices of l = 50 and 100 um are single kit devices, which LVS reads as one device each at the schematic's sizes (61 devices and 4 ports matched).
 - The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
 
 The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`. As built on 40f0f9c:
@@ -135,6 +136,8 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
+![Start-up layout](doc/startup_layout.png)
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -150,11 +153,11 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 ## Sources
 
 - `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols, and the testbench of the symbol below. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
-- `layout/core.py` and `layout/erramp.py` draw the core and the error amplifier in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png` and `doc/erramp_layout.png` are generated from the built GDS by `make core-picture erramp-picture`.
+- `layout/core.py`, `layout/erramp.py` and `layout/startup.py` draw the core, the error amplifier and the start-up in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png`, `doc/erramp_layout.png` and `doc/startup_layout.png` are generated from the built GDS by `make core-picture erramp-picture startup-picture`.
 - `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
 - `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
 - `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
-- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
+- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml`, `signoff/erramp.toml` and `signoff/startup.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
 - `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
 - `curves/curves.toml` adds the benches of the typical curves (`benches/curve_*`) for hand runs. `make curves` runs them and draws `doc/psrr_frequency.png`, `doc/startup_ramp.png`, `doc/settling.png` and `doc/ptrt_temp.png` with `scripts/curves.py`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
