@@ -113,7 +113,7 @@ The core and the error amplifier are drawn in Magic by `layout/core.py` and `lay
 The areas are those that LVS reported in the CI run named in the Results section.
 
 - The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
-- The start-up (13,933 um², 237.9 by 58.6 um, from a hand run of `signoff run signoff/startup.toml -j 2` on b0ed993, not yet from CI) stands its 22 rppd segments (RLIM, RRA and RRB) on their side in one row on the left, above the two 0.5u/100u loads of the sense branch, which run along the bottom. The other devices form one NMOS and two PMOS rows, each with a channel of Metal4 tracks above it, joined by Metal5 trunks, and CS and CLOW stand right of the upper PMOS row. The devices of l = 50 and 100 um are single kit devices, which LVS reads as one device each at the schematic's sizes (61 devices and 4 ports matched).
+- The start-up (13,933 um², 237.9 by 58.6 um, from a hand run of `signoff run signoff/startup.toml -j 2` on b0ed993, not yet from CI) stands its 22 rppd segments (RLIM, RRA and RRB) on their side in one row on the left, above the two 0.5u/100u loads of the sense branch, which run along the bottom. The other devices form one NMOS and two PMOS rows, each with a channel of Metal4 tracks above it, joined by Metal5 trunks, and CS and CLOW stand right of the upper PMOS row. The devices of l = 50 and 100 um are single kit devices, which LVS reads as one device each at the schematic's sizes (61 devices and 4 ports matched). The block's own row, VREF 2 ms after a 10 us ramp with the start-up extracted and the other blocks on the schematic, read 1.2007, 1.2038 and 1.1982 V at tt, ss_cold and ff_hot in that run. In hand runs at tt of `signoff sim signoff/sumtra.toml startup` and `wake` (core, error amplifier and start-up extracted), the start-up and wake benches read as they do with the start-up on its schematic (a scratch copy of the configuration without its layout key): VREF 1.2007 V after every ramp and release, 0.893 against 0.894 ms to 0.5% on the 1 ms ramp to 3.0 V, 0.0144 against 0.0142 ms of late settling after the 10 us ramp to 3.0 V, and the same 0.592 V largest npn Vce.
 - The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
 
 The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`. As built on 40f0f9c:
