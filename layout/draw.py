@@ -84,10 +84,11 @@ class Drawing:
     def edit(self, cell):
         self.tcl.append(f"load {cell}")
 
-    def place(self, cell, x, y, child="0 0"):
-        """A kit cell, a cell read from GDS, or a device() key with a leading $, its `child` point at x, y."""
+    def place(self, cell, x, y, child="0 0", turn=0):
+        """A kit cell, a cell read from GDS, or a device() key with a leading $, its `child` point at
+        x, y, turned clockwise by `turn` degrees."""
         name = f"$def({cell[1:]})" if cell.startswith("$") else cell
-        self.tcl.append(f"getcell {name} child {child} parent {grid(x)} {grid(y)}")
+        self.tcl.append(f"getcell {name} child {child} parent {grid(x)} {grid(y)}" + (f" {turn}" if turn else ""))
 
     def label(self, name, layer, x, y, port=None, size=0.0):
         half = size / 2
@@ -133,11 +134,12 @@ def run(lines, folder, name):
 
 
 # GDS STEPS
-def add_extblock(path, boxes=None):
+def add_extblock(path, boxes=None, whole=False):
     """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um.
 
-    With `boxes` (um, in the top cell) those are drawn instead, for strings whose segments lie
-    closer than the EXTBlock spacing rule. Returns the count of resistor cells or boxes."""
+    Segments that lie closer than the EXTBlock spacing rule take one box: with `whole`, the
+    bounding box of each resistor cell, and with `boxes` (um, in the top cell) those given.
+    Returns the count of resistor cells or boxes."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -154,8 +156,8 @@ def add_extblock(path, boxes=None):
     found = 0
     for cell in layout.each_cell():
         if cell.name.startswith("rppd"):
-            region = (db.Region(cell.shapes(heads)) + db.Region(cell.shapes(body))).merged()
-            cell.shapes(block).insert(region.sized(200))
+            region = (db.Region(cell.shapes(heads)) + db.Region(cell.shapes(body))).merged().sized(200)
+            cell.shapes(block).insert(region.bbox() if whole else region)
             found += 1
     layout.write(path)
     return found

@@ -104,39 +104,15 @@ JOG = 0.5             # source and drain vias, out from their strips
 NARROW = {"n50", "n100", "p50", "p100"}
 
 
-class Layout(Drawing):
-    def rotated(self, cell, x, y):
-        """A device() key turned a quarter clockwise about its centre; draw.py places unturned only."""
-        self.tcl.append(f"getcell $def({cell[1:]}) child 0 0 parent {x:.3f}um {y:.3f}um 90")
-
-
-def merge_extblock(path):
-    """One EXTBlock box over the resistor row.
-
-    The segments stand 1.48 um apart, so the grown box of each leaves notches
-    under the deck's 0.31 um EXTBlock space; their bounding box replaces them."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(path)
-    block = layout.layer(111, 0)
-    for cell in layout.each_cell():
-        if cell.name.startswith("rppd"):
-            box = db.Region(cell.shapes(block)).bbox()
-            cell.shapes(block).clear()
-            cell.shapes(block).insert(box)
-    layout.write(path)
-
-
 def main():
-    drawing = Layout("startup")
-    drawing.tcl += ["load startup_parts -silent"]
+    drawing = Drawing("startup")
+    drawing.edit("startup_parts")
     for key, (generator, size, *_rest) in CELLS.items():
         drawing.device(key, generator, f"{size} {MOS}" + (" viagate 0" if key in NARROW else ""))
     drawing.device("res", "rppd", "w 1.0 l 77 bar 0 nx 22")
     drawing.device("cs", "cap_cmim", "w 25.0 l 25.0")
     drawing.device("clow", "cap_cmim", "w 10.0 l 10.0")
-    drawing.tcl += ["load startup -silent"]
+    drawing.edit("startup")
 
     tracks = {}      # (row, net): y
     spans = {}       # (row, net): [x, ...]
@@ -212,7 +188,7 @@ def main():
     # ends, so every outer end is on the right, where a Metal4 line of its
     # own leads it to its trunk.
     rx, ry = RES_HALF[1], rows["n2"][1] + RES_HALF[0]
-    drawing.rotated("$res", rx, ry)
+    drawing.place("$res", rx, ry, turn=90)
     heads = [ry + 15.54 - RES_PITCH * k for k in range(22)]
     links = [(k, k + 1, -1) for k in range(0, 20, 2)] + [(k, k + 1, 1) for k in range(1, 19, 2)] + [(20, 21, -1)]
     for upper, lower, side in links:
@@ -298,8 +274,7 @@ def main():
         drawing.wire(4, [(min(xs), y), (max(xs), y)], 0.4)
 
     drawing.write(drc="--drc" in sys.argv)
-    add_extblock(GDS)
-    merge_extblock(GDS)
+    add_extblock(GDS, whole=True)
     print(f"wrote {GDS}")
 
 
