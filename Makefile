@@ -126,7 +126,7 @@ erramp-picture: build/layout/erramp.gds
 # THE OTHER BLOCKS
 # Each script draws build/layout/BLOCK.gds; doc/BLOCK_layout.png is generated
 # by the picture target and committed.
-DRAWN :=
+DRAWN := ptrt
 build/layout/%.gds: layout/%.py layout/draw.py build/xschem/%.spice
 	$(PYTHON) layout/$*.py
 
