@@ -4,12 +4,12 @@ import sys
 
 import klayout.db as db
 
-from draw import BUILD, Drawing, add_extblock, picture
+from draw import BUILD, Drawing, picture
 
 MOS = "nf 1 guard 1 conn_gates 1 viasrc 80 viadrn 80"
 CELLS = {  # w and l per finger; a schematic device of several fingers is drawn as parallel cells
     "n_unit": ("sg13_hv_nmos", f"w 1.0 l 8.0 {MOS}"),
-    "n_half": ("sg13_hv_nmos", f"w 0.5 l 8.0 {MOS}"),
+    "n_half": ("sg13_hv_nmos", "w 0.5 l 8.0 nf 1 guard 1 viasrc 80 viadrn 80"),  # see HALF_STRIP
     "n_switch": ("sg13_hv_nmos", f"w 1.0 l 0.5 {MOS}"),
     "n_input": ("sg13_hv_nmos", f"w 15.0 l 8.0 {MOS}"),
     "n_tail": ("sg13_hv_nmos", f"w 5.0 l 2.0 {MOS}"),
@@ -22,9 +22,15 @@ CELLS = {  # w and l per finger; a schematic device of several fingers is drawn 
     "p_switch": ("sg13_hv_pmos", f"w 1.0 l 0.5 {MOS}"),
     "r_bank": ("rppd", "w 1.0 l 77 bar 0 nx 20"),
     "r3_bank": ("rppd", "w 1.0 l 75.75 bar 0 nx 22"),
-    "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6"),
+    "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6 guard 0"),
     "cap": ("cap_cmim", "w 20.0 l 20.0"),
 }
+
+# A 0.5 um finger's drain and source strips are short of the Metal2 minimum
+# area (M2.d), and with its gates joined on Metal2 too close to them (M2.b).
+# The half cells leave the gates joined through poly, and each strip is
+# widened outward to 0.4 um.
+HALF_STRIP = {"n_half": 0.185}
 
 PITCH = 0.8      # Metal4 tracks in a channel
 CLEAR = 0.7      # from a row's cells to the nearest track
@@ -102,7 +108,12 @@ class Block:
         track = self.tracks[channel][net]
         if level == 1:
             self.via(1, net, x, y)
-        self.via(2, net, x, y)
+            self.via(2, net, x, y)
+        else:
+            # the cell's own Metal2 strip carries the cut, since a wider pad leaves notches in it
+            self.drawing.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            self.drawing.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            self.shapes.append(("metal3", net, x - 0.2, y - 0.2, x + 0.2, y + 0.2))
         low, high = sorted((y, track))
         self.rect("metal3", net, x - WIRE / 2, low, x + WIRE / 2, high)
         self.via(3, net, x, track)
@@ -166,13 +177,17 @@ def mos_row(block, cells, items, x, bottom, below, above):
         for name, net in (("D", drain), ("S", source)):
             px, py = info["pins"][name]
             block.pin(below, net, cx + px, cy + py)
+            if key in HALF_STRIP:
+                outward = -1 if name == "D" else 1
+                block.drawing.rect("metal2", cx + px - 0.1 * outward, cy + py - HALF_STRIP[key],
+                                   cx + px + 0.3 * outward, cy + py + HALF_STRIP[key])
         gx, gy = info["pins"]["G"]
         block.pin(above, gate, cx + gx, cy + gy)
         first = cx if first is None else first
         x = cx + right
         top = max(top, cy + high)
     # rings joined along their lower edge, tied past the right end
-    block.rect("metal1", bulk, first, baseline - 0.13, x + 0.9, baseline + 0.13)
+    block.rect("metal1", bulk, first, baseline - 0.08, x + 0.9, baseline + 0.08)
     block.pin(below, bulk, x + 0.6, baseline, level=1)
     return x + 1.2, top
 
@@ -383,8 +398,26 @@ def build():
     if faults:
         raise SystemExit(f"{len(faults)} clashes in the routing")
     drawing.write(drc="--drc" in sys.argv)
-    add_extblock(os.path.join(BUILD, "ptrt.gds"))
+    extblock(os.path.join(BUILD, "ptrt.gds"))
     print(f"ptrt: {width:.1f} x {max(mos_top, bank_top + 8):.1f} um")
+
+
+# EXTBLOCK
+def extblock(path):
+    """One EXTBlock box over each rppd bank, heads and bodies grown 0.2 um.
+
+    The shared step grows each segment on its own, which leaves 0.08 um
+    between neighbours at this pitch (EXTB.b wants 0.31 um)."""
+    layout = db.Layout()
+    layout.read(path)
+    block = layout.layer(111, 0)
+    for cell in layout.each_cell():
+        if cell.name.startswith("rppd"):
+            box = db.Box()
+            for layer in (layout.layer(5, 0), layout.layer(52, 0)):
+                box += cell.bbox_per_layer(layer)
+            cell.shapes(block).insert(box.enlarged(200, 200))
+    layout.write(path)
 
 
 # COMPENSATION CAPACITOR
