@@ -217,7 +217,8 @@ def bank(block, cells, key, segments, x, bottom, below, above):
 
 # PLACEMENT
 # The mirror's unit array: 5 rows of 12 between dummies, point-symmetric about
-# its centre except for the single units of the trim.
+# its centre except for the single units of the trim, with five more dummies
+# filling out the middle row.
 B = ("n_unit", "DG", "DG", "VSS")
 M = ("n_unit", "NC", "DG", "VSS")
 Q4 = ("n_unit", "ND4", "DG", "VSS")
@@ -230,7 +231,7 @@ XN = ("n_unit", "VSS", "VSS", "VSS")
 EDGE = [B, M, B, M, B, Q4, M, B, M, B, M, B]
 INNER = [M, B, M, B, M, B, Q4, B, M, B, M, B]
 MIDDLE = [XN, XN, Q3, Q0A, Q1, B, XN, Q2, Q0B, Q3, XN, XN]
-UNIT_ROWS = [EDGE, INNER, MIDDLE, INNER[::-1], EDGE[::-1]]
+UNIT_ROWS = [[XN] + row + [XN] for row in (EDGE, INNER, MIDDLE, INNER[::-1], EDGE[::-1])]
 
 # The OTA's input pair, cross-coupled: ABBA over BAAB
 MNI1 = ("n_input", "OD", "T", "TAIL")
