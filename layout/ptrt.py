@@ -20,7 +20,8 @@ CELLS = {  # w and l per finger; a schematic device of several fingers is drawn 
     "p_mirror": ("sg13_hv_pmos", f"w 4.0 l 8.0 {MOS}"),
     "p_cascode": ("sg13_hv_pmos", f"w 4.0 l 1.0 {MOS}"),
     "p_switch": ("sg13_hv_pmos", f"w 1.0 l 0.5 {MOS}"),
-    "r_bank": ("rppd", "w 1.0 l 77 bar 0 nx 20"),
+    "ra_bank": ("rppd", "w 1.0 l 77 bar 0 nx 4"),
+    "r_bank": ("rppd", "w 1.0 l 76.865 bar 0 nx 18"),  # see R_BANK
     "r3_bank": ("rppd", "w 1.0 l 75.75 bar 0 nx 22"),
     "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6 guard 0"),
     "cap": ("cap_cmim", "w 20.0 l 20.0"),
@@ -264,10 +265,14 @@ SECOND_P = [("p_copy", "IPTAT", "PG", "SA"), ("p_copy", "IPTAT", "PG", "SA"),
             MPL1, MPL2, MPL2, MPL1,
             ("p_switch", "SHDNB", "SHDN", "VDD"), ("p_switch", "X", "SHDNB", "VDD")]
 
-# Resistors: RA, RP1 and RP2 as pairs of 77u segments, RB as four, each
-# chain ending at the top; R3 as ten parallel pairs in series, RS3 as six
-# rsil segments in series.
-R_BANK = ([("VSS", "VSS"), ("VDD", "_a"), ("SA", "_a")]
+# Resistors: RA as two 77u segments, RP1, RP2, RB1 and RB2 as pairs of
+# segments, each chain ending at the top; R3 as ten parallel pairs in series,
+# RS3 as six rsil segments in series. A schematic unit of 154u has two heads
+# and its drawn pair four, and each head adds 35 Ohm, so the pair's segments
+# are 76.865u: 39.636 kOhm against the unit's 39.635 kOhm at tt, where two
+# 77u segments give 39.705 kOhm.
+RA_BANK = [("VSS", "VSS"), ("VDD", "_a"), ("SA", "_a"), ("VSS", "VSS")]
+R_BANK = ([("VSS", "VSS")]
           + [pair for k in range(3) for pair in (("VDD", f"_p{k}"), ("SP1", f"_p{k}"))]
           + [pair for k in range(3) for pair in (("SP1", f"_q{k}"), ("SP", f"_q{k}"))]
           + [("VDD", "_b0"), ("_b1", "_b0"), ("_b1", "_b2"), ("SB", "_b2"), ("VSS", "VSS")])
@@ -341,11 +346,11 @@ def plan(cells):
     bank_x = gap_left + len(GAP_LANES) + 0.4
     bank_bottom = BANK_BOTTOM
     block.channel("r0", bank_bottom - CLEAR, CHANNELS["r0"])
-    bank_top = bank_bottom + max(cells[key]["box"][3] - cells[key]["box"][1] for key in ("r_bank", "r3_bank"))
+    bank_top = bank_bottom + max(cells[key]["box"][3] - cells[key]["box"][1] for key in ("ra_bank", "r_bank", "r3_bank"))
     block.channel("r1", bank_top + CLEAR, CHANNELS["r1"])
     x = bank_x
     tops = []
-    for key, segments in (("r_bank", R_BANK), ("r3_bank", R3_BANK), ("rs_bank", RS_BANK)):
+    for key, segments in (("ra_bank", RA_BANK), ("r_bank", R_BANK), ("r3_bank", R3_BANK), ("rs_bank", RS_BANK)):
         x, top = bank(block, cells, key, segments, x, bank_bottom, "r0", "r1")
         tops.append(top)
         x += GAP
