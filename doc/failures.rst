@@ -557,3 +557,40 @@ Layout
   segment, so both strings end each row head over the next row's start and
   join on the same plain riser. The third row's tap drops sit 2.5 um along
   their links, which keeps them off the grid of the second row's drops.
+- **Kit devices left at the origin.** The shared device step runs the kit's
+  generator, which also places one instance of the device at the origin of
+  the cell being drawn. In the first geometry pass of the PTRT script the
+  sixteen devices piled up there, and every key read the extent of the last
+  one. The PTRT script deletes that instance after each device step.
+  Without that, a block drawn with the shared steps carries one stray device
+  of every kind it generates.
+- **EXTBlock between PTRT resistor segments.** The shared EXTBlock step
+  grows each segment of a bank on its own, which left 0.08 um between
+  neighbours at the banks' 1.48 um pitch, and the kit's deck found 40 EXTB.b
+  errors. The PTRT script draws one EXTBlock box over each rppd bank.
+- **RS3's guard ring.** The generator's guard ring around the rsil segments
+  lies 0.2 um from the rsil's own EXTBlock (EXTB.c wants 0.31 um), 4
+  errors. RS3 is drawn without the ring. Its body is the substrate, which
+  the neighbouring rings tie to VSS, and LVS reads it on VSS.
+- **Notches at the PTRT pins.** 0.4 um Via2 pads on the cells' 0.2 um
+  drain, source and gate strips, and a 0.26 um bar along the 0.16 um guard
+  rings, gave 80 M2.b and 117 M1.b errors. Via2 now sits inside the strip's
+  own width, and the bar is as wide as the ring.
+- **Half-width fingers.** The 0.5u/8u legs (MNQ1, MNQ0A, MNQ0B) have drain
+  and source strips of 0.074 um2 (M2.d wants 0.144) and, with their gates
+  joined on Metal2, 0.14 um from the gate strip (M2.b), 6 and 12 errors.
+  These cells keep their gates joined through the poly, and each strip is
+  widened outward to 0.4 um.
+- **Split resistors read high.** With RP1, RP2, RB1 and RB2 drawn as two
+  77 um segments each, every 154 um unit gained a pair of 35 Ohm heads
+  (39.705 against 39.635 kOhm at tt in a bare ngspice run of the kit's
+  rppd), and the extracted IPTRT read 0.33% low (4.156 against 4.170 uA at
+  tt and 27 C, ``signoff sim signoff/ptrt.toml ptrt_op``). The segments are
+  now 76.865 um, and the extracted cell reads 4.173 uA. The remaining
+  +0.09% is RS3's ten added rsil heads (45 Ohm in 101.2 kOhm), which LVS's
+  1% does not leave room to shorten away.
+- **PTRT rows at 27 C ran at every process.** The first IPTAT and IPTRT rows
+  of ``signoff/ptrt.toml`` took 5% about the tt schematic. With
+  ``at = {temp = 27}`` signoff runs them at ss and ff at 27 C as well, where
+  IPTAT reads 9.10 and 11.12 uA, and both rows failed. They now take the
+  schematic's span over the three processes with 2% margin.

@@ -23,7 +23,7 @@ CELLS = {  # w and l per finger; a schematic device of several fingers is drawn 
     "ra_bank": ("rppd", "w 1.0 l 77 bar 0 nx 4"),
     "r_bank": ("rppd", "w 1.0 l 76.865 bar 0 nx 18"),  # see R_BANK
     "r3_bank": ("rppd", "w 1.0 l 75.75 bar 0 nx 22"),
-    "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6 guard 0"),
+    "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6 guard 0"),  # the ring's pSD sits 0.2 um from EXTBlock (EXTB.c)
     "cap": ("cap_cmim", "w 20.0 l 20.0"),
 }
 
@@ -35,7 +35,7 @@ HALF_STRIP = {"n_half": 0.185}
 
 PITCH = 0.8      # Metal4 tracks in a channel
 CLEAR = 0.7      # from a row's cells to the nearest track
-GAP = 1.0        # between cells of one kind in a row
+GAP = 1.0        # between resistor banks; MOS cells of a row abut
 WIRE = 0.3       # Metal3 stubs
 LANE = 0.4       # Metal5 lanes
 
@@ -319,12 +319,10 @@ def plan(cells):
     x0 = 0.6
 
     # MOS ROWS
-    y = 0.4
-    rows = {}
     order = [("u0", "u1", UNIT_ROWS[0]), ("u1", "u2", UNIT_ROWS[1]), ("u2", "u3", UNIT_ROWS[2]),
              ("u3", "u4", UNIT_ROWS[3]), ("u4", "n1", UNIT_ROWS[4]), ("n1", "n2", FIRST_N),
              ("n2", "p1", SECOND_N), ("p1", "p2", FIRST_P), ("p2", "top", SECOND_P)]
-    y = block.channel("u0", y, CHANNELS["u0"]) + CLEAR
+    y = block.channel("u0", 0.4, CHANNELS["u0"]) + CLEAR
     right = 0.0
     bands = []
     for below, above, items in order:
@@ -335,43 +333,37 @@ def plan(cells):
         following = block.channel(above, top + CLEAR, CHANNELS[above]) + CLEAR
         row_right, _ = mos_row(block, cells, items, x0, bottom, below, above)
         right = max(right, row_right)
-        bands.append((below, bottom, top))
+        bands.append((bottom, top))
         y = following
-    mos_top = y
 
     # RESISTOR BANKS
     gap_left = right + 0.8
     for k, net in enumerate(GAP_LANES):
         LANES[net] = gap_left + 1.0 * k
     bank_x = gap_left + len(GAP_LANES) + 0.4
-    bank_bottom = BANK_BOTTOM
+    bank_bottom = 8.0
     block.channel("r0", bank_bottom - CLEAR, CHANNELS["r0"])
     bank_top = bank_bottom + max(cells[key]["box"][3] - cells[key]["box"][1] for key in ("ra_bank", "r_bank", "r3_bank"))
     block.channel("r1", bank_top + CLEAR, CHANNELS["r1"])
     x = bank_x
-    tops = []
     for key, segments in (("ra_bank", RA_BANK), ("r_bank", R_BANK), ("r3_bank", R3_BANK), ("rs_bank", RS_BANK)):
-        x, top = bank(block, cells, key, segments, x, bank_bottom, "r0", "r1")
-        tops.append(top)
+        x, _ = bank(block, cells, key, segments, x, bank_bottom, "r0", "r1")
         x += GAP
     bank_right = x - GAP
     block.lanes = LANES
-    return block, bands, bank_x, bank_right, bank_bottom, max(tops), mos_top
-
-
-BANK_BOTTOM = 8.0
+    return block, bands, bank_x, bank_right, bank_bottom
 
 
 def build():
     cells = geometry()
-    block, bands, bank_x, bank_right, bank_bottom, bank_top, mos_top = plan(cells)
+    block, bands, bank_x, bank_right, bank_bottom = plan(cells)
     drawing = block.drawing
     width = bank_right
 
     # PORTS
     # Left-edge pads at heights inside the MOS rows, where no track runs
     spots = []
-    for name, bottom, top in bands:
+    for bottom, top in bands:
         y = bottom + 1.2
         while y < top - 1.2:
             spots.append(y)
@@ -397,15 +389,15 @@ def build():
         drawing.label(port, "metal4", width - 2.0, y, port=PORTS.index(port) + 1)
 
     block.finish()
-    cap_array(block, bank_x, bank_bottom, bank_top)
+    cap_array(block, bank_x, bank_bottom)
     faults = block.check()
     for fault in faults[:40]:
         print("clash:", fault)
     if faults:
         raise SystemExit(f"{len(faults)} clashes in the routing")
     drawing.write(drc="--drc" in sys.argv)
-    extblock(os.path.join(BUILD, "ptrt.gds"))
-    print(f"ptrt: {width:.1f} x {max(mos_top, bank_top + 8):.1f} um")
+    outline = extblock(os.path.join(BUILD, "ptrt.gds"))
+    print(f"ptrt: {outline.width():.2f} x {outline.height():.2f} um")
 
 
 # EXTBLOCK
@@ -424,13 +416,14 @@ def extblock(path):
                 box += cell.bbox_per_layer(layer)
             cell.shapes(block).insert(box.enlarged(200, 200))
     layout.write(path)
+    return layout.top_cell().dbbox()
 
 
 # COMPENSATION CAPACITOR
 # Four 20u units over the resistor banks, top plates (FG) strapped on TopMetal1
 # to the FG lane, bottom plates (VSS) on Metal5 to the VSS lane, which is the
 # rightmost lane of the gap.
-def cap_array(block, bank_x, bank_bottom, bank_top):
+def cap_array(block, bank_x, bank_bottom):
     drawing = block.drawing
     pitch = 22.6
     x0 = bank_x + 3.0 + 10.6

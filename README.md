@@ -135,6 +135,20 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
+The PTRT cell is drawn by `layout/ptrt.py` with the shared drawing steps of `layout/draw.py` and signed off by `signoff/ptrt.toml`. Its 55 mirror units (1u/8u, three of them 0.5u/8u) form a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because a kit cell of one unit is 10.2 um wide and one row of them would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments in series, which LVS merges into one rsil of 430.02 um. The 2.4 pF capacitor is four 20 um units over the resistor banks. Every port but the supplies is a Metal4 pad on the left edge.
+
+In `signoff run signoff/ptrt.toml -j 2` on commit 5b7e24c (1 min 12 s) the cell passed the kit's DRC deck and LVS (181 drawn devices, dummies and split fingers included, reduce to the schematic's 55) and measured 230.7 x 131.5 um. Its rows, simulated on the extracted cell with the other four blocks on the schematic, read:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| V-to-I loop phase margin | at least 45 deg | 62.1 deg | 65.0 deg | 59.1 deg |
+| IPTAT into 1.0 V at 27 C | 8.92 to 11.34 uA | 10.018 uA | 9.101 uA | 11.121 uA |
+| IPTRT into 1.0 V at 27 C, ITRIM code 16 | 3.68 to 4.72 uA | 4.173 uA | 3.763 uA | 4.627 uA |
+
+The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15. At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
+
+![PTRT cell layout](doc/ptrt_layout.png)
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -150,11 +164,11 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 ## Sources
 
 - `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols, and the testbench of the symbol below. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
-- `layout/core.py` and `layout/erramp.py` draw the core and the error amplifier in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png` and `doc/erramp_layout.png` are generated from the built GDS by `make core-picture erramp-picture`.
+- `layout/core.py`, `layout/erramp.py` and `layout/ptrt.py` draw the core, the error amplifier and the PTRT cell in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png`, `doc/erramp_layout.png` and `doc/ptrt_layout.png` are generated from the built GDS by `make core-picture erramp-picture ptrt-picture`.
 - `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
 - `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
 - `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
-- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml` and `signoff/erramp.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
+- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml`, `signoff/erramp.toml` and `signoff/ptrt.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
 - `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
 - `curves/curves.toml` adds the benches of the typical curves (`benches/curve_*`) for hand runs. `make curves` runs them and draws `doc/psrr_frequency.png`, `doc/startup_ramp.png`, `doc/settling.png` and `doc/ptrt_temp.png` with `scripts/curves.py`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
