@@ -145,7 +145,7 @@ In `signoff run signoff/ptrt.toml -j 2` on commit 5b7e24c (1 min 12 s) the cell 
 | IPTAT into 1.0 V at 27 C | 8.92 to 11.34 uA | 10.018 uA | 9.101 uA | 11.121 uA |
 | IPTRT into 1.0 V at 27 C, ITRIM code 16 | 3.68 to 4.72 uA | 4.173 uA | 3.763 uA | 4.627 uA |
 
-The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15. At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
+The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. At ss_cold and ff_hot the loop margin read 65.4 and 59.7 deg and the compliance 0.468 and 0.620% (`loop_ptrt compliance --corner ss_cold,ff_hot`). With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15. At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
 
 ![PTRT cell layout](doc/ptrt_layout.png)
 
