@@ -24,7 +24,7 @@ CELLS = {  # w and l per finger; a schematic device of several fingers is drawn 
     "r_bank": ("rppd", "w 1.0 l 76.865 bar 0 nx 18"),  # see R_BANK
     "r3_bank": ("rppd", "w 1.0 l 75.75 bar 0 nx 22"),
     "rs_bank": ("rsil", "w 1.0 l 71.665 bar 0 nx 6 guard 0"),  # the ring's pSD sits 0.2 um from EXTBlock (EXTB.c)
-    "cap": ("cap_cmim", "w 20.0 l 20.0"),
+    "cap": ("cap_cmim", "w 19.975 l 19.975"),
 }
 
 # A 0.5 um finger's drain and source strips are short of the Metal2 minimum
@@ -420,7 +420,7 @@ def extblock(path):
 
 
 # COMPENSATION CAPACITOR
-# Four 20u units over the resistor banks, top plates (FG) strapped on TopMetal1
+# Four 19.975u units over the resistor banks, top plates (FG) strapped on TopMetal1
 # to the FG lane, bottom plates (VSS) on Metal5 to the VSS lane, which is the
 # rightmost lane of the gap.
 def cap_array(block, bank_x, bank_bottom):

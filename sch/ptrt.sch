@@ -149,10 +149,10 @@ C {lab_pin.sym} 1780 -100 0 0 {name=l60 lab=NB}
 C {lab_pin.sym} 1820 -70 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1820 -100 0 1 {name=l62 lab=VSS}
 T {5 uA tail} 1850 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CC[3:0] model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CC[3:0] model=cap_cmim w=19.975u l=19.975u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -130 0 1 {name=l63 lab=FG}
 C {lab_pin.sym} 2100 -70 0 1 {name=l64 lab=VSS}
-T {2.4 pF, dominant pole at FG; four 20u units, since a drawn plate is at most 30u (same area, the edge term is 6 aF)} 2140 -120 0 0 0.2 0.2 {}
+T {2.4 pF, dominant pole at FG. Four units, because a drawn plate is at most 30u. 19.975u keeps the 2.406 pF of one 40u plate, edge term included.} 2140 -120 0 0 0.2 0.2 {}
 T {OTA BIAS} 2400 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2400 -400 0 0 {name=RB1 w=1u l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -430 0 1 {name=l65 lab=VDD}

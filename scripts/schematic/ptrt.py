@@ -53,8 +53,8 @@ mos("nmos", 1800, -250, "MNI1", "60u", "8u", 6, "OD", "T", "TAIL", "VSS", "480 u
 mos("nmos", 2100, -250, "MNI2", "60u", "8u", 6, "FG", "SENSEIN", "TAIL", "VSS",
     "SENSEIN is joined to SENSE in the top level, so a testbench can break the loop there")
 mos("nmos", 1800, -100, "MNTL", "10u", "2u", 2, "TAIL", "NB", "VSS", "VSS", "5 uA tail")
-cap(2100, -100, "CC[3:0]", "20u", "20u", "FG", "VSS",
-    "2.4 pF, dominant pole at FG; four 20u units, since a drawn plate is at most 30u (same area, the edge term is 6 aF)")
+cap(2100, -100, "CC[3:0]", "19.975u", "19.975u", "FG", "VSS",
+    "2.4 pF, dominant pole at FG. Four units, because a drawn plate is at most 30u. 19.975u keeps the 2.406 pF of one 40u plate, edge term included.")
 
 # OTA BIAS
 text(2400, -500, "OTA BIAS", 0.4)

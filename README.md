@@ -135,7 +135,7 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-The PTRT cell is drawn by `layout/ptrt.py` with the shared drawing steps of `layout/draw.py` and signed off by `signoff/ptrt.toml`. Its 55 mirror units (1u/8u, three of them 0.5u/8u) form a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because a kit cell of one unit is 10.2 um wide and one row of them would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments in series, which LVS merges into one rsil of 430.02 um. The 2.4 pF capacitor is four 20 um units over the resistor banks. Every port but the supplies is a Metal4 pad on the left edge.
+The PTRT cell is drawn by `layout/ptrt.py` with the shared drawing steps of `layout/draw.py` and signed off by `signoff/ptrt.toml`. Its 55 mirror units (1u/8u, three of them 0.5u/8u) form a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because a kit cell of one unit is 10.2 um wide and one row of them would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments in series, which LVS merges into one rsil of 430.02 um. The 2.4 pF capacitor is four 19.975 um units over the resistor banks, which keep the capacitance of the one 40 um plate of the earlier schematic with the edge term included. Every port but the supplies is a Metal4 pad on the left edge.
 
 In `signoff run signoff/ptrt.toml -j 2` on commit 5b7e24c (1 min 12 s) the cell passed the kit's DRC deck and LVS (181 drawn devices, dummies and split fingers included, reduce to the schematic's 55) and measured 230.7 x 131.5 um. Its rows, simulated on the extracted cell with the other four blocks on the schematic, read:
 
