@@ -137,15 +137,15 @@ In the same CI run both blocks passed DRC in the kit's deck with no violation an
 
 The PTRT cell is drawn by `layout/ptrt.py` with the shared drawing steps of `layout/draw.py` and signed off by `signoff/ptrt.toml`. Its 55 mirror units (1u/8u, three of them 0.5u/8u) form a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because a kit cell of one unit is 10.2 um wide and one row of them would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments in series, which LVS merges into one rsil of 430.02 um. The 2.4 pF capacitor is four 19.975 um units over the resistor banks, which keep the capacitance of the one 40 um plate of the earlier schematic with the edge term included. Every port but the supplies is a Metal4 pad on the left edge.
 
-In `signoff run signoff/ptrt.toml -j 2` on commit 5b7e24c (1 min 12 s) the cell passed the kit's DRC deck and LVS (181 drawn devices, dummies and split fingers included, reduce to the schematic's 55) and measured 230.7 x 131.5 um. Its rows, simulated on the extracted cell with the other four blocks on the schematic, read:
+In `signoff run signoff/ptrt.toml -j 2` on commit 3bac455 (1 min 9 s) the cell passed the kit's DRC deck and LVS (181 drawn devices with dummies and split fingers, and the schematic's 119, both reduce to 55 once parallel devices and series resistors are merged) and measured 230.7 x 131.5 um. Its rows, simulated on the extracted cell with the other four blocks on the schematic, read:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| V-to-I loop phase margin | at least 45 deg | 62.1 deg | 65.0 deg | 59.1 deg |
+| V-to-I loop phase margin | at least 45 deg | 62.1 deg | 64.9 deg | 59.1 deg |
 | IPTAT into 1.0 V at 27 C | 8.92 to 11.34 uA | 10.018 uA | 9.101 uA | 11.121 uA |
 | IPTRT into 1.0 V at 27 C, ITRIM code 16 | 3.68 to 4.72 uA | 4.173 uA | 3.763 uA | 4.627 uA |
 
-The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. At ss_cold and ff_hot the loop margin read 65.4 and 59.7 deg and the compliance 0.468 and 0.620% (`loop_ptrt compliance --corner ss_cold,ff_hot`). With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15. At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
+The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. At ss_cold and ff_hot the loop margin read 65.4 and 59.7 deg and the compliance 0.468 and 0.620% (`loop_ptrt compliance --corner ss_cold,ff_hot`). With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15 (on 5b7e24c, whose capacitor units were 20 um, which no operating point sees). At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
 
 ![PTRT cell layout](doc/ptrt_layout.png)
 
