@@ -594,3 +594,7 @@ Layout
   ``at = {temp = 27}`` signoff runs them at ss and ff at 27 C as well, where
   IPTAT reads 9.10 and 11.12 uA, and both rows failed. They now take the
   schematic's span over the three processes with 2% margin.
+- **Capacitor units lost the edge term.** The PTRT's 40u compensation plate
+  was first split into four 20u units of the same area. The kit's cap_cmim
+  adds 40 aF per um of edge, so the four units held 6.4 fF (0.27%) more
+  than the plate. The units are now 19.975u, 2.4068 pF against 2.4064 pF.
