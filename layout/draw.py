@@ -77,6 +77,8 @@ class Drawing:
         self.tcl.append("box 0 0 0 0")
         self.tcl.append(f"magic::gencell sg13g2::{generator} {key} {parameters}")
         self.tcl.append(f"set def({key}) [instance list celldef {key}]")
+        # the generator also places the device in the cell being edited
+        self.tcl += [f"select cell {key}", "delete"]
         if name is not None:
             self.tcl.append(f"cellname rename $def({key}) {name}")
             self.tcl.append(f"set def({key}) {name}")

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from draw import BUILD, Drawing, picture
+from draw import BUILD, Drawing, add_extblock, picture
 
 MOS = "nf 1 guard 1 conn_gates 1 viasrc 80 viadrn 80"
 CELLS = {  # w and l per finger; a schematic device of several fingers is drawn as parallel cells
@@ -44,11 +44,8 @@ PORTS = "VDD VSS PG T IPTAT IPTRT SENSE SENSEIN ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRI
 
 # CELL GEOMETRY
 def make_devices(drawing):
-    """Each kit device once. The generator also leaves an instance of it at the
-    origin of the cell being drawn, which is deleted here."""
     for key, (generator, parameters) in CELLS.items():
         drawing.device(key, generator, parameters)
-        drawing.tcl += [f"select cell {key}", "delete"]
 
 
 def geometry():
@@ -396,27 +393,12 @@ def build():
     if faults:
         raise SystemExit(f"{len(faults)} clashes in the routing")
     drawing.write(drc="--drc" in sys.argv)
-    outline = extblock(os.path.join(BUILD, "ptrt.gds"))
-    print(f"ptrt: {outline.width():.2f} x {outline.height():.2f} um")
-
-
-# EXTBLOCK
-def extblock(path):
-    """One EXTBlock box over each rppd bank, heads and bodies grown 0.2 um.
-
-    The shared step grows each segment on its own, which leaves 0.08 um
-    between neighbours at this pitch (EXTB.b wants 0.31 um)."""
+    # one box a bank, because each segment's own box leaves 0.08 um between neighbours (EXTB.b wants 0.31)
+    add_extblock(os.path.join(BUILD, "ptrt.gds"), whole=True)
     layout = db.Layout()
-    layout.read(path)
-    block = layout.layer(111, 0)
-    for cell in layout.each_cell():
-        if cell.name.startswith("rppd"):
-            box = db.Box()
-            for layer in (layout.layer(5, 0), layout.layer(52, 0)):
-                box += cell.bbox_per_layer(layer)
-            cell.shapes(block).insert(box.enlarged(200, 200))
-    layout.write(path)
-    return layout.top_cell().dbbox()
+    layout.read(os.path.join(BUILD, "ptrt.gds"))
+    outline = layout.top_cell().dbbox()
+    print(f"ptrt: {outline.width():.2f} x {outline.height():.2f} um")
 
 
 # COMPENSATION CAPACITOR
