@@ -20,15 +20,15 @@ xbuffer VDD VSS VTAP VREF FB FBIN PG PC SHDN buffer
 xptrt VDD VSS PG T IPTAT IPTRT SENSE SENSEIN ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 SHDN ptrt
 
 * WIRE LOADS
-* PG runs to all five blocks, VTAP to the buffer and T to the PTRT cell, so
-* they get the longest routes.
-xwire_pg PG VSS cparasitic c=60f
-xwire_pc PC VSS cparasitic c=40f
-xwire_vtap VTAP VSS cparasitic c=40f
-xwire_a A VSS cparasitic c=15f
-xwire_b B VSS cparasitic c=15f
-xwire_t T VSS cparasitic c=40f
-xwire_fb FB VSS cparasitic c=10f
-xwire_sense SENSE VSS cparasitic c=10f
+* The routes between blocks in the drawn macro: each net's capacitance in the
+* extracted macro less its blocks' own extractions (scripts/wire_loads.py, on
+* the macro built from 17840d1). The macro's joins of FB and SENSE add less
+* than 1 fF, so those nets carry none.
+xwire_pg PG VSS cparasitic c=114.9f
+xwire_pc PC VSS cparasitic c=139.4f
+xwire_vtap VTAP VSS cparasitic c=0.7f
+xwire_a A VSS cparasitic c=6.5f
+xwire_b B VSS cparasitic c=7.7f
+xwire_t T VSS cparasitic c=74.4f
 
 .ends sumtra_open
