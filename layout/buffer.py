@@ -4,7 +4,7 @@ import json
 import os
 import sys
 
-from draw import BUILD, ROOT, Drawing, add_extblock, picture
+from draw import BUILD, ROOT, Drawing, Path, add_extblock, picture
 
 GDS = os.path.join(BUILD, "buffer.gds")
 WIRING_JSON = os.path.join(BUILD, "buffer_wiring.json")
@@ -452,37 +452,6 @@ def divider():
 
 
 # WIRING RESISTANCE
-# Sheet and cut resistances of the kit's Magic extraction file, typical and
-# high end. Level 0 is the poly contact (Cont) and level 5 TopVia1.
-SHEET = {
-    "typical": {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088},
-    "high": {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103},
-}
-CUT = {
-    "typical": {0: 15.0, 1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2},
-    "high": {0: 20.0, 1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, 5: 4.0},
-}
-
-
-class Path:
-    """Series elements of one precision path: metal squares and cut groups."""
-
-    def __init__(self):
-        self.items = []
-
-    def metal(self, level, length, width):
-        self.items.append(("metal", level, length / width))
-
-    def cuts(self, level, count):
-        self.items.append(("cuts", level, count))
-
-    def ohms(self, corner):
-        total = 0.0
-        for kind, level, amount in self.items:
-            total += SHEET[corner][level] * amount if kind == "metal" else CUT[corner][level] / amount
-        return total
-
-
 PATHS = {name: Path() for name in ("RF", "RG", "FB_tap")}
 
 

@@ -9,6 +9,7 @@ import tempfile
 import klayout.db as db
 
 import draw
+from draw import CUT, Path
 
 BUILD = draw.BUILD
 KIT = draw.KIT
@@ -69,51 +70,6 @@ def tie_bar(x1, y1, x2, y2):
 
 
 TIES = []
-
-
-# WIRING RESISTANCE
-# Sheet and cut resistances of the kit's Magic extraction file, typical and
-# high end. Level 0 is the poly contact (Cont) and level 5 TopVia1.
-SHEET = {
-    "typical": {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088},
-    "high": {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103},
-}
-CUT = {
-    "typical": {0: 15.0, 1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2},
-    "high": {0: 20.0, 1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, 5: 4.0},
-}
-
-
-class Path:
-    """Series elements of one precision path: metal squares, cut groups and sub-paths."""
-
-    def __init__(self):
-        self.items = []
-
-    def metal(self, level, length, width):
-        self.items.append(("metal", level, length / width))
-
-    def cuts(self, level, count):
-        self.items.append(("cuts", level, count))
-
-    def add(self, other, factor=1.0):
-        self.items.append(("path", factor, other))
-
-    def parallel(self, *others):
-        self.items.append(("parallel", others))
-
-    def ohms(self, corner):
-        total = 0.0
-        for item in self.items:
-            if item[0] == "metal":
-                total += SHEET[corner][item[1]] * item[2]
-            elif item[0] == "cuts":
-                total += CUT[corner][item[1]] / item[2]
-            elif item[0] == "path":
-                total += item[1] * item[2].ohms(corner)
-            else:
-                total += 1.0 / sum(1.0 / branch.ohms(corner) for branch in item[1])
-        return total
 
 
 PATHS = {name: Path() for name in ("R4A_low", "R4A_high", "R4B", "R1", "ground")}

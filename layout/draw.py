@@ -135,6 +135,52 @@ def run(lines, folder, name):
     return result.stdout
 
 
+# WIRING RESISTANCE
+# Sheet and cut resistances of the kit's Magic extraction file, typical and
+# high end. Level 0 is the poly contact (Cont), cut 5 TopVia1
+# and cut 6 TopVia2, metal 6 TopMetal1 and metal 7 TopMetal2.
+SHEET = {
+    "typical": {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011},
+    "high": {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103, 6: 0.021, 7: 0.015},
+}
+CUT = {
+    "typical": {0: 15.0, 1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1},
+    "high": {0: 20.0, 1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, 5: 4.0, 6: 2.2},
+}
+
+
+class Path:
+    """Series elements of one precision path: metal squares, cut groups and sub-paths."""
+
+    def __init__(self):
+        self.items = []
+
+    def metal(self, level, length, width):
+        self.items.append(("metal", level, length / width))
+
+    def cuts(self, level, count):
+        self.items.append(("cuts", level, count))
+
+    def add(self, other, factor=1.0):
+        self.items.append(("path", factor, other))
+
+    def parallel(self, *others):
+        self.items.append(("parallel", others))
+
+    def ohms(self, corner):
+        total = 0.0
+        for item in self.items:
+            if item[0] == "metal":
+                total += SHEET[corner][item[1]] * item[2]
+            elif item[0] == "cuts":
+                total += CUT[corner][item[1]] / item[2]
+            elif item[0] == "path":
+                total += item[1] * item[2].ohms(corner)
+            else:
+                total += 1.0 / sum(1.0 / branch.ohms(corner) for branch in item[1])
+        return total
+
+
 # GDS STEPS
 def add_extblock(path, boxes=None, whole=False):
     """Magic writes rppd without EXTBlock (111/0): add it over each resistor, heads and body, grown 0.2 um.

@@ -53,8 +53,8 @@ EDGE_ORDER = ["VREF", "IPTAT", "IPTRT", "SHDN", "TRIM4", "TRIM3", "TRIM2", "TRIM
 # Budgets of the supply current at tt, uA, for the strap drop
 CURRENT = {"buffer": 65, "core": 20, "erramp": 15, "ptrt": 51, "startup": 11}
 LIMIT_UA = 200  # the specification's supply current, all of it through the farthest block's path
-SHEET = {4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
-CUT_OHMS = {4: 9.0, 5: 2.2, 6: 1.1}
+SHEET = draw.SHEET["typical"]
+CUT_OHMS = draw.CUT["typical"]
 
 
 # BLOCKS
