@@ -108,18 +108,59 @@ The figures that the runs printed are below. They come from the layouts of the c
 
 ## Layout
 
-The core, the error amplifier and the buffer are drawn in Magic by `layout/core.py`, `layout/erramp.py` and `layout/buffer.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml`, `signoff/erramp.toml` and `signoff/buffer.toml` (DRC in the kit's deck, LVS, extraction and their own benches). In `signoff/sumtra.toml` the three blocks carry their layout, so every bench of the reference simulates them extracted with the start-up and PTRT blocks on the schematic. The Results section's figures come from the CI run on 40f0f9c, before the buffer was drawn, when it was simulated on the schematic. The estimated wire loads stay only on the nets between blocks.
+The five blocks are drawn in Magic by `layout/startup.py`, `layout/core.py`, `layout/erramp.py`, `layout/buffer.py` and `layout/ptrt.py`, from the kit's device cells. Every script draws through `layout/draw.py`, which holds the few shared steps (a rectangle, a via stack, a wire, a kit cell generated or placed, a label, the Magic run, the EXTBlock layer over rppd, the picture and the kit's sheet and cut resistances); placement and routes are typed out in each script. Each block is signed off on its own by `signoff/BLOCK.toml` (DRC in the kit's deck, LVS, extraction and the block's own rows, each on the extracted block with the other four on the schematic). In `signoff/sumtra.toml` all five carry their layout, so every bench of the reference simulates five extracted blocks.
 
-The core and the error amplifier are drawn in Magic by `layout/core.py` and `layout/erramp.py`, from the kit's device cells, and are signed off on their own by `signoff/core.toml` and `signoff/erramp.toml` (DRC in the kit's deck, LVS, extraction and one bench each). In `signoff/sumtra.toml` both blocks carry their layout, so every bench of the reference simulates the extracted core and error amplifier with the other three blocks on the schematic. The start-up is now drawn as well, by `layout/startup.py`, and signed off by `signoff/startup.toml`, and `signoff/sumtra.toml` carries its layout too. The Results section predates that. The estimated wire loads stay only on the nets between blocks.
+`layout/sumtra.py` places the five blocks in one cell and joins them with routes of its own, and writes the macro's GDS and its LEF abstract (`build/layout/sumtra.gds` and `sumtra.lef`). `signoff/macro.toml` signs the macro off as the cell sumtra against `spice/sumtra.spice` without its wire loads and the five blocks' netlists (typed out by `scripts/macro_netlist.py`), with its own rows on the extracted macro. The wire loads that `spice/sumtra.spice` keeps on the nets between blocks are now the extracted macro's capacitance on each net less its blocks' own (`scripts/wire_loads.py`, on the macro of 17840d1):
+
+| Net | PG | PC | T | A | B | VTAP |
+|---|---|---|---|---|---|---|
+| Wire load, fF | 114.9 | 139.4 | 74.4 | 6.5 | 7.7 | 0.7 |
+
+The joins of FB to FBIN and of SENSE to SENSEIN inside the macro add less than 1 fF, so those nets carry none.
+
+### The macro
+
+```
+  VSS  VDD                                   top edge: VDD, VSS on TopMetal2
+  +-+---+-+----------------------------------+
+  | |   | | buffer                VREF pad   |  VREF
+  | |   | |---------------VTAP-------------- |  IPTAT, IPTRT, SHDN
+  | | c | | core (npn array, trim rows,      |  TRIM4 .. TRIM0 at the core's pads
+  | | h | |   tap tree)                      |  ITRIM4 .. ITRIM0
+  | | a | |--- T PG PC VDD VSS B A ----------|
+  | | n | | error amplifier                  |
+  | | n | |--- VSS VDD PC -------------------|
+  | | e | | PTRT cell                        |
+  | | l | |----------------------------------|
+  | |   | | start-up                         |
+  +-+---+-+----------------------------------+
+   left edge: the other pins on Metal5, in the order of the pin table
+```
+
+The blocks stand in one column with their left edges aligned: the start-up at the bottom, farthest from the npn array, then the PTRT cell, the error amplifier under the core's A and B, the core, and the buffer over the core's VTAP pad. The macro is 274.4 by 676.0 um (185,420 um²), 1.18 times the blocks' sum of 157,139 um².
+
+- **Signal channel.** Twelve Metal4 tracks at 0.8 um pitch run up the left side. The pin lines (IPTAT, IPTRT, ITRIM4 to ITRIM0, SHDN) take the outer tracks, then a VSS shield, then T, PC and PG on the inner tracks, so the nets between blocks run away from the macro's edge and the shield stands between them and every pin line. Every other block reaches the channel from Metal4 pads on its left edge through Metal5 stubs. The TRIM lines run straight from the edge to the core's pads, crossing the inner tracks at right angles on Metal5, and SHDN's stubs cross them the same way at its three blocks.
+- **Gaps.** Under the core, Metal5 risers drop T, PG, PC, VDD, VSS (the array's ground), A and B onto Metal4 tracks in the gap. B runs 13.5 um and A under 1 um there to the amplifier's inputs, which rise to meet them. The amplifier's PG leaves its capacitor plates upward, and its VDD, VSS and PC drop into the gap below it. VTAP crosses the 5 um gap from the core's top edge to the buffer's bottom pad.
+- **Supplies.** VDD and VSS come down two 3 um TopMetal2 straps over the channel, 5 um apart (TM2.bR). The other blocks' supply pads on their right edges rise to TopMetal2 beside the block and reach the straps by 2.4 um fingers over the block, VSS passing under the VDD strap on TopMetal1. The core's and the amplifier's supplies reach them through the gaps. With the blocks' budget currents scaled up to the specification's 200 uA and the whole of it flowing down each strap, the largest drop from the pin to a block's tap is 0.86 mV on VSS and 0.70 mV on VDD (stacks, runs, fingers and straps at the kit's typical sheet and cut values, computed by `layout/sumtra.py`).
+- **Pins.** VDD and VSS end at the top edge on TopMetal2, and the other pins leave the left edge on Metal5, so that the pins read in the order of the pin table counter-clockwise from the top-right corner. The LEF gives the size, each pin on its own metal, and obstructions over the rest (every metal over the whole macro except the pins' strip of Metal5 at the left edge and of TopMetal2 at the top). `tests/test_macro.py` checks the area, the drop, the pin order and the LEF's pins in the built macro.
+
+![Macro layout](doc/sumtra_layout.png)
+
+### The blocks
 
 The areas are those that LVS reported in the CI run named in the Results section.
 
-- The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
-- The start-up (13,933 um², 237.9 by 58.6 um, from a hand run of `signoff run signoff/startup.toml -j 2` on b0ed993, not yet from CI) stands its 22 rppd segments (RLIM, RRA and RRB) on their side in one row on the left, above the two 0.5u/100u loads of the sense branch, which run along the bottom. The other devices form one NMOS and two PMOS rows, each with a channel of Metal4 tracks above it, joined by Metal5 trunks, and CS and CLOW stand right of the upper PMOS row. The devices of l = 50 and 100 um are single kit devices, which LVS reads as one device each at the schematic's sizes (61 devices and 4 ports matched). The block's own row, VREF 2 ms after a 10 us ramp with the start-up extracted and the other blocks on the schematic, read 1.2007, 1.2038 and 1.1982 V at tt, ss_cold and ff_hot in that run. In hand runs at tt of `signoff sim signoff/sumtra.toml startup` and `wake` (core, error amplifier and start-up extracted), the start-up and wake benches read as they do with the start-up on its schematic (a scratch copy of the configuration without its layout key): VREF 1.2007 V after every ramp and release, 0.893 against 0.894 ms to 0.5% on the 1 ms ramp to 3.0 V, 0.0144 against 0.0142 ms of late settling after the 10 us ramp to 3.0 V, and the same 0.592 V largest npn Vce.
+- The start-up (13,933 um², 237.9 by 58.6 um) lays its 22 rppd segments (RLIM, RRA and RRB) on their side in one row on the left, above the two 0.5u/100u loads of the sense branch along the bottom. The other devices form one NMOS and two PMOS rows, each with a channel of Metal4 tracks above it, joined by Metal5 trunks, and CS and CLOW stand right of the upper PMOS row. The devices of l = 50 and 100 um are single kit devices, which LVS reads as one device each at the schematic's sizes.
+- The PTRT cell (30,338 um², 230.7 by 131.5 um) holds its 55 mirror units (1u/8u, three of them 0.5u/8u) in a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because one row of 10.2 um cells would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments, which LVS merges into one rsil of 430.02 um. The 154 um units of the PTAT copies and of the OTA's bias are drawn as two segments of 76.865 um each, which gives back the unit's resistance with the two extra heads. The capacitor is four 19.975 um units over the resistor banks, which keep the capacitance of one 40 um plate with the edge term.
 - The error amplifier (34,458 um²) has its input pair cross-coupled over two rows, the fold sinks and the PMOS mirror as ABBA halves filling out those rows, the nine degeneration strings in a row under them, and the 20 pF MIM array (16 plates of 28.6 um) beside the rows. Matched pins take the same path of cuts and metals, which `tests/test_erramp_layout.py` checks in the built GDS.
-- The buffer (18,532 um², 226 by 82 um, drawn by `layout/buffer.py` and signed off by `signoff/buffer.toml`) has its input pair cross-coupled over two rows on one TAIL well (MINP and MINM as P M M P over M P P M) and the load pair MLOADO and MLOADD side by side under them, with their 77 um degeneration segments beside. The divider row lies under the Miller capacitor (four 22.47 um MIM units, which hold the single 45 um plate's area and edge capacitance), with RZ beside it and the second stage MCS, the follower, the shutdown switches and the 16 sinks to the right. RF takes the middle three of the divider's 23 units and RG the rest, with a tied dummy at each end, so both centroids sit on the row's centre, and every link joins two heads on Metal2 through the heads' own two Via1 cuts. The follower's VREF and VDD run on 2 um Metal4 and Metal5.
+- The core (59,879 um²) holds the 160 Q1 and 160 Q2 units in a common-centroid array with a ring of dummies, each a kit npn13G2 cell, inside a contacted p+ guard ring on VSS with three tie bars across the array. No point of the array lies more than 21.3 um from a tie, and `layout/core.py` stops when that passes 25 um or when either centroid leaves the array centre. The trim segments of R4A and R4B run in three rows over the array and the unit segments in a row under it, interdigitated segment by segment with dummies at both ends of every row, and the tap tree sits over the trim rows. MP0 with its cascode and the PC bias form one MOS row under the array, with the degeneration resistors beside the array's spines.
+- The buffer (18,532 um², 226 by 82 um) has its input pair cross-coupled over two rows on one TAIL well (MINP and MINM as P M M P over M P P M) and the load pair MLOADO and MLOADD side by side under them, with their 77 um degeneration segments beside. The divider row lies under the Miller capacitor (four 22.47 um MIM units, which hold the single 45 um plate's area and edge capacitance), with RZ beside it and the second stage MCS, the follower, the shutdown switches and the 16 sinks to the right. RF takes the middle three of the divider's 23 units and RG the rest, with a tied dummy at each end, so both centroids sit on the row's centre, and every link joins two heads on Metal2 through the heads' own two Via1 cuts. The follower's VREF and VDD run on 2 um Metal4 and Metal5.
 
-The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` computes each precision path's interconnect resistance from what it draws (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and writes it to `build/layout/core_wiring.json`. As built on 40f0f9c:
+A cap_cmim plate is at most 30 um, so the buffer's and the PTRT cell's compensation capacitors are four units each in the schematic as well (CC[3:0]).
+
+### Wiring of the precision paths
+
+The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` and `layout/buffer.py` compute each precision path's interconnect resistance from what they draw (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and write it to `build/layout/core_wiring.json` and `buffer_wiring.json`:
 
 | Path | Typical | High cut and sheet resistance |
 |---|---|---|
@@ -128,44 +169,23 @@ The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 
 | R4B, B to T | 256.9 Ohm | 487.1 Ohm |
 | R1, E2 to VSS | 20.9 Ohm | 43.7 Ohm |
 | Array ground to the VSS pin | 2.3 Ohm | 2.9 Ohm |
+| RF, VREF to the FB tap | 37.1 Ohm | 77.6 Ohm |
+| RG, FB tap to VSS | 202.5 Ohm | 435.8 Ohm |
+| FB tap to the FB pad | 41.9 Ohm | 63.2 Ohm |
 
-The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts these into the extracted core as series resistors and reads VREF against the same core without them at each corner, once with the typical and once with the high resistances. In the CI run on 40f0f9c the larger shift read 0.185 mV at tt, 0.131 mV at ss_cold and 0.295 mV at ff_hot, against the row's 1 mV (a trim step is 1.2 mV). The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
-
-`layout/buffer.py` computes the divider's paths the same way and writes them to `build/layout/buffer_wiring.json`: RF from VREF to the FB tap (the 2 um Metal3 riser from the VREF rail and RF's links) 37.1 / 77.6 Ohm, RG from the tap to VSS (its links, the long link back over the row and the VSS riser) 202.5 / 435.8 Ohm, and the tap's own route to the FB pad 41.9 / 63.2 Ohm, typical and high. The wiring bench puts them into the buffer's schematic netlist as well, and prints the buffer's part apart. In `signoff sim signoff/core.toml wiring --corner tt,ss_cold,ff_hot --samples 0` on this branch (extracted core, schematic buffer with the divider's paths), the row read 0.249, 0.190 and 0.365 mV at tt, ss_cold and ff_hot, each from the typical resistances.
-
-| Shift of VREF | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Core alone, typical / high | 0.185 / -0.100 mV | 0.131 / -0.070 mV | 0.295 / -0.103 mV |
-| Divider's part, typical / high | 0.064 / 0.117 mV | 0.059 / 0.107 mV | 0.070 / 0.127 mV |
-| Both, typical / high | 0.249 / 0.016 mV | 0.190 / 0.037 mV | 0.365 / 0.024 mV |
+The wiring bench (`benches/wiring.py`, row wiring_shift in `signoff/core.toml`) puts the core's paths into the extracted core and the divider's into the buffer as series resistors, and reads VREF against the same netlists without them at each corner, once with the typical and once with the high resistances. The resistances are the extraction file's figures at every corner, because the metal's temperature coefficient is not applied.
 
 Once, outside sign-off, the folded core of 40f0f9c was extracted with Magic's resistance extraction (`parasitics = "rc"` on the core in a scratch copy of `signoff/sumtra.toml`, then `signoff sim COPY vref --corner tt --samples 0`). VREF read 1.19598 V against 1.20072 V with the capacitance-only extraction, 4.74 mV apart, which misses the 1 mV aim. Magic joins all 160 Q2 emitters, which come from the kit's GDS cells, at one point of E2, so a single 66 Ohm resistor between that point and R1 stands for the row tracks and the spine that the spread-out emitters share. With that one resistor set to the computed R1 path (20.9 Ohm) in the same deck, VREF read 1.20044 V, 0.28 mV from the capacitance-only run. The same comparison on the core before the fold read 1.19583 V, and 1.20093 V with the resistor set to its computed path. The miss is listed in `signoff/pending`, and the wiring bench stands in.
 
-In the same CI run both blocks passed DRC in the kit's deck with no violation and LVS with every device matched (636 devices and 13 ports in the core, 107 devices and 6 ports in the error amplifier), and their own rows, simulated on the extracted block with the rest of the reference on the schematic, read: core VREF 1.1982 to 1.2038 V, trim range -1.64% / +1.53% at its narrowest, core loop phase margin 67.6 to 70.4 deg, wiring shift at most 0.295 mV; error amplifier smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold. The margin fell from 65.6 mV with the earlier amplifier layout, which drew MNB whole and the fold sinks as halves, so the extracted sinks ran about 1% low and flattered the mirror. The compacted layout draws MNB as halves of the sinks' own cell and reads as the schematic does (57.4 mV at ss_cold in `signoff sim signoff/erramp.toml amp --corner ss_cold --schematic`, run while the amplifier was redrawn). A planted layout slip (one Q2 unit drawn without its emitter via) is caught by LVS.
+![Start-up layout](doc/startup_layout.png)
 
-![Core layout](doc/core_layout.png)
+![PTRT cell layout](doc/ptrt_layout.png)
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-`signoff run signoff/buffer.toml -j 2` passed in 1 min 45 s on the buffer's first layout: no violation in the kit's deck, and LVS matched 34 devices after parallel and series merging (104 in Magic's extraction: 46 MOS with the follower's eight fingers apart, 54 rppd segments and 4 MIM units) and 9 ports. On the extracted buffer with the other blocks on the schematic, the buffer loop's phase margin with 10 pF on VREF read 70.8, 74.4 and 64.5 deg, and VREF / VTAP read -0.017, -0.010 and -0.046% from 1 + 3/20 at tt, ss_cold and ff_hot. A planted strap that shorts one RG unit (`tests/faults/buffer_rg_short.patch`) moved the gain by +0.64 to +0.68% and was caught by that row, whose limit is 0.2%. signoff's fault check runs only the named row on the patched copy, and the same copy also fails LVS. With the buffer extracted in `signoff/sumtra.toml`, tt alone read VREF 1.20072 V (vref), buffer loop margins 74.7 and 71.7 deg at 0 and 10 pF (loop_buffer), settling 0.372 us (settle) and DC supply rejection 102.3 dB (psrr).
+![Core layout](doc/core_layout.png)
 
 ![Buffer layout](doc/buffer_layout.png)
-
-![Start-up layout](doc/startup_layout.png)
-
-The PTRT cell is drawn by `layout/ptrt.py` with the shared drawing steps of `layout/draw.py` and signed off by `signoff/ptrt.toml`. Its 55 mirror units (1u/8u, three of them 0.5u/8u) form a five-row array with a dummy at each end of every row, point-symmetric about its centre except for the trim's single units, because a kit cell of one unit is 10.2 um wide and one row of them would be 675 um long. The OTA's input pair is cross-coupled as ABBA over BAAB, and MPD and MPO share one row, ABBA BAAB between dummies, beside their cascodes. R3's twenty units stand in one bank between two dummies. RS3 (rsil, 430 um) is folded into six 71.67 um segments in series, which LVS merges into one rsil of 430.02 um. The 2.4 pF capacitor is four 19.975 um units over the resistor banks, which keep the capacitance of the one 40 um plate of the earlier schematic with the edge term included. Every port but the supplies is a Metal4 pad on the left edge.
-
-In `signoff run signoff/ptrt.toml -j 2` on commit 3bac455 (1 min 9 s) the cell passed the kit's DRC deck and LVS (181 drawn devices with dummies and split fingers, and the schematic's 119, both reduce to 55 once parallel devices and series resistors are merged) and measured 230.7 x 131.5 um. Its rows, simulated on the extracted cell with the other four blocks on the schematic, read:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| V-to-I loop phase margin | at least 45 deg | 62.1 deg | 64.9 deg | 59.1 deg |
-| IPTAT into 1.0 V at 27 C | 8.92 to 11.34 uA | 10.018 uA | 9.101 uA | 11.121 uA |
-| IPTRT into 1.0 V at 27 C, ITRIM code 16 | 3.68 to 4.72 uA | 4.173 uA | 3.763 uA | 4.627 uA |
-
-The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower (`--schematic`). In the reference with the core, the error amplifier and the PTRT cell extracted (`signoff sim signoff/sumtra.toml vref loop_ptrt compliance ptrt --corner tt --samples 0`, same commit), VREF read 1.2007 V, the PTRT loop margin 62.6 deg, the IPTAT compliance 0.534% and the PTRT reading error 2.23 C at ITRIM code 14. At ss_cold and ff_hot the loop margin read 65.4 and 59.7 deg and the compliance 0.468 and 0.620% (`loop_ptrt compliance --corner ss_cold,ff_hot`). With the PTRT cell on the schematic in a scratch copy of the configuration the reading error was 1.76 C at code 15 (on 5b7e24c, whose capacitor units were 20 um, which no operating point sees). At code 16 the extracted IPTRT lies 1.9, 3.7 and 7.3 nA (0.04 to 0.15 C) above the schematic's at -40, 27 and 125 C, so the difference is the trim's choice of code, a step of 1.04%.
-
-![PTRT cell layout](doc/ptrt_layout.png)
 
 ## Ports
 
@@ -182,17 +202,11 @@ The schematic gives the same IPTAT to four digits and IPTRT 0.06 to 0.12% lower 
 ## Sources
 
 - `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols, and the testbench of the symbol below. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
-- `layout/core.py`, `layout/erramp.py` and `layout/startup.py` draw the core, the error amplifier and the start-up in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png`, `doc/erramp_layout.png` and `doc/startup_layout.png` are generated from the built GDS by `make core-picture erramp-picture startup-picture`.
+- `layout/` holds one script a block and `layout/sumtra.py` for the macro, all drawing through the shared steps of `layout/draw.py`. `make layout` writes every block's GDS, the macro's GDS and LEF, and the macro's LVS schematic (`scripts/macro_netlist.py`) to `build/`. No GDS is committed. `doc/BLOCK_layout.png` and `doc/sumtra_layout.png` are generated from the built GDS by `make BLOCK-picture` and `make sumtra-picture`.
 - `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
-- `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
-- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
-- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml`, `signoff/erramp.toml` and `signoff/startup.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
-
-- `layout/core.py`, `layout/erramp.py` and `layout/ptrt.py` draw the core, the error amplifier and the PTRT cell in Magic from the kit's device cells, and write the GDS to `build/layout/` (`make layout`). No GDS is committed. `doc/core_layout.png`, `doc/erramp_layout.png` and `doc/ptrt_layout.png` are generated from the built GDS by `make core-picture erramp-picture ptrt-picture`.
-- `sym/sumtra.sym` is the xschem symbol of the whole reference, for a chip's own schematic. Its netlist line calls `sumtra` in `spice/sumtra.spice` with the trim buses bit by bit in the subcircuit's port order, and `sch/sumtra_tb.sch` (typed out by `scripts/schematic/sumtra_tb.py`) places it as a chip would, at code 16 with a 5 pF load on VREF (`make testbench` writes the deck).
-- `spice/sumtra.spice` is the hand-written top level, with estimated wire loads on the nets between blocks. `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
-- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place.
-- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/core.toml`, `signoff/erramp.toml` and `signoff/ptrt.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them).
+- `spice/sumtra.spice` is the hand-written top level, with the wire loads of the macro's routes on the nets between blocks (`scripts/wire_loads.py` reads them from the extracted macro and its blocks). `sumtra_open` leaves the three loops open (B and INP, A and INM, FB and FBIN, SENSE and SENSEIN, PGOUT and PG), so a testbench can break or probe one of them.
+- `benches/` holds the ngspice decks and the Python command benches (trim, ptrt, compliance, amp, model, mismatch, wiring, macro_loop). `sumtra/` holds the measurement code that they use, the amplifier fixtures of the model (`sumtra/fixtures.py`) and the wiring insertion of the wiring bench (`sumtra/wiring.py`). The loop benches measure each loop with a two-run voltage and current probe (`benches/probe.spice`) in a wire that every path of the loop passes through, so the loading on both sides stays in place. On the extracted macro, whose routes join FB to the buffer's input, `benches/macro_loop.py` moves the input pair's gates to a net of their own in a copy of the netlist and probes there.
+- `signoff/sumtra.toml` is the sign-off configuration of the whole reference, and `signoff/sumtra.limits.toml` a copy of the locked limits, never edited. `signoff/startup.toml`, `core.toml`, `erramp.toml`, `buffer.toml` and `ptrt.toml` sign off each drawn block on its own (DRC, LVS, extraction and the block's rows, the core's wiring row among them), and `signoff/macro.toml` the macro.
 - `crossings/crossings.toml` adds the crossing corners of the ranges for hand runs (`make crossings`), whose record is `doc/crossings.rst`.
 - `curves/curves.toml` adds the benches of the typical curves (`benches/curve_*`) for hand runs. `make curves` runs them and draws `doc/psrr_frequency.png`, `doc/startup_ramp.png`, `doc/settling.png` and `doc/ptrt_temp.png` with `scripts/curves.py`.
 - `doc/design_review.rst` holds the review findings and their coverage, and `doc/failures.rst` the design failures met on the way.
@@ -211,7 +225,7 @@ and the tests run with
 
     make test
 
-which also draws both layouts into `build/layout/` (`make layout`). Two sweeps are too long for CI and are run by hand, with their record in `doc/crossings.rst` (typed out by `python3 scripts/crossings_doc.py` from their logs):
+which also draws the five blocks and the macro into `build/layout/` (`make layout`). Two sweeps are too long for CI and are run by hand, with their record in `doc/crossings.rst` (typed out by `python3 scripts/crossings_doc.py` from their logs):
 
     make ramps       # start-up on 10 ms and 100 ms ramps to 3.0, 3.3 and 3.6 V at tt, ss_cold and ff_hot
     make crossings   # each block's bench at the eight crossings of the ranges
