@@ -350,20 +350,43 @@ redraw, and were not made again.
 Layout
 ------
 
-The areas are those that LVS reported in the CI run on 40f0f9c.
-The core (59,879 um2) holds the 160 Q1 and 160 Q2 units in a
-common-centroid array inside a ring of dummies and a contacted p+ guard ring
-with tie bars, no point of the array more than 21.3 um from a tie. R4A and
-R4B are interdigitated segment by segment in three trim rows over the array
-and a unit row under it, wired alike with the same metals and cut counts,
-and the tap tree sits over the trim rows. R1's two units stand side by side
-under the E2 spine, and the array's ground returns on a 4 um strap to the
-VSS pin beside it. The error amplifier (34,458 um2) has its input pair
-cross-coupled over two rows filled out by the ABBA sinks and mirror, and its
-20 pF MIM array beside them. Both pass DRC in the kit's deck and LVS in
-``signoff/core.toml`` and ``signoff/erramp.toml``, whose runs also hold the
-VREF shift from the core's drawn path resistance (wiring bench, extracted
-core with the computed resistances in series) to 1 mV.
+SUMTRA is one hard macro of 274.4 by 676.0 um (185,420 um2), built from
+source by ``make layout`` as ``build/layout/sumtra.gds`` with its LEF
+abstract ``build/layout/sumtra.lef``. VDD and VSS arrive on TopMetal2 at the
+top edge, and the other pins leave the left edge on Metal5, in the order of
+the pin table counter-clockwise from the top-right corner. The LEF
+obstructs every metal over the rest of the macro. The five blocks stand in
+one column (start-up, PTRT cell, error amplifier, core, buffer from the
+bottom), joined by a signal channel on the left in which a VSS shield
+separates the pin lines from PG, PC and T, and fed by two TopMetal2 supply
+straps. The supply drop from a pin to any block stays under 0.9 mV at
+200 uA (computed from the drawn straps, stacks and runs at typical sheet
+and cut values). The macro passes DRC in the kit's deck and LVS in
+``signoff/macro.toml``, and its own rows run on the extracted macro.
+
+The areas are those that LVS reported. The core (59,879 um2) holds the 160
+Q1 and 160 Q2 units in a common-centroid array inside a ring of dummies and
+a contacted p+ guard ring with tie bars, no point of the array more than
+21.3 um from a tie. R4A and R4B are interdigitated segment by segment in
+three trim rows over the array and a unit row under it, wired alike with the
+same metals and cut counts, and the tap tree sits over the trim rows. R1's
+two units stand side by side under the E2 spine, and the array's ground
+returns on a 4 um strap to the VSS pin beside it. The error amplifier
+(34,458 um2) has its input pair cross-coupled over two rows filled out by
+the ABBA sinks and mirror, and its 20 pF MIM array beside them. The buffer
+(18,532 um2) holds RF and RG's 23 units in one row with RF in the middle
+and a dummy at each end, its input pair cross-coupled and the Miller
+capacitor beside the second stage. The PTRT cell (30,338 um2) holds its
+mirror units in a point-symmetric array with dummies and R3's units in one
+bank between dummies, and the start-up (13,933 um2) its resistor row and
+both MIMs beside the MOS rows. Each block passes DRC in the kit's deck and
+LVS in its own configuration. The wiring bench holds the VREF shift from the
+core's and the divider's drawn path resistance (the computed resistances in
+series with the extracted core and the buffer) to 1 mV.
+
+.. figure:: sumtra_layout.png
+
+   The macro, ``make sumtra-picture``.
 
 .. figure:: core_layout.png
 
@@ -372,3 +395,15 @@ core with the computed resistances in series) to 1 mV.
 .. figure:: erramp_layout.png
 
    Error amplifier layout, ``make erramp-picture``.
+
+.. figure:: buffer_layout.png
+
+   Buffer layout, ``make buffer-picture``.
+
+.. figure:: ptrt_layout.png
+
+   PTRT cell layout, ``make ptrt-picture``.
+
+.. figure:: startup_layout.png
+
+   Start-up layout, ``make startup-picture``.
