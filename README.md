@@ -199,6 +199,8 @@ Once, outside sign-off, the folded core of 40f0f9c was extracted with Magic's re
 | TRIM[4:0] | input, static | CMOS | VREF tap, 0.1% a step, code 16 nominal |
 | ITRIM[4:0] | input, static | CMOS | PTRT gain trim, 1.04% a step, gain 0.80 to 1.11, code 16 nominal |
 
+On the macro, VDD and VSS are TopMetal2 pins at the top edge and the others Metal5 pins at the left edge, in the order of this table counter-clockwise from the top-right corner (TRIM and ITRIM from bit 4 down).
+
 ## Sources
 
 - `sch/` holds the five leaf blocks as xschem schematics on the kit's symbols, and the testbench of the symbol below. Each is typed out by its script in `scripts/schematic/`, which holds the sizes and the reason for each. `make schematics` types them again, and a test checks that the committed files match.
