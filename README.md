@@ -79,14 +79,14 @@ Two planted slips in the core's layout are faults on model_point_agreement in `s
 
 ## Typical curves
 
-The curves below are drawn for the datasheet by `scripts/curves.py` from the runs of `make curves`, which runs each bench of `curves/curves.toml` through `signoff sim` with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic. The PNGs are generated files, committed with their generator, and the curves behind them stay in `build/curves/`. Trim code 16 is used unless a trim is named.
+The curves below are drawn for the datasheet by `scripts/curves.py` from the runs of `make curves`, which runs each bench of `curves/curves.toml` through `signoff sim` on the blocks as `signoff/sumtra.toml` simulates them, which `curves/curves.toml` includes (all five extracted since the start-up, buffer and PTRT cell were drawn). The PNGs are generated files, committed with their generator, and the curves behind them stay in `build/curves/`. Trim code 16 is used unless a trim is named.
 
 - Supply rejection is VREF/VDD from 1 Hz to 10 MHz with the 5 pF load on VREF (`benches/curve_psrr.sp`).
 - Start-up follows the 1 ms ramp from 0 to 3.0 V, at 3.0 V at every corner (`benches/curve_startup.sp`).
 - Settling is VREF while the discharged 5 pF sampling capacitor is switched on, as in the settle bench (`benches/curve_settle.sp`).
 - The PTRT and PTAT currents are at tt with both pins at 1.0 V, after the ITRIM search of the ptrt bench, which now reads at VREF code 16. The committed curve's run, on commit 6474513, searched the VREF code first (15), which moves no current in the core. `benches/curve_ptrt.py` runs `benches/ptrt.py` and reads the curves back from the log of its temperature run.
 
-The figures that the runs printed are below. They come from the layouts of the core and the error amplifier as drawn before their redraw, and were not made again. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
+The figures that the runs printed are below. They come from the layouts of the core and the error amplifier as drawn before their redraw, with the other three blocks on the schematic, and were not made again after those blocks were drawn. Supply rejection, start-up and settling were run on the design of commit f1bc30a, with the buffer's gate clamp and the PTRT cell's R3 driven from T, and the PTRT curve on commit 6474513, whose only change to the simulated circuit is an R3 0.33% longer.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
