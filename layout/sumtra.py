@@ -44,7 +44,7 @@ UNDERPASS = 14.6  # TopVia2 of a VSS finger, its finger's end 2 um right of the 
 FINGER_WIDTH = 2.4  # under the 2.5 um of TM2.bR
 FINGER_OUT = 2.5  # stack of a finger, right of its block
 
-# Macro pins in the order of the pin table, counter-clockwise from the top-right corner
+# Ports in the subcircuit's order, and the left edge's pins from the top down
 PORTS = ["VDD", "VSS", "VREF", "IPTAT", "IPTRT", "SHDN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4",
          "ITRIM0", "ITRIM1", "ITRIM2", "ITRIM3", "ITRIM4"]
 EDGE_ORDER = ["VREF", "IPTAT", "IPTRT", "SHDN", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
@@ -52,7 +52,7 @@ EDGE_ORDER = ["VREF", "IPTAT", "IPTRT", "SHDN", "TRIM4", "TRIM3", "TRIM2", "TRIM
 
 # Budgets of the supply current at tt, uA, for the strap drop
 CURRENT = {"buffer": 65, "core": 20, "erramp": 15, "ptrt": 51, "startup": 11}
-LIMIT_UA = 200  # the specification's supply current, all of it through the farthest block's path
+LIMIT_UA = 200  # the specification's supply current, to which the budgets are scaled
 SHEET = draw.SHEET["typical"]
 CUT_OHMS = draw.CUT["typical"]
 
