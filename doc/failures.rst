@@ -681,3 +681,14 @@ Macro
   was first split into four 20u units of the same area. The kit's cap_cmim
   adds 40 aF per um of edge, so the four units held 6.4 fF (0.27%) more
   than the plate. The units are now 19.975u, 2.4068 pF against 2.4064 pF.
+- **CI past 45 minutes with five extracted blocks.** The first clean-clone
+  run with every block drawn took 48 minutes (spec check 2588 s against
+  2103 s with two blocks drawn), and its fault check missed the start-up
+  fault, which was planted in the schematic that the reference no longer
+  simulates. The start-up fault is now planted in the drawing, and the same
+  slip in the schematic is a fault on the start-up's LVS. The drawn blocks'
+  and the macro's configurations run at a lower priority beside the
+  reference's. Command benches that tried KLU before SPARSE were a fifth
+  faster at tt with the same figures, but KLU's temperature sweep found no
+  DC solution at ff_hot and on a mismatch sample of the trim bench, so
+  SPARSE stays first.

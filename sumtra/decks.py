@@ -54,13 +54,13 @@ def reference_deck(title, body, control, netlists=None):
 # its end state as the operating point whether or not the circuit has settled.
 # On the extracted npn array it ran past 30 minutes in the ptrt bench, and on
 # a mismatch sample of the trim bench it stopped with "timestep too small", so
-# it is switched off. KLU runs first, because with five extracted blocks it
-# took a fifth less time than SPARSE for the same figures (trim and ptrt at
-# tt). Where it finds no operating point, the same deck runs again with
-# SPARSE, and only a converged operating point gives a figure. No deck here
-# runs .noise, which KLU breaks.
+# it is switched off. Where SPARSE then finds no operating point, the same deck
+# runs again with KLU, and only a converged operating point gives a figure.
+# KLU first was a fifth faster at tt on five extracted blocks, but its
+# temperature sweeps found no DC solution at ff_hot and on a mismatch sample,
+# where the SPARSE run then came on top of the failed one.
 NO_TRANSIENT_OP = "optran 1 1 1 0 0 0"
-SOLVERS = (("_klu", "\n.option klu"), ("", ""))
+SOLVERS = (("", ""), ("_klu", "\n.option klu"))
 
 
 def solved(folder, name, title, body, control, names, netlists=None):
