@@ -12,26 +12,27 @@ reach VREF with a weight of 1.69 V/V, about a sixth of the pair's 10.0 V/V
 Features
 --------
 
-The figures below are from the CI run named under Specification, with the
-core and the error amplifier extracted from their layouts.
+The figures below are from the CI run named under Specification, with all
+five blocks extracted from their layouts.
 
 - 1.200 V at 27 C after one trim, within 0.15% on every mismatch sample
   simulated, with a 5-bit tap trim of 0.1% a step.
 - Box drift after the trim of 11 to 16 ppm/C over -40 to 125 C at the
   three corners.
 - 9.6 uV rms from 0.1 to 10 Hz at 125 C on the slow corner.
-- Settles to 0.1% within 0.4 us after a discharged 5 pF sampling capacitor
+- Settles to 0.1% within 0.41 us after a discharged 5 pF sampling capacitor
   is switched onto VREF, and is stable with 0 to 10 pF.
-- 148 uA from the supply at 3.3 V and 27 C, 18 nA in shutdown at 125 C.
+- 148 uA from the supply at 3.3 V and 27 C, 17 nA in shutdown at 125 C.
 - PTAT current of 10 uA at 27 C and a PTRT current of 50 nA/C with its zero
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
-- PTRT reading within 1.8 C from -40 to 125 C after one gain trim at 27 C
+- PTRT reading within 2.3 C from -40 to 125 C after one gain trim at 27 C
   at the three corners, and within 4 C on 29 of 30 mismatch samples at tt
-  (4.49 C on the last, a miss of this stretch figure).
+  (4.14 C on the last, a miss of this stretch figure).
 - Starts on supply ramps of 10 us and 1 ms with VREF never above
   1.224 V, and after SHDN is released. Ramps of 10 ms to 3.0, 3.3 and
   3.6 V start at every corner on the extracted core, and ramps of 100 ms
-  at tt and ss_cold (``make ramps``, recorded in ``doc/crossings.rst``).
+  at tt and ss_cold (``make ramps`` with the core and the error amplifier
+  drawn, recorded in ``doc/crossings.rst``).
   The 100 ms ramps at the fast hot corner stop in the simulator near VDD
   0.44 V and are not shown.
 
@@ -84,10 +85,10 @@ Conditions are VDD 3.0 to 3.6 V and -40 to 125 C unless given, trim code 16
 before trim, 5 pF on VREF and both current pins on NMOS diode loads. The
 three columns are the corners tt (tt MOS, 3.3 V, 27 C, typical passives and
 npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
-Every figure is from the whole reference with the core and the error
-amplifier extracted from their layouts and the start-up, buffer and PTRT
-blocks on the schematic with estimated wire loads, in the spec check of the
-CI run on commit 40f0f9c (``signoff run signoff/sumtra.toml``). Where a
+Every figure is from the whole reference with all five blocks extracted
+from their layouts and the wire loads of the drawn macro's routes, in the
+spec check of the CI run on commit 393dd59 (``signoff run
+signoff/sumtra.toml``). Where a
 cell covers two supplies or ramps, it gives the worst of their figures.
 The model's agreement compares the model with the same extracted reference.
 
@@ -110,13 +111,13 @@ The model's agreement compares the model with the same extracted reference.
    * - VREF sigma before trim
      - tt, 27 C, 30 mismatch samples
      - at most 0.4%
-     - 0.296%
+     - 0.312%
      -
      -
    * - VREF error after one trim at 27 C
      - tt, 30 mismatch samples
      - within 0.15%
-     - -0.053 to +0.052%
+     - -0.053 to +0.053%
      -
      -
    * - Drift after the 27 C trim, box method
@@ -128,7 +129,7 @@ The model's agreement compares the model with the same extracted reference.
    * - Drift after the 27 C trim, 30 mismatch samples
      - tt
      - at most 40 ppm/C
-     - 12.6 to 14.5 ppm/C
+     - 12.6 to 15.8 ppm/C
      -
      -
    * - Trim range, code 0 and code 31 against code 16
@@ -146,19 +147,19 @@ The model's agreement compares the model with the same extracted reference.
    * - DC supply rejection
      - VDD 3.0 to 3.6 V
      - at least 55 dB
-     - 102.4 dB
-     - 102.5 dB
-     - 89.5 dB
+     - 101.4 dB
+     - 101.4 dB
+     - 89.3 dB
    * - Settling to 0.1%
      - discharged 5 pF switched on by a kit NMOS
      - at most 2 us
-     - 0.35 us
-     - 0.38 us
-     - 0.34 us
+     - 0.37 us
+     - 0.40 us
+     - 0.36 us
    * - Supply current
      - tt
      - at most 200 uA
-     - 148.4 uA
+     - 148.3 uA
      -
      -
    * - Start-up level, time to 0.5% and largest npn Vce
@@ -170,9 +171,9 @@ The model's agreement compares the model with the same extracted reference.
    * - Largest VREF during start-up
      - ramps of 10 us and 1 ms to 3.0 and 3.6 V
      - at most 1.224 V
-     - 1.2021 V
+     - 1.2020 V
      - 1.2050 V
-     - 1.2019 V
+     - 1.2016 V
    * - Settling after the ramp ends
      - same ramps
      - at most 0.5 ms
@@ -194,43 +195,43 @@ The model's agreement compares the model with the same extracted reference.
    * - Core loop phase margin
      - probe in the loop
      - at least 45 deg
-     - 67.8 deg
-     - 69.2 deg
-     - 66.4 deg
+     - 67.9 deg
+     - 69.3 deg
+     - 66.5 deg
    * - Buffer loop phase margin
      - 0 and 10 pF on VREF
      - at least 45 deg
-     - 77.9, 74.9 deg
-     - 81.3, 78.5 deg
-     - 71.6, 68.4 deg
+     - 74.8, 71.8 deg
+     - 78.1, 75.3 deg
+     - 68.7, 65.5 deg
    * - PTRT V-to-I loop phase margin
      -
      - at least 45 deg
-     - 63.7 deg
-     - 66.7 deg
-     - 60.6 deg
+     - 62.8 deg
+     - 65.5 deg
+     - 59.8 deg
    * - Error amplifier, smallest vds - vdsat and DC gain
      - in the core's operating point
      - at least 50 mV, at least 80 dB
-     - 88.1 mV, 99.1 dB
-     - 58.6 mV, 97.8 dB
-     - 84.4 mV, 110.7 dB
+     - 88.1 mV, 98.2 dB
+     - 58.6 mV, 96.8 dB
+     - 84.4 mV, 108.4 dB
    * - Model against the extracted VREF
      - code 16, 12 points from -40 to 125 C
      - at most 0.5 mV
-     - 0.037 mV
-     - 0.102 mV
-     - 0.023 mV
+     - 0.036 mV
+     - 0.101 mV
+     - 0.022 mV
    * - PTRT reading error after one trim (stretch)
      - -40 to 125 C, pins at 0.3 V and VDD - 1.0 V
      - within 4 C
-     - 1.8 C
+     - 2.2 C
      - 1.6 C
      - 1.5 C
    * - PTRT reading error, 30 mismatch samples (stretch)
      - tt
      - within 4 C
-     - 0.96 to 4.49 C, 1 of 30 outside
+     - 0.96 to 4.14 C, 1 of 30 outside
      -
      -
    * - IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V
@@ -244,7 +245,7 @@ The model's agreement compares the model with the same extracted reference.
      - at most 100 nA
      -
      -
-     - 17.7 nA
+     - 17.0 nA
 
 Theory of operation
 -------------------
@@ -297,7 +298,8 @@ budget and the trimmed Monte Carlo below are the model's, from
      - 0.348%
 
 The same 30 samples of the whole reference read 0.296%, in the model record
-made on commit 40f0f9c and in the CI run on that commit. The npn pair
+made on commit 40f0f9c and in the CI run on that commit, and 0.312% in the
+CI run on 393dd59 with all five blocks drawn. The npn pair
 dominates, and four times its units would bring the chance that a set of
 30 samples reads above 0.4% from 12% to nil.
 
@@ -305,8 +307,9 @@ Typical curves
 --------------
 
 Every curve is drawn from the whole reference with the core and the error
-amplifier extracted from their layouts and the start-up, buffer and PTRT
-blocks on the schematic, at trim code 16 unless a trim is named, except the
+amplifier extracted from their layouts as drawn before their redraw and the
+start-up, buffer and PTRT blocks on the schematic, at trim code 16 unless a
+trim is named, except the
 model's curves, which say so. ``make curves`` (``scripts/curves.py``) and
 ``make model-record`` (``scripts/model_report.py``) generate the PNGs. The
 model's curves were made on commit 40f0f9c. The curves of ``make curves``

@@ -20,46 +20,46 @@ Every current source is a copy of the core's degenerated PMOS MP0 through the ga
 
 ## Results
 
-The figures below come from the whole reference with the core and the error amplifier extracted from their layouts and the start-up, buffer and PTRT blocks on the schematic with estimated wire loads, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 40f0f9c (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
+The figures below come from the whole reference with all five blocks extracted from their layouts and the wire loads of the drawn macro's routes on the nets between them, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 393dd59 (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | VREF, code 16 | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | vref |
 | Largest npn Vce | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | vref |
 | Drift after the 27 C trim, box method | at most 40 ppm/C | 13.2 | 16.4 | 11.0 | trim |
-| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.6 to 14.5 | | | trim |
+| Drift after the 27 C trim, 30 mismatch samples | at most 40 ppm/C | 12.6 to 15.8 | | | trim |
 | Trim range, code 0 / code 31 | at most -1.5% / at least +1.4% | -1.67 / +1.56% | -1.64 / +1.53% | -1.70 / +1.59% | trim |
-| VREF sigma before trim, 30 samples | at most 0.4% | 0.296% | | | vref |
-| Error after one trim, 30 samples | within 0.15% | -0.053 to +0.052% | | | trim |
+| VREF sigma before trim, 30 samples | at most 0.4% | 0.312% | | | vref |
+| Error after one trim, 30 samples | within 0.15% | -0.053 to +0.053% | | | trim |
 | Noise, 0.1 to 10 Hz, 125 C | at most 25 uV rms | | 9.6 uV (ss, 125 C) | | noise |
-| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 102.4 dB | 102.5 dB | 89.5 dB | psrr |
-| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.35 us | 0.38 us | 0.34 us | settle |
-| Supply current | at most 200 uA | 148.4 uA | | | idd |
+| DC supply rejection, 3.0 to 3.6 V | at least 55 dB | 101.4 dB | 101.4 dB | 89.3 dB | psrr |
+| Settling to 0.1%, 5 pF switched on | at most 2 us | 0.37 us | 0.40 us | 0.36 us | settle |
+| Supply current | at most 200 uA | 148.3 uA | | | idd |
 | Start-up level, 2 ms after a 1 ms ramp to 3.0 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Start-up time to 0.5% | at most 1.5 ms | 0.89 ms | 0.87 ms | 0.94 ms | startup |
 | Largest npn Vce on the ramp | at most 1.0 V | 0.59 V | 0.70 V | 0.43 V | startup |
 | Start-up level, ramps of 10 us and 1 ms to 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | startup |
 | Settling after the ramp ends, same four ramps | at most 0.5 ms | 0.014 ms | 0.016 ms | 0.013 ms | startup |
 | Largest npn Vce, same four ramps | at most 1.0 V | 0.59 V | 0.71 V | 0.43 V | startup |
-| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2021 V | 1.2050 V | 1.2019 V | startup |
+| Largest VREF during start-up, same four ramps | at most 1.224 V | 1.2020 V | 1.2050 V | 1.2016 V | startup |
 | VREF from PG seeded at 0 to 1.2 V, five seeds | 1.1808 to 1.2192 V | 1.2007 V | 1.2038 V | 1.1982 V | seeded |
 | VREF after SHDN release, 3.0 and 3.6 V | 1.176 to 1.224 V | 1.2007 V | 1.2038 V | 1.1981 V | wake |
 | Largest npn Vce after SHDN release, 3.0 and 3.6 V | at most 1.0 V | 0.59 V | 0.72 V | 0.43 V | wake |
-| Core loop phase margin | at least 45 deg | 67.8 deg | 69.2 deg | 66.4 deg | loop_core |
-| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 77.9 / 74.9 deg | 81.3 / 78.5 deg | 71.6 / 68.4 deg | loop_buffer |
-| PTRT V-to-I loop phase margin | at least 45 deg | 63.7 deg | 66.7 deg | 60.6 deg | loop_ptrt |
+| Core loop phase margin | at least 45 deg | 67.9 deg | 69.3 deg | 66.5 deg | loop_core |
+| Buffer loop phase margin, 0 / 10 pF | at least 45 deg | 74.8 / 71.8 deg | 78.1 / 75.3 deg | 68.7 / 65.5 deg | loop_buffer |
+| PTRT V-to-I loop phase margin | at least 45 deg | 62.8 deg | 65.5 deg | 59.8 deg | loop_ptrt |
 | Error amplifier, smallest vds - vdsat | at least 50 mV | 88.1 mV | 58.6 mV | 84.4 mV | amp |
-| Error amplifier DC gain in the loop | at least 80 dB | 99.1 dB | 97.8 dB | 110.7 dB | amp |
-| PTRT reading error after one trim (stretch) | within 4 C | 1.8 C | 1.6 C | 1.5 C | ptrt |
-| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.96 to 4.49 C, 1 of 30 outside | | | ptrt |
+| Error amplifier DC gain in the loop | at least 80 dB | 98.2 dB | 96.8 dB | 108.4 dB | amp |
+| PTRT reading error after one trim (stretch) | within 4 C | 2.2 C | 1.6 C | 1.5 C | ptrt |
+| PTRT reading error, 30 mismatch samples (stretch) | within 4 C | 0.96 to 4.14 C, 1 of 30 outside | | | ptrt |
 | IPTAT at 0.3 V and VDD - 1.0 V against 1.0 V, 3.0 V supply | at most 1% | 0.53% | 0.47% | 0.62% | compliance |
-| Shutdown current (stretch) | at most 100 nA | | | 17.7 nA | shdn |
-| Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.037 mV | 0.102 mV | 0.023 mV | model |
-| Model against the extracted VREF at 27 C | at most 0.5 mV | 0.029 mV | 0.070 mV | 0.004 mV | model_point |
+| Shutdown current (stretch) | at most 100 nA | | | 17.0 nA | shdn |
+| Model against the extracted VREF, 12 temperatures | at most 0.5 mV | 0.036 mV | 0.101 mV | 0.022 mV | model |
+| Model against the extracted VREF at 27 C | at most 0.5 mV | 0.027 mV | 0.069 mV | 0.002 mV | model_point |
 
-The PTRT reading misses its stretch limit on one of the 30 mismatch samples (sample 7, 4.49 C). That sample's temperature run, repeated by hand from its CI run folder at the VREF code that the trim bench chose for it (code 10), reads the same 4.486 C as at code 16, so reading the PTRT at code 16 does not cause the miss. The 30 samples of the CI run on 55a0ec7, before the core was redrawn, read 0.58 to 3.73 C with the same PTRT cell. Whether the redrawn core or another draw of the samples moves sample 7 was not run. The miss is listed in `signoff/pending`.
+The PTRT reading misses its stretch limit on one of the 30 mismatch samples (sample 5, 4.14 C). In the CI run on 40f0f9c, with the start-up, buffer and PTRT cell on the schematic, the miss was sample 7 (4.49 C), which now reads 3.17 C, and in the run on 55a0ec7, before the core was redrawn, the samples read 0.58 to 3.73 C. The extracted blocks hold other device lists than their schematics (dummies, split fingers and units), so the same seeds fall on other devices, and whether the drawn PTRT cell or the new draw moves sample 5 was not run. The miss is listed in `signoff/pending`.
 
-The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. In hand runs of `make ramps` on the design of 40f0f9c (extracted core and error amplifier, the other blocks on the schematic), the nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner. The six 100 ms ramps at tt and ss_cold settle at 1.2007 and 1.2038 V with no late settling, in about 40 minutes of one core each. The three 100 ms ramps at ff_hot stop in the solver at VDD 0.43 to 0.44 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating. The drawn blocks' own figures, from `signoff/core.toml` and `signoff/erramp.toml` in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
+The loops are measured by a two-run voltage and current probe with their loading in place. The start-up runs start from the zero state and step at most 1 us. The 10 ms and 100 ms ramps and each block's bench at the eight crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and the rest) are too long for CI and are recorded, misses included, in `doc/crossings.rst`. In hand runs of `make ramps` on the design of 40f0f9c (extracted core and error amplifier, the other blocks on the schematic; not run again with five blocks drawn), the nine 10 ms ramps to 3.0, 3.3 and 3.6 V start and settle at 1.1981 to 1.2038 V at every corner. The six 100 ms ramps at tt and ss_cold settle at 1.2007 and 1.2038 V with no late settling, in about 40 minutes of one core each. The three 100 ms ramps at ff_hot stop in the solver at VDD 0.43 to 0.44 V, where the supply detector changes state, after ngspice reports a NaN in an extracted npn unit's self-heating. The drawn blocks' and the macro's own figures, from their configurations in the same CI run, are in the Layout section, and `doc/datasheet.rst` gives the same figures with their conditions, the typical curves and the model's error budget.
 
 The npn figures behind the drift budget come from the vbe bench, `make vbe` run again on commit 5ab6094, on the kit's npn13G2 model alone (unit devices at the core's current, scaled to the 160-unit arrays). At tt, beta is 555 and 455 at 27 C and 381 and 322 at 125 C (Q1, Q2), and the collector-substrate leakage at 125 C is 13.6 nA (Q1 array) and 59.9 nA (Q2 array).
 
@@ -67,7 +67,7 @@ VREF against temperature at tt, code 16, from `python3 scripts/vref_temp.py doc/
 
 ![VREF against temperature](doc/vref_temp.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The 100 ms ramps at ff_hot are not shown on the extracted core.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The 100 ms ramps at ff_hot are not shown on the extracted core, and the slow ramps and the crossings were not run again with five blocks drawn.
 
 ## Model
 
@@ -157,6 +157,21 @@ The areas are those that LVS reported in the CI run named in the Results section
 - The buffer (18,532 um², 226 by 82 um) has its input pair cross-coupled over two rows on one TAIL well (MINP and MINM as P M M P over M P P M) and the load pair MLOADO and MLOADD side by side under them, with their 77 um degeneration segments beside. The divider row lies under the Miller capacitor (four 22.47 um MIM units, which hold the single 45 um plate's area and edge capacitance), with RZ beside it and the second stage MCS, the follower, the shutdown switches and the 16 sinks to the right. RF takes the middle three of the divider's 23 units and RG the rest, with a tied dummy at each end, so both centroids sit on the row's centre, and every link joins two heads on Metal2 through the heads' own two Via1 cuts. The follower's VREF and VDD run on 2 um Metal4 and Metal5.
 
 A cap_cmim plate is at most 30 um, so the buffer's and the PTRT cell's compensation capacitors are four units each in the schematic as well (CC[3:0]).
+
+### Sign-off of the blocks and the macro
+
+Each configuration ended SIGNOFF PASS in the CI run named in the Results section, with no violation in the kit's DRC deck and every device and port matched by LVS. Each row is simulated on the extracted block with the other four blocks on the schematic, or on the extracted macro, and the ranges are over tt, ss_cold and ff_hot.
+
+| Configuration | LVS | Rows | Fault |
+|---|---|---|---|
+| `signoff/startup.toml` | 61 devices, 4 ports | VREF 2 ms after a 10 us ramp 1.1982 to 1.2038 V | the sink slip in the schematic, caught by LVS |
+| `signoff/core.toml` | 636 devices, 13 ports | VREF 1.1982 to 1.2038 V, trim range -1.64 / +1.53% at its narrowest, core loop margin 67.7 to 70.4 deg, wiring shift 0.19 to 0.37 mV | a Q2 unit without its emitter via, caught by LVS |
+| `signoff/erramp.toml` | 107 devices, 6 ports | smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold | |
+| `signoff/buffer.toml` | 76 devices, 9 ports | loop margin with 10 pF 64.5 to 74.4 deg, VREF / VTAP -0.046 to -0.010% from 1 + 3/20 | one RG unit shorted by a strap, +0.64 to +0.68%, caught by the gain row |
+| `signoff/ptrt.toml` | 119 devices, 14 ports | V-to-I loop margin 59.1 to 65.0 deg, IPTAT at 27 C 9.10 to 11.12 uA, IPTRT at 27 C 3.76 to 4.63 uA | |
+| `signoff/macro.toml` | 999 devices, 16 ports | VREF 1.1982 to 1.2038 V, buffer loop margin with 10 pF 65.2 to 74.9 deg, DC supply rejection 89.3 to 101.5 dB, supply current 148.3 uA at tt | |
+
+The macro's LEF passed signoff's LEF check (size, each pin on its own net's metal, all metal under a pin or an obstruction). The buffer's divider enters the wiring row, which reads the core's and the divider's drawn resistance together: 0.25, 0.19 and 0.37 mV at tt, ss_cold and ff_hot, of which the divider alone gives 0.06 to 0.13 mV (a hand run of `signoff sim signoff/core.toml wiring` on the buffer's first layout, whose divider is the one drawn now).
 
 ### Wiring of the precision paths
 
