@@ -685,8 +685,9 @@ Macro
   run with every block drawn took 48 minutes (spec check 2588 s against
   2103 s with two blocks drawn), and its fault check missed the start-up
   fault, which was planted in the schematic that the reference no longer
-  simulates. The start-up fault is now planted in the drawing, and the same
-  slip in the schematic is a fault on the start-up's LVS. The drawn blocks'
+  simulates. The start-up fault is now planted in the drawing and aimed at the
+  start-up's own row, and the same slip in the schematic is a fault on the
+  start-up's LVS. The drawn blocks'
   and the macro's configurations run at a lower priority beside the
   reference's. Command benches that tried KLU before SPARSE were a fifth
   faster at tt with the same figures, but KLU's temperature sweep found no
