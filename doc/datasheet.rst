@@ -87,7 +87,7 @@ three columns are the corners tt (tt MOS, 3.3 V, 27 C, typical passives and
 npn), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
 Every figure is from the whole reference with all five blocks extracted
 from their layouts and the wire loads of the drawn macro's routes, in the
-spec check of the CI run on commit 393dd59 (``signoff run
+spec check of the CI run on commit 7354ae1 (``signoff run
 signoff/sumtra.toml``). Where a
 cell covers two supplies or ramps, it gives the worst of their figures.
 The model's agreement compares the model with the same extracted reference.
@@ -299,7 +299,7 @@ budget and the trimmed Monte Carlo below are the model's, from
 
 The same 30 samples of the whole reference read 0.296%, in the model record
 made on commit 40f0f9c and in the CI run on that commit, and 0.312% in the
-CI run on 393dd59 with all five blocks drawn. The npn pair
+CI run on 7354ae1 with all five blocks drawn. The npn pair
 dominates, and four times its units would bring the chance that a set of
 30 samples reads above 0.4% from 12% to nil.
 

@@ -20,7 +20,7 @@ Every current source is a copy of the core's degenerated PMOS MP0 through the ga
 
 ## Results
 
-The figures below come from the whole reference with all five blocks extracted from their layouts and the wire loads of the drawn macro's routes on the nets between them, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 393dd59 (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
+The figures below come from the whole reference with all five blocks extracted from their layouts and the wire loads of the drawn macro's routes on the nets between them, at trim code 16 unless a trim is named. Each is from the spec check of the CI run on a clean clone of commit 7354ae1 (`signoff run signoff/sumtra.toml`, read from `build/signoff/sumtra/spec/values.csv` of that run), which runs each bench as `signoff sim signoff/sumtra.toml BENCH --corner CORNER` would, with 30 mismatch samples for the mismatch rows. Corner columns are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). Where a cell covers two supplies or ramps, it gives the worst of their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ Each configuration ended SIGNOFF PASS in the CI run named in the Results section
 
 | Configuration | LVS | Rows | Fault |
 |---|---|---|---|
-| `signoff/startup.toml` | 61 devices, 4 ports | VREF 2 ms after a 10 us ramp 1.1982 to 1.2038 V | the sink slip in the schematic, caught by LVS |
+| `signoff/startup.toml` | 61 devices, 4 ports | VREF 2 ms after a 10 us ramp 1.1982 to 1.2038 V | the sink switch's gate drawn on SHDN (VREF at most 3.7 mV, dead), caught by that row; the same slip in the schematic alone, caught by LVS |
 | `signoff/core.toml` | 636 devices, 13 ports | VREF 1.1982 to 1.2038 V, trim range -1.64 / +1.53% at its narrowest, core loop margin 67.7 to 70.4 deg, wiring shift 0.19 to 0.37 mV | a Q2 unit without its emitter via, caught by LVS |
 | `signoff/erramp.toml` | 107 devices, 6 ports | smallest vds - vdsat 58.6 mV and DC gain 98.0 dB, both at ss_cold | |
 | `signoff/buffer.toml` | 76 devices, 9 ports | loop margin with 10 pF 64.5 to 74.4 deg, VREF / VTAP -0.046 to -0.010% from 1 + 3/20 | one RG unit shorted by a strap, +0.64 to +0.68%, caught by the gain row |
@@ -259,11 +259,11 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), runs `make test`, then `signoff run` on the three configurations in `signoff/` side by side (the core and the error amplifier on two cores each, the reference on eight), each into its own log under `build/ci/`, prints the logs and `signoff/pending`, and prints the time of each stage. The last run took 38 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to. Its stages were `make test` under 1 minute, the core 4 minutes and the error amplifier under 1 minute beside the reference, whose spec check took 35.1 minutes (2103 s) and fault check 2.2 minutes (131 s).
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), builds the netlists, the five blocks and the macro, then starts `signoff run` on the seven configurations in `signoff/` side by side, each into its own log under `build/ci/`, and runs `make test` beside them. The reference runs on eight cores, and the drawn blocks and the macro on one or two each at a lower priority (`nice -n 10`), so that they fill the cores that the reference's runs leave idle. It prints the logs and `signoff/pending` and the time of each stage. The last run, on 7354ae1, took 42 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to: the build under 1 minute, `make test` under 1 minute (152 tests), and beside the reference (42 minutes, spec check 2473 s, fault check 59 s) the error amplifier 7, the PTRT cell 22, the buffer 24, the macro 36, and the core and the start-up 40 minutes each.
 
-The spec check's runs of that CI run add up to 274 minutes of one core (from the files' times in each run folder): ptrt 85 (33 runs, at most 3.1 minutes each), trim 80 (33 runs), settle 24 (3 runs, 16.6 minutes of them at ff_hot), wake 21, seeded 15, startup 15 (12 runs), compliance 9, vref 8 (33 runs), and the rest under 4 each. The settle run at ff_hot took 3.3 minutes in earlier runs. Run alone after that CI run on the same design, extracted (`signoff sim signoff/sumtra.toml settle --corner ff_hot`), it took 17.8 minutes, and 4.3 to 4.7 minutes with the earlier layout of the core, of the error amplifier or of both in place of the new one (scratch copies of the configuration), each reading the same 0.342 us. The same deck with KLU in place of SPARSE (a scratch copy of the bench) took 4.1 minutes with the new layouts and read the same 0.342 us and 417 mV dip. The cause of the slow SPARSE run was not found, and the bench was not changed after the CI run. The run stays under signoff's 30-minute limit, but it is the longest single run of the spec check.
+The reference's spec check in that run adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE in a third of the time), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
 
-The runs on clean clones so far, each on 8 cores with nothing else running. The last row's commit differs from the present one in the README, the datasheet, the design review, the failures note, the model record and the crossings record, in the project's own rows of `signoff/pending`, in a comment of `signoff/sumtra.toml`, in `make ramps`, which now runs under the patience of `crossings/crossings.toml`, and in the wiring bench, which now builds its decks with the shared deck code of `sumtra/decks.py` (0.1851 mV at tt in a hand run, as in CI; the other corners were not run again):
+The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in the README, the datasheet and the project's own rows of `signoff/pending`, which now name its figures:
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
@@ -273,5 +273,8 @@ The runs on clean clones so far, each on 8 cores with nothing else running. The 
 | d69a21b | 97 passed | SIGNOFF PASS | 30 of 30 in 49 min | start-up fault caught, the tap slip's build failed on a temp file of the kit's PCell library, Q2 slip timed out at ff_hot | SIGNOFF FAIL, 87 min |
 | 55a0ec7 | 98 passed | SIGNOFF PASS | 30 of 30 in 52 min | start-up fault caught, tap slip caught (1.55 to 1.71 mV), Q2 slip read 2.08 and 2.41 mV at tt and ss_cold and timed out at ff_hot | SIGNOFF OPEN (only the Q2 slip open), 90 min, exit 0 |
 | 40f0f9c | 131 passed | SIGNOFF PASS (core 4 min, erramp under 1 min) | 35 of 35 in 35.1 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | start-up fault, tap slip (1.16 to 1.27 mV) and Q2 slip (1.39 to 1.43 mV) caught, 131 s | SIGNOFF PASS on all three, 38 min, exit 0 |
+| 09bfa71 | 152 passed | every block and the macro SIGNOFF PASS | 35 of 35 in 43.1 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | tap slip and Q2 slip caught; the start-up fault, planted in the schematic that the reference no longer simulates, was not caught | SIGNOFF FAIL, 48 min |
+| 393dd59 | | | | | stopped after 47 minutes, with hand runs of benches beside it, before its fault check |
+| 7354ae1 | 152 passed | every block and the macro SIGNOFF PASS (start-up faults caught on the start-up's own configuration) | 35 of 35 in 41.2 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | tap slip (1.16 to 1.27 mV) and Q2 slip (1.39 to 1.43 mV) caught, 59 s | SIGNOFF PASS on all seven, 42 min, exit 0 |
 
-In the runs on d69a21b and 40f0f9c the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
+In the runs on d69a21b, 40f0f9c, 09bfa71 and 7354ae1 the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
