@@ -353,7 +353,7 @@ redraw, and were not made again.
 Layout
 ------
 
-SUMTRA is one hard macro of 274.4 by 676.0 um (185,420 um2), built from
+SUMTRA is one hard macro of 274.4 by 676.0 um (185,421 um2), built from
 source by ``make layout`` as ``build/layout/sumtra.gds`` with its LEF
 abstract ``build/layout/sumtra.lef``. VDD and VSS arrive on TopMetal2 at the
 top edge, and the other pins leave the left edge on Metal5, in the order of

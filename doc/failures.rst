@@ -626,7 +626,7 @@ Macro
   the signal channel, each block's pads on its right edge reach them by a
   TopMetal2 finger over the block, and VSS passes under the VDD strap on
   TopMetal1. The channel pitch went from 1.0 to 0.8 um and the gaps were
-  narrowed, which brought the macro to 1.185.
+  narrowed, which brought the macro to 1.18 with the blocks as drawn now.
 - **TopMetal2 and Metal5 spacing.** The kit's deck found 12 TM2.a, 3 TM2.b,
   1 TM2.bR and 3 M5.b errors on the first macro: stacks whose TopVia2
   contacts left 1.9 um of TopMetal2, a finger's end 1.8 um from the VDD

@@ -137,7 +137,7 @@ The joins of FB to FBIN and of SENSE to SENSEIN inside the macro add less than 1
    left edge: the other pins on Metal5, in the order of the pin table
 ```
 
-The blocks stand in one column with their left edges aligned: the start-up at the bottom, farthest from the npn array, then the PTRT cell, the error amplifier under the core's A and B, the core, and the buffer over the core's VTAP pad. The macro is 274.4 by 676.0 um (185,420 um²), 1.18 times the blocks' sum of 157,139 um².
+The blocks stand in one column with their left edges aligned: the start-up at the bottom, farthest from the npn array, then the PTRT cell, the error amplifier under the core's A and B, the core, and the buffer over the core's VTAP pad. The macro is 274.4 by 676.0 um (185,421 um²), 1.18 times the blocks' sum of 157,139 um².
 
 - **Signal channel.** Twelve Metal4 tracks at 0.8 um pitch run up the left side. The pin lines (IPTAT, IPTRT, ITRIM4 to ITRIM0, SHDN) take the outer tracks, then a VSS shield, then T, PC and PG on the inner tracks, so the nets between blocks run away from the macro's edge and the shield stands between them and every pin line. Every other block reaches the channel from Metal4 pads on its left edge through Metal5 stubs. The TRIM lines run straight from the edge to the core's pads, crossing the inner tracks at right angles on Metal5, and SHDN's stubs cross them the same way at its three blocks.
 - **Gaps.** Under the core, Metal5 risers drop T, PG, PC, VDD, VSS (the array's ground), A and B onto Metal4 tracks in the gap. B runs 13.5 um and A under 1 um there to the amplifier's inputs, which rise to meet them. The amplifier's PG leaves its capacitor plates upward, and its VDD, VSS and PC drop into the gap below it. VTAP crosses the 5 um gap from the core's top edge to the buffer's bottom pad.
