@@ -261,7 +261,7 @@ which runs the model bench at the three corners and the mismatch and trim benche
 
 `.ci/run` installs what it uses (the Python packages from `requirements.txt`), builds the netlists, the five blocks and the macro, then starts `signoff run` on the seven configurations in `signoff/` side by side, each into its own log under `build/ci/`, and runs `make test` beside them. The reference runs on eight cores, and the drawn blocks and the macro on one or two each at a lower priority (`nice -n 10`), so that they fill the cores that the reference's runs leave idle. It prints the logs and `signoff/pending` and the time of each stage. The last run, on 7354ae1, took 42 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to: the build under 1 minute, `make test` under 1 minute (152 tests), and beside the reference (42 minutes, spec check 2473 s, fault check 59 s) the error amplifier 7, the PTRT cell 22, the buffer 24, the macro 36, and the core and the start-up 40 minutes each.
 
-The reference's spec check in that run adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE in a third of the time), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
+The reference's spec check in that run adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (now with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE on the design with two blocks drawn, 4.1 against 17.8 minutes in hand runs), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
 
 The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in the README, the datasheet and the project's own rows of `signoff/pending`, which now name its figures:
 
