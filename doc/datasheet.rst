@@ -353,7 +353,8 @@ redraw, and were not made again.
 Layout
 ------
 
-SUMTRA is one hard macro of 274.4 by 676.0 um (185,421 um2), built from
+SUMTRA is one hard macro of 274.4 by 676.0 um (185,421 um2 in LVS of the
+CI run on 7354ae1), built from
 source by ``make layout`` as ``build/layout/sumtra.gds`` with its LEF
 abstract ``build/layout/sumtra.lef``. VDD and VSS arrive on TopMetal2 at the
 top edge, and the other pins leave the left edge on Metal5, in the order of
@@ -367,7 +368,8 @@ straps. The supply drop from a pin to any block stays under 0.9 mV at
 and cut values). The macro passes DRC in the kit's deck and LVS in
 ``signoff/macro.toml``, and its own rows run on the extracted macro.
 
-The areas are those that LVS reported. The core (59,879 um2) holds the 160
+The areas are those that LVS reported in the CI run on 7354ae1. The core
+(59,879 um2) holds the 160
 Q1 and 160 Q2 units in a common-centroid array inside a ring of dummies and
 a contacted p+ guard ring with tie bars, no point of the array more than
 21.3 um from a tie. R4A and R4B are interdigitated segment by segment in

@@ -75,7 +75,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 `make model-record` runs the model bench at the three corners, the mismatch bench (`benches/mismatch.py`: the pair at -40, 27 and 125 C, the strings instance by instance, and both amplifiers' offsets from their fixtures) and the trim bench over 30 mismatch samples, and types `doc/model.rst` and its plots from those runs. That file holds the agreement at each corner, the offset weight, the sigma budget, the drift shares, the trimmed-yield Monte Carlo (the pair's mismatch drawn with its measured temperature law and the resistor ratios with their sample covariance, beside the 30-sample trim run) and the noise terms. The file names the commits its runs were made on. `doc/datasheet.rst` is the datasheet.
 
-Two planted slips in the core's layout are faults on model_point_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and one Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) leaves the Q2 array 1273 emitters where the model holds 1280. signoff regroups that array's emitters into single-emitter devices, on which the whole model bench passed signoff's 30-minute time-out at ff_hot in earlier CI runs (in a hand run its reference sweep took 3 minutes there, and its `.noise` run of the whole reference was still going at 30), so both slips are aimed at the short bench. In the fault check of the CI run on 40f0f9c the patched copies read gaps of 1.40, 1.43 and 1.39 mV (Q2 cell slip) and 1.22, 1.16 and 1.27 mV (tap slip) at tt, ss_cold and ff_hot, against 0.029, 0.070 and 0.004 mV on the clean core, so both are caught, and the whole fault check with the start-up fault took 131 s.
+Two planted slips in the core's layout are faults on model_point_agreement in `signoff/sumtra.toml`. Tap 16 dropped on the node of tap 17 (`tests/faults/core_tap_slip.patch`) changes only wiring, and one Q2 unit placed as the Nx = 1 cell (`tests/faults/core_q2_nx.patch`) leaves the Q2 array 1273 emitters where the model holds 1280. signoff regroups that array's emitters into single-emitter devices, on which the whole model bench passed signoff's 30-minute time-out at ff_hot in earlier CI runs (in a hand run its reference sweep took 3 minutes there, and its `.noise` run of the whole reference was still going at 30), so both slips are aimed at the short bench. In the fault check of the CI run on 40f0f9c the patched copies read gaps of 1.40, 1.43 and 1.39 mV (Q2 cell slip) and 1.22, 1.16 and 1.27 mV (tap slip) at tt, ss_cold and ff_hot, against 0.029, 0.070 and 0.004 mV on the clean core, so both are caught, and the whole fault check with the start-up fault took 131 s. In the CI run on 7354ae1, where the start-up fault sits in `signoff/startup.toml`, the two slips read the same gaps and the fault check took 59 s.
 
 ## Typical curves
 
@@ -137,7 +137,7 @@ The joins of FB to FBIN and of SENSE to SENSEIN inside the macro add less than 1
    left edge: the other pins on Metal5, in the order of the pin table
 ```
 
-The blocks stand in one column with their left edges aligned: the start-up at the bottom, farthest from the npn array, then the PTRT cell, the error amplifier under the core's A and B, the core, and the buffer over the core's VTAP pad. The macro is 274.4 by 676.0 um (185,421 um²), 1.18 times the blocks' sum of 157,139 um².
+The blocks stand in one column with their left edges aligned: the start-up at the bottom, farthest from the npn array, then the PTRT cell, the error amplifier under the core's A and B, the core, and the buffer over the core's VTAP pad. The macro is 274.4 by 676.0 um (185,421 um² as LVS reported it in the CI run on 7354ae1), 1.18 times the blocks' sum of 157,139 um² in the same run.
 
 - **Signal channel.** Twelve Metal4 tracks at 0.8 um pitch run up the left side. The pin lines (IPTAT, IPTRT, ITRIM4 to ITRIM0, SHDN) take the outer tracks, then a VSS shield, then T, PC and PG on the inner tracks, so the nets between blocks run away from the macro's edge and the shield stands between them and every pin line. Every other block reaches the channel from Metal4 pads on its left edge through Metal5 stubs. The TRIM lines run straight from the edge to the core's pads, crossing the inner tracks at right angles on Metal5, and SHDN's stubs cross them the same way at its three blocks.
 - **Gaps.** Under the core, Metal5 risers drop T, PG, PC, VDD, VSS (the array's ground), A and B onto Metal4 tracks in the gap. B runs 13.5 um and A under 1 um there to the amplifier's inputs, which rise to meet them. The amplifier's PG leaves its capacitor plates upward, and its VDD, VSS and PC drop into the gap below it. VTAP crosses the 5 um gap from the core's top edge to the buffer's bottom pad.
@@ -175,7 +175,7 @@ The macro's LEF passed signoff's LEF check (size, each pin on its own net's meta
 
 ### Wiring of the precision paths
 
-The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` and `layout/buffer.py` compute each precision path's interconnect resistance from what they draw (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and write it to `build/layout/core_wiring.json` and `buffer_wiring.json`:
+The strings R4A and R4B are wired alike: every link on Metal2, two rows of Via1 cuts on every head, and the same metals and four cuts a via on every jumper and end route of both. R1's two units stand side by side under the E2 spine on 2 um straps, and the array's ground returns on a 4 um Metal4 spine to the VSS pin beside the array, which the MOS row's and the tree's ground joins only at the pin. The signed-off extraction holds capacitance only, so `layout/core.py` and `layout/buffer.py` compute each precision path's interconnect resistance from what they draw (lengths, widths and cut counts at the sheet and cut resistances of the kit's Magic extraction file) and write it to `build/layout/core_wiring.json` and `buffer_wiring.json`. As built on 7354ae1:
 
 | Path | Typical | High cut and sheet resistance |
 |---|---|---|
@@ -263,7 +263,7 @@ which runs the model bench at the three corners and the mismatch and trim benche
 
 The reference's spec check in that run adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (now with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE on the design with two blocks drawn, 4.1 against 17.8 minutes in hand runs), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
 
-The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in the README, the datasheet and the project's own rows of `signoff/pending`, which now name its figures:
+The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in the README, the datasheet, the failures note and the project's own rows of `signoff/pending`, which now name its figures and list the matched paths whose wiring is not computed and the chopped mode, not built:
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
