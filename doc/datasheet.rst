@@ -20,8 +20,9 @@ five blocks extracted from their layouts.
 - Box drift after the trim of 11 to 16 ppm/C over -40 to 125 C at the
   three corners.
 - 9.6 uV rms from 0.1 to 10 Hz at 125 C on the slow corner.
-- Settles to 0.1% within 0.41 us after a discharged 5 pF sampling capacitor
-  is switched onto VREF, and is stable with 0 to 10 pF.
+- Settles to 0.1% within 0.41 us at tt, ss_cold and ff_hot after a
+  discharged 5 pF sampling capacitor is switched onto VREF, and more slowly
+  at the slow corner at 125 C and 3.0 V. It is stable with 0 to 10 pF.
 - 148 uA from the supply at 3.3 V and 27 C, 17 nA in shutdown at 125 C.
 - PTAT current of 10 uA at 27 C and a PTRT current of 50 nA/C with its zero
   at -55 C, both sourcing from 0.3 V to VDD - 1.0 V.
