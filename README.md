@@ -259,11 +259,11 @@ which runs one bench at a time with two ngspice runs, and takes about 20 minutes
 
 which runs the model bench at the three corners and the mismatch and trim benches over 30 mismatch samples at tt.
 
-`.ci/run` installs what it uses (the Python packages from `requirements.txt`), builds the netlists, the five blocks and the macro, then starts `signoff run` on the seven configurations in `signoff/` side by side, each into its own log under `build/ci/`, and runs `make test` beside them. The reference runs on eight cores, and the drawn blocks and the macro on one or two each at a lower priority (`nice -n 10`), so that they fill the cores that the reference's runs leave idle. It prints the logs and `signoff/pending` and the time of each stage. The last run, on 7354ae1, took 42 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to: the build under 1 minute, `make test` under 1 minute (152 tests), and beside the reference (42 minutes, spec check 2473 s, fault check 59 s) the error amplifier 7, the PTRT cell 22, the buffer 24, the macro 36, and the core and the start-up 40 minutes each.
+`.ci/run` installs what it uses (the Python packages from `requirements.txt`), builds the netlists, the five blocks and the macro, then starts `signoff run` on the seven configurations in `signoff/` side by side, each into its own log under `build/ci/`, and runs `make test` beside them. The reference runs on eight cores, and the drawn blocks and the macro on one or two each at a lower priority (`nice -n 10`), so that they fill the cores that the reference's runs leave idle. It prints the logs and `signoff/pending` and the time of each stage. The last run, on a8c41d4, whose only change since 7354ae1 is a sentence of the datasheet, took 36 minutes on 8 cores, against the 30-minute aim and the 45 minutes this project holds CI to: the build under 1 minute, `make test` under 1 minute (152 tests), and beside the reference (36 minutes, spec check 2129 s, fault check 48 s) the error amplifier 6, the PTRT cell 18, the buffer 20, the macro 30, and the core and the start-up 34 minutes each. The run on 7354ae1 took 42 minutes.
 
-The reference's spec check in that run adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (now with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE on the design with two blocks drawn, 4.1 against 17.8 minutes in hand runs), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
+The reference's spec check in the run on 7354ae1 adds up to 316 minutes of one core (from the files' times in each run folder): ptrt 118 (33 runs, at most 4.1 minutes each), trim 81 (33 runs), wake 29, startup 22 (12 runs), seeded 21 (3 runs, the longest single run at 7.6 minutes), compliance 11, settle 9 (now with KLU, which read the same 0.342 us and 417 mV dip at ff_hot as SPARSE on the design with two blocks drawn, 4.1 against 17.8 minutes in hand runs), vref 7 (33 runs), and the rest under 5 each. The first run with all five blocks drawn, on 09bfa71, took 48 minutes. The start-up fault then moved to the start-up's own configuration (its row on a 10 us ramp is shorter than the reference's start-up row), the core's VREF row reads the wiring bench's plain run so that the core's trim bench runs at 27 C alone, `make test` runs beside the configurations, and the configurations other than the reference run at the lower priority.
 
-The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in the README, the datasheet, the failures note and the project's own rows of `signoff/pending`, which now name its figures and list the matched paths whose wiring is not computed and the chopped mode, not built:
+The runs on clean clones so far, each on 8 cores. The last row's commit differs from the present one in this section of the README alone:
 
 | commit | `make test` | core, erramp | sumtra spec check | sumtra fault check | last line |
 |---|---|---|---|---|---|
@@ -276,5 +276,6 @@ The runs on clean clones so far, each on 8 cores. The last row's commit differs 
 | 09bfa71 | 152 passed | every block and the macro SIGNOFF PASS | 35 of 35 in 43.1 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | tap slip and Q2 slip caught; the start-up fault, planted in the schematic that the reference no longer simulates, was not caught | SIGNOFF FAIL, 48 min |
 | 393dd59 | | | | | stopped after 47 minutes, with hand runs of benches beside it, before its fault check |
 | 7354ae1 | 152 passed | every block and the macro SIGNOFF PASS (start-up faults caught on the start-up's own configuration) | 35 of 35 in 41.2 min (stretch row ptrt_mismatch missed on 1 of 30 samples) | tap slip (1.16 to 1.27 mV) and Q2 slip (1.39 to 1.43 mV) caught, 59 s | SIGNOFF PASS on all seven, 42 min, exit 0 |
+| a8c41d4 | 152 passed | every block and the macro SIGNOFF PASS (start-up faults caught on the start-up's own configuration) | 35 of 35 in 35.5 min (stretch row ptrt_mismatch missed on 1 of 30 samples, 4.141 C on sample 5) | tap slip and Q2 slip caught, 48 s | SIGNOFF PASS on all seven, 36 min, exit 0 |
 
-In the runs on d69a21b, 40f0f9c, 09bfa71 and 7354ae1 the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
+In the runs on d69a21b, 40f0f9c, 09bfa71, 7354ae1 and a8c41d4 the locked limits were compared and passed. The other clones had no `shared` folder beside them, so their lock check was not applicable. The solver changes of the trim and wake benches are recorded in Design failures, section Top level and benches, and the PCell library's temp file in section Layout.
